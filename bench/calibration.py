@@ -1,0 +1,93 @@
+"""Calibration trims from transistor sweeps, and the 64 states at the chosen codes.
+
+Every ngspice run here simulates the same netlist in the same order, so each device keeps its
+mismatch draw from run to run.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import spice_run
+
+ROOT = Path(__file__).resolve().parents[1]
+CENTRE = "ac lin 1 2.45e9 2.45e9"
+NOMINAL_TRIM, NOMINAL_SKEW = 16, 4
+TRIM_CODES, SKEW_CODES = 32, 8
+REFINE_SPAN = 4
+
+
+def control(points):
+    """Control lines that run one AC point for each (state, trim, skew) and append its S21 to gains.txt."""
+    lines = [".control", "set appendwrite", "set wr_singlescale", "set wr_vecnames"]
+    for state, trim, skew in points:
+        lines += [f"alterparam state = {state}", f"alterparam trim = {trim}", f"alterparam skew = {skew}", "reset",
+                  CENTRE, "let s21 = v(rfout)", "wrdata gains.txt s21"]
+    return "\n".join(lines + [".endc"])
+
+
+def simulate(folder, name, points):
+    """S21 at 2.45 GHz for each point, from one ngspice run in its own folder."""
+    work = folder / name
+    work.mkdir(exist_ok=True)
+    (work / "gains.txt").unlink(missing_ok=True)
+    spice_run.run(work, name, spice_run.body_of(ROOT / "bench/calibration_chain.sp") + "\n" + control(points))
+    blocks = measure.read_wrdata(work / "gains.txt", 3, blocks=len(points))
+    return np.array([measure.complex_columns(block)[1][0][0] for block in blocks])
+
+
+def compared_db(gains):
+    """Amplitude of the first state over the second, in dB, for each pair: what the comparator judges."""
+    return [measure.db(first) - measure.db(second) for first, second in gains]
+
+
+def trim_sweep(folder, name, trims, skew):
+    """States 0 and 16, which the amplitude pass compares, at each trim code."""
+    points = [(state, trim, skew) for trim in trims for state in (0, 16)]
+    return simulate(folder, name, points).reshape(len(trims), 2)
+
+
+def imbalance(folder, name, trim, skew, known):
+    """I/Q imbalance from states 0, 16, 32 and 48, given the first two."""
+    rest = simulate(folder, name, [(32, trim, skew), (48, trim, skew)])
+    return measure.iq_imbalance_db([*known, *rest])
+
+
+def main(folder):
+    # PASS 1: I/Q AMPLITUDE, STATE 0 AGAINST 16
+    trims = list(range(TRIM_CODES))
+    gains = trim_sweep(folder, "amplitude", trims, NOMINAL_SKEW)
+    trim = trims[int(np.argmin(np.abs(compared_db(gains))))]
+    print(f"iq_imbalance_before_db = {imbalance(folder, 'before', NOMINAL_TRIM, NOMINAL_SKEW, gains[NOMINAL_TRIM]):.4f}")
+    print(f"trim_after_amplitude = {trim}")
+    print(f"iq_imbalance_after_amplitude_db = {imbalance(folder, 'after_amplitude', trim, NOMINAL_SKEW, gains[trim]):.4f}")
+
+    # PASS 2: QUADRATURE SKEW, 45 AGAINST 135 DEGREES
+    points = [(state, trim, skew) for skew in range(SKEW_CODES) for state in (8, 24)]
+    skew_compared = compared_db(simulate(folder, "skew", points).reshape(SKEW_CODES, 2))
+    skew = int(np.argmin(np.abs(skew_compared)))
+    print(f"skew_after_skew = {skew}")
+    print(f"skew_difference_db = {skew_compared[skew]:.4f}")
+
+    # PASS 3: AMPLITUDE REFINEMENT
+    near = [code for code in range(trim - REFINE_SPAN, trim + REFINE_SPAN + 1) if 0 <= code < TRIM_CODES]
+    trim = near[int(np.argmin(np.abs(compared_db(trim_sweep(folder, "refine", near, skew)))))]
+    print(f"trim_after_refinement = {trim}")
+
+    # 64 STATES AT THE CHOSEN CODES
+    gains = simulate(folder, "states", [(state, trim, skew) for state in range(measure.STATES)])
+    phases = np.degrees(np.angle(gains))
+    print(f"iq_imbalance_db = {measure.iq_imbalance_db(gains[[0, 16, 32, 48]]):.4f}")
+    print(f"rms_phase_error_deg = {measure.rms_phase_error(phases):.4f}")
+    print(f"rms_gain_error_db = {measure.rms_gain_error(20 * np.log10(abs(gains))):.4f}")
+    print(f"states_in_order_calibrated = {measure.states_in_order(phases)}")
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except (measure.MeasureError, spice_run.SimulationError, KeyError) as error:
+        sys.exit(f"calibration: {error}")

@@ -1,0 +1,10 @@
+kaibeam-rotator chain for the calibration sweeps, driven by bench/calibration.py
+.include ../ip/kaibeam_rotator.spice
+.include ../ip/vm_core.spice
+.include ../build/gen/state_table.spice
+.include chain_controls.spice
+.include chain_codes.spice
+
+vsrc src 0 dc 0 ac 2
+rsrc src rfin 50
+.include chain_dut.spice

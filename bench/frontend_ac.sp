@@ -1,0 +1,110 @@
+frontend_ac: hybrid and baluns from a 50 ohm source, all skew codes
+.param vdd=1.8
+.param skew=4
+
+* SUPPLY AND CONTROL
+vdd vdd 0 {vdd}
+vskew0 skew0 0 {vdd*(skew-2*floor(skew/2))}
+vskew1 skew1 0 {vdd*(floor(skew/2)-2*floor(skew/4))}
+vskew2 skew2 0 {vdd*floor(skew/4)}
+
+* BIAS
+xbias ibias_i ibias_q ib_vm ib_vga ib_buf ib_det vdd 0 bias
+.include mirror_input.spice
+xload_vm ib_vm 0 mirror_input
+xload_vga ib_vga 0 mirror_input
+xload_buf ib_buf 0 mirror_input
+xload_det ib_det 0 mirror_input
+
+* SOURCE AND PAD
+* The 2 V open-circuit source makes the incident wave at rfin exactly 1 V.
+vrf source 0 dc 0 ac 2
+rsource source rfin 50
+cpad rfin 0 150f
+
+* DEVICE UNDER TEST
+xhybrid rfin thru cpl skew0 skew1 skew2 vdd 0 hybrid
+xbalun_i thru i_p i_n ibias_i vdd 0 balun
+xbalun_q cpl q_p q_n ibias_q vdd 0 balun
+
+* VECTOR MODULATOR INPUT ESTIMATE
+* 150 fF and 10 kohm to mid-supply per input stand in for the AC-coupled vm_core pair.
+cload_ip i_p 0 150f
+cload_in i_n 0 150f
+cload_qp q_p 0 150f
+cload_qn q_n 0 150f
+rload_ip i_p mid 10k
+rload_in i_n mid 10k
+rload_qp q_p mid 10k
+rload_qn q_n mid 10k
+vmid mid 0 {vdd/2}
+
+.control
+let s11_worst = -1000
+let s11_low_worst = -1000
+let s11_high_worst = -1000
+let quad = vector(8)
+let iq_amp = 0
+let gain_i = 0
+let gain_q = 0
+let balun_i_amp = 0
+let balun_q_amp = 0
+let balun_i_phase = 0
+let balun_q_phase = 0
+let code = 0
+
+* SKEW CODE SWEEP
+* 21 points put 2.45 GHz at index 15.
+while code < 8
+  alterparam skew = $&code
+  reset
+  ac lin 21 2.3e9 2.5e9
+  let s11 = db(v(rfin) - 1)
+  let out_i = v(i_p) - v(i_n)
+  let out_q = v(q_p) - v(q_n)
+  let lag = ph(out_i / out_q) * 180 / pi
+  let quad[code] = lag[15]
+  if vecmax(s11) > s11_worst
+    let s11_worst = vecmax(s11)
+  end
+  if s11[0] > s11_low_worst
+    let s11_low_worst = s11[0]
+  end
+  if s11[20] > s11_high_worst
+    let s11_high_worst = s11[20]
+  end
+  if code eq 4
+    let iq_amp = db(out_i[15]) - db(out_q[15])
+    let gain_i = db(out_i[15])
+    let gain_q = db(out_q[15])
+    let split_i = -v(i_p) / v(i_n)
+    let split_q = -v(q_p) / v(q_n)
+    let balun_i_amp = db(split_i[15])
+    let balun_q_amp = db(split_q[15])
+    let balun_i_phase = ph(split_i[15]) * 180 / pi
+    let balun_q_phase = ph(split_q[15]) * 180 / pi
+  end
+  let code = code + 1
+end
+
+* FIGURES
+echo s11_db = $&s11_worst
+echo s11_2g3_db = $&s11_low_worst
+echo s11_2g5_db = $&s11_high_worst
+let code = 0
+while code < 8
+  let value = quad[code]
+  echo quad_deg_code$&code = $&value
+  let code = code + 1
+end
+let step = (quad[7] - quad[0]) / 7
+echo skew_step_deg = $&step
+echo iq_amp_db = $&iq_amp
+echo gain_i_db = $&gain_i
+echo gain_q_db = $&gain_q
+echo balun_i_amp_db = $&balun_i_amp
+echo balun_q_amp_db = $&balun_q_amp
+echo balun_i_phase_err_deg = $&balun_i_phase
+echo balun_q_phase_err_deg = $&balun_q_phase
+.endc
+.end

@@ -1,0 +1,54 @@
+kaibeam-rotator S-parameters over the band, at both ends of the gain range
+.include ../ip/kaibeam_rotator.spice
+.include ../ip/vm_core.spice
+.include ../build/gen/state_table.spice
+.include chain_controls.spice
+.include chain_codes.spice
+
+vsrc src 0 dc 0 ac 2
+rsrc src rfin 50
+.include chain_dut.spice
+
+.control
+set appendwrite
+set wr_singlescale
+set wr_vecnames
+
+* maximum gain, every skew code
+foreach code 0 1 2 3 4 5 6 7
+  foreach s 0 8 16 24 32 40 48 56
+    alterparam skew = $code
+    alterparam state = $s
+    reset
+    ac lin 21 2.3e9 2.5e9
+    let s11 = v(rfin) - 1
+    let s21 = v(rfout)
+    wrdata sparams_max.txt s11 s21
+  end
+end
+
+* minimum gain, mid skew code
+foreach s 0 8 16 24 32 40 48 56
+  alterparam skew = 4
+  alterparam state = $s
+  alterparam gain_control = 0
+  reset
+  ac lin 21 2.3e9 2.5e9
+  let s11 = v(rfin) - 1
+  let s21 = v(rfout)
+  wrdata sparams_min.txt s11 s21
+end
+
+* stage gains in state 0
+alterparam skew = 4
+alterparam state = 0
+alterparam gain_control = 1
+reset
+ac lin 1 2.45e9 2.45e9
+let hybrid = v(xdut.port_i)
+let balun = v(xdut.bal_ip) - v(xdut.bal_in)
+let vm = v(xdut.vm_p) - v(xdut.vm_n)
+let vga = v(xdut.vga_p) - v(xdut.vga_n)
+let out = v(rfout)
+wrdata sparams_stages.txt hybrid balun vm vga out
+.endc

@@ -1,0 +1,80 @@
+vga and output buffer at 2.45 GHz over the gain range
+.param kctl=1 kcal=0
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vsvga vdd vdd_vga 0
+vsbuf vdd vdd_buf 0
+
+* BIAS
+xbias ib_bal_i ib_bal_q ib_vm ib_vga ib_buf ib_det vdd 0 bias
+.include mirror_input.spice
+xload_bal_i ib_bal_i 0 mirror_input
+xload_bal_q ib_bal_q 0 mirror_input
+xload_vm ib_vm 0 mirror_input
+xload_det ib_det 0 mirror_input
+
+.control
+save all
+op
+let i_vga = -i(vsvga)
+let i_buf = -i(vsbuf)
+ac lin 1 2.45e9 2.45e9
+let source = v(srcp) - v(srcn)
+let vin = v(vinp) - v(vinn)
+let vout = v(outp) - v(outn)
+let gain_max = db(vout/vin)
+let phase_max = 180/pi*cph(vout/source)
+let phase_pins_max = 180/pi*cph(vout/vin)
+let phase_in_max = 180/pi*cph(vin/source)
+let buf_db = db(v(rfout)/vout)
+let i_vga_ma = 1000*op1.i_vga
+let i_buf_ma = 1000*op1.i_buf
+set plot_max = $curplot
+
+alterparam kctl=0.5
+reset
+ac lin 1 2.45e9 2.45e9
+let gain_mid = db((v(outp) - v(outn))/(v(vinp) - v(vinn)))
+set plot_mid = $curplot
+
+alterparam kctl=0
+reset
+ac lin 1 2.45e9 2.45e9
+let source = v(srcp) - v(srcn)
+let vin = v(vinp) - v(vinn)
+let vout = v(outp) - v(outn)
+let gain_min = db(vout/vin)
+let phase_min = 180/pi*cph(vout/source)
+let phase_pins_min = 180/pi*cph(vout/vin)
+let phase_in_min = 180/pi*cph(vin/source)
+set plot_min = $curplot
+
+* pin held at 0 V by a stiff source while calibration forces maximum gain
+alterparam kctl=0
+alterparam kcal=1
+reset
+op
+let i_ctrl = -1e6*i(vctl)
+set plot_calop = $curplot
+ac lin 1 2.45e9 2.45e9
+let gain_cal = db((v(outp) - v(outn))/(v(vinp) - v(vinn)))
+set plot_cal = $curplot
+
+setplot $plot_max
+let gain_max_db = gain_max
+let gain_min_db = {$plot_min}.gain_min
+let gain_mid_db = {$plot_mid}.gain_mid
+let vga_range_db = gain_max_db - gain_min_db
+let drift = phase_max - {$plot_min}.phase_min
+let vga_phase_drift_deg = drift - 360*floor((drift + 180)/360)
+let drift_pins = phase_pins_max - {$plot_min}.phase_pins_min
+let vga_pin_drift_deg = drift_pins - 360*floor((drift_pins + 180)/360)
+let drift_in = phase_in_max - {$plot_min}.phase_in_min
+let vm_node_drift_deg = drift_in - 360*floor((drift_in + 180)/360)
+let cal_gain_db = {$plot_cal}.gain_cal
+let cal_gain_error_db = cal_gain_db - gain_max_db
+let i_ctrl_ua = {$plot_calop}.i_ctrl
+print gain_max_db gain_mid_db gain_min_db vga_range_db vga_phase_drift_deg vga_pin_drift_deg vm_node_drift_deg buf_db
+print i_vga_ma i_buf_ma cal_gain_db cal_gain_error_db i_ctrl_ua
+.endc

@@ -1,0 +1,62 @@
+"""Draws the datasheet's plots from the typical runs that `make characterise` leaves under build/signoff."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import measure  # noqa: E402
+
+
+def run_folder(runs, bench, corner="tt"):
+    folder = runs / f"kaibeam.sim.{bench}" / "spec" / bench / corner
+    if not folder.is_dir():
+        raise SystemExit(f"plots: {folder} is missing; run `make characterise` first")
+    return folder
+
+
+def states_plot(runs, target):
+    blocks = measure.read_wrdata(run_folder(runs, "chain_ac") / "chain_states.txt", 3, blocks=measure.STATES)
+    gains = np.array([measure.complex_columns(block)[1][0][0] for block in blocks])
+    phases = np.degrees(np.angle(gains))
+    states = np.arange(measure.STATES)
+    figure, (phase_axis, gain_axis) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    phase_axis.plot(states, measure.phase_errors(phases), "o-", markersize=3)
+    phase_axis.set_ylabel("phase error (deg)")
+    phase_axis.set_title("Schematic, tt, 2.45 GHz, nominal trims, maximum gain (chain_ac)")
+    gain_axis.plot(states, 20 * np.log10(abs(gains)), "o-", markersize=3)
+    gain_axis.set_ylabel("S21 (dB)")
+    gain_axis.set_xlabel("phase state")
+    for axis in (phase_axis, gain_axis):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target / "chain_ac_tt.png", dpi=90)
+
+
+def sparams_plot(runs, target):
+    blocks = measure.read_wrdata(run_folder(runs, "sparams") / "sparams_max.txt", 5, blocks=64)
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for index, block in enumerate(blocks[4 * 8:5 * 8]):
+        frequency, (s11, s21) = measure.complex_columns(block)
+        axis.plot(frequency / 1e9, 20 * np.log10(abs(s21)), color="tab:blue", alpha=0.6, label="S21, states 0 to 56" if index == 0 else None)
+        axis.plot(frequency / 1e9, 20 * np.log10(abs(s11)), color="tab:red", alpha=0.6, label="S11" if index == 0 else None)
+    axis.axhline(-10, color="tab:red", linestyle=":")
+    axis.axhline(-6, color="tab:blue", linestyle=":")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("dB")
+    axis.set_title("Schematic, tt, skew code 4, maximum gain (sparams)")
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(target / "sparams_tt.png", dpi=90)
+
+
+if __name__ == "__main__":
+    runs, target = Path(sys.argv[1]), Path(sys.argv[2])
+    states_plot(runs, target)
+    sparams_plot(runs, target)

@@ -1,0 +1,55 @@
+.subckt vga inp inn outp outn vga_ctrl cal_busy ibias vdd vss
+* BIAS
+xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit, 50 uA
+xmpb pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 uA to the pfet mirror
+xppb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppr vbin pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* One pair finger near the pair current density, so the pair source sits near the replica drop.
+xmrep vbin vbin vrep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrrep vrep vss vss sky130_fd_pr__res_high_po w=0.69 l=9.5 $ 3.5 kohm, tail headroom
+
+* INPUT COUPLING
+xcinp1 inp gp sky130_fd_pr__cap_mim_m3_1 w=25 l=20
+xcinp2 inp gp sky130_fd_pr__cap_mim_m3_1 w=25 l=20
+xcinn1 inn gn sky130_fd_pr__cap_mim_m3_1 w=25 l=20
+xcinn2 inn gn sky130_fd_pr__cap_mim_m3_1 w=25 l=20
+xrbp vbin gp vss sky130_fd_pr__res_high_po w=0.35 l=4.16 $ 5 kohm, settles in 10 ns after the tone starts
+xrbn vbin gn vss sky130_fd_pr__res_high_po w=0.35 l=4.16
+
+* CASCODED PAIR
+xmip dp gp sp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=17.4 ps=21.4 $ 2.2 mA, gm near 18 mS
+xmin dn gn sn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=17.4 ps=21.4
+* Extra gate-drain feedthrough lags more at low gain, which cancels the lead of the source node and of the input node.
+* The drift is cancelled from the driving source to the output, not at the input node alone.
+xcfp gp dp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcfn gn dn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* Cascode gates at vdd keep the pair drains fixed, so the pair Miller capacitance does not follow the gain.
+xmcp outn vdd dp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=23.2 ps=27.2 $ wide for a low gate-source drop
+xmcn outp vdd dn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=23.2 ps=27.2
+
+* LOADS
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.1 $ 190 ohm, keeps the buffer headroom at ss_cold
+xrln vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.1
+
+* TAILS AND DEGENERATION
+xmtp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.25 nf=8 ad=12.8 as=12.8 pd=4.64 ps=14.3 $ 44 units, 2.2 mA
+xmtn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.25 nf=8 ad=12.8 as=12.8 pd=4.64 ps=14.3
+xmtri sp vctl sn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=11.6 ps=15.6 $ triode, sets the gain
+xrdeg sp sn vss sky130_fd_pr__res_high_po w=2.85 l=2.7 $ 450 ohm, bounds the range near 10 dB
+
+* GAIN CONTROL
+xicb1 cbn cal_busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xicb2 cbn cal_busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xicb3 cb cbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xicb4 cb cbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* The pin is isolated by the gate during calibration, so the pull-up never fights the user driver.
+xtgn vga_ctrl cbn vctl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgp vga_ctrl cb vctl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcal vctl cbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ maximum gain in calibration
+
+* WIRE LOADS
+cw_outp outp vss 10f $ wire load estimate
+cw_outn outn vss 10f $ wire load estimate
+cw_gp gp vss 5f $ wire load estimate
+cw_gn gn vss 5f $ wire load estimate
+.ends

@@ -1,0 +1,197 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+IDEAL = np.arange(64) * 5.625
+
+
+# PHASE STATES
+
+def test_ideal_states_are_all_in_order():
+    assert measure.states_in_order(IDEAL + 40.0) == 64
+
+
+def test_wrapped_phases_unwrap():
+    wrapped = measure.wrap_deg(IDEAL - 170.0)
+    assert measure.states_in_order(wrapped) == 64
+    assert measure.rms_phase_error(wrapped) == pytest.approx(0, abs=1e-9)
+
+
+def test_backward_rotation_is_out_of_order():
+    assert measure.states_in_order(-IDEAL) == 0
+
+
+def test_double_step_is_out_of_order():
+    assert measure.states_in_order(2 * IDEAL) == 0
+
+
+def test_swapped_states_are_caught():
+    swapped = IDEAL.copy()
+    swapped[[20, 21]] = swapped[[21, 20]]
+    assert measure.states_in_order(swapped) == 61
+
+
+def test_rms_phase_error_of_known_pattern():
+    pattern = 2.0 * np.sin(2 * np.pi * 2 * np.arange(64) / 64)
+    assert measure.rms_phase_error(IDEAL + pattern + 17.0) == pytest.approx(math.sqrt(2), rel=1e-9)
+    assert measure.rms_phase_error(IDEAL + 2 * pattern) == pytest.approx(2 * math.sqrt(2), rel=1e-9)
+
+
+def test_rms_phase_error_sees_a_reversed_sense():
+    assert measure.rms_phase_error(-IDEAL) > 90
+
+
+def test_phase_errors_sign():
+    errors = measure.phase_errors(IDEAL + np.where(np.arange(64) == 10, 6.4, 0.0))
+    assert errors[10] == pytest.approx(6.4 - 0.1, abs=1e-9)
+    assert errors[11] == pytest.approx(-0.1, abs=1e-9)
+
+
+def test_rms_gain_error():
+    gains = np.full(64, -3.0)
+    gains[:32] += 0.5
+    gains[32:] -= 0.5
+    assert measure.rms_gain_error(gains) == pytest.approx(0.5)
+    assert measure.rms_gain_error(gains[::-1]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("bad", [IDEAL[:63], np.append(IDEAL[:63], np.nan)])
+def test_short_or_broken_state_lists_fail(bad):
+    with pytest.raises(MeasureError):
+        measure.states_in_order(bad)
+    with pytest.raises(MeasureError):
+        measure.rms_gain_error(bad)
+
+
+# I/Q IMBALANCE
+
+def cell_states(g_i, g_q, feedthrough=0j):
+    return np.array([g_i + feedthrough, 1j * g_q, -g_i + feedthrough, -1j * g_q])
+
+
+def test_imbalance_of_known_cells_in_both_orders():
+    g_q = 10 ** (-0.5 / 20)
+    assert measure.iq_imbalance_db(cell_states(1.0, g_q)) == pytest.approx(0.5, abs=1e-9)
+    assert measure.iq_imbalance_db(cell_states(g_q, 1.0)) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_imbalance_removes_feedthrough():
+    assert measure.iq_imbalance_db(cell_states(1.0, 1.0, 0.05 + 0.02j)) == pytest.approx(0, abs=1e-9)
+    g_i, g_q = measure.cell_gains(cell_states(2.0, 1.0, 0.1))
+    assert (g_i, g_q) == (pytest.approx(2.0), pytest.approx(1.0))
+
+
+def test_imbalance_needs_four_states():
+    with pytest.raises(MeasureError):
+        measure.iq_imbalance_db([1, 1j, -1])
+    with pytest.raises(MeasureError):
+        measure.iq_imbalance_db([1, 0, -1, 0])
+
+
+# S-PARAMETERS
+
+FREQUENCY = np.linspace(2.2e9, 2.6e9, 41)
+
+
+def test_worst_s11_in_band_in_both_orders():
+    rising = np.interp(FREQUENCY, [2.2e9, 2.6e9], [0.05, 0.5]).astype(complex)
+    worst_at_top = measure.worst_in_band_db(FREQUENCY, rising)
+    worst_at_bottom = measure.worst_in_band_db(FREQUENCY, rising[::-1])
+    assert worst_at_top == pytest.approx(20 * math.log10(0.05 + 0.45 * 0.75), abs=1e-6)
+    assert worst_at_bottom == pytest.approx(worst_at_top, abs=1e-6)
+
+
+def test_value_at_centre():
+    values = np.exp(1j * np.linspace(0, 1, FREQUENCY.size)) * 0.5
+    value = measure.at_frequency(FREQUENCY, values)
+    assert measure.db(value) == pytest.approx(-6.0206, abs=1e-3)
+    assert measure.phase_deg(value) == pytest.approx(math.degrees(0.625), abs=1e-6)
+
+
+def test_sweep_outside_band_fails():
+    with pytest.raises(MeasureError):
+        measure.worst_in_band_db(FREQUENCY[FREQUENCY < 2.4e9], np.full(np.count_nonzero(FREQUENCY < 2.4e9), 0.1))
+    with pytest.raises(MeasureError):
+        measure.at_frequency(np.array([2.3e9, 2.5e9]), np.array([0.1, 0.1]))
+
+
+def test_non_finite_s_parameter_fails():
+    values = np.full(FREQUENCY.size, 0.1, dtype=complex)
+    values[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.worst_in_band_db(FREQUENCY, values)
+
+
+# READING FILES
+
+def test_wrdata_blocks(tmp_path):
+    path = tmp_path / "states.txt"
+    path.write_text(" frequency g g\n 2.45e9 0.5 -0.25\n frequency g g\n 2.45e9 -1 0\n")
+    blocks = measure.read_wrdata(path, 3, blocks=2)
+    frequency, (gain,) = measure.complex_columns(blocks[1])
+    assert frequency[0] == 2.45e9 and gain[0] == -1
+    assert measure.complex_columns(blocks[0])[1][0][0] == 0.5 - 0.25j
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency g g\n",
+    " frequency g g\n 2.45e9 0.5\n",
+    " frequency g g\n 2.45e9 0.5 nan\n",
+    " frequency g g\n 2.45e9 0.5 -0.2x5\n",
+    " 2.45e9 0.5 -0.25\n",
+])
+def test_garbled_wrdata_fails(tmp_path, text):
+    path = tmp_path / "states.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, 3)
+
+
+def test_missing_file_and_wrong_block_count_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", 3)
+    path = tmp_path / "states.txt"
+    path.write_text(" frequency g g\n 2.45e9 0.5 -0.25\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, 3, blocks=64)
+
+
+# TRANSIENT TONES
+
+def test_tone_phasor_of_known_tone():
+    time = np.linspace(0, 3e-9, 600, endpoint=False)
+    wave = 0.3 * np.cos(2 * np.pi * 2.45e9 * time + math.radians(40)) + 0.9
+    value = measure.tone_phasor(time, wave)
+    assert abs(value) == pytest.approx(0.3, rel=1e-6)
+    assert measure.phase_deg(value) == pytest.approx(40, abs=1e-4)
+    lagging = measure.tone_phasor(time, 0.3 * np.cos(2 * np.pi * 2.45e9 * time - math.radians(40)))
+    assert measure.phase_deg(lagging) == pytest.approx(-40, abs=1e-4)
+
+
+def test_tone_phasor_rejects_short_or_broken_records():
+    time = np.linspace(0, 0.5e-9, 50)
+    with pytest.raises(MeasureError):
+        measure.tone_phasor(time, np.cos(time))
+    time = np.linspace(0, 3e-9, 50)
+    with pytest.raises(MeasureError):
+        measure.tone_phasor(time, np.full(50, np.nan))
+
+
+def test_compression_point_interpolates():
+    levels = [-30, -20, -15, -10]
+    assert measure.compression_point(levels, [10, 10, 9.5, 8.5]) == pytest.approx(-12.5)
+    assert measure.compression_point(levels, [10, 10, 9.9, 9.8]) is None
+
+
+def test_compression_point_needs_rising_levels():
+    with pytest.raises(MeasureError):
+        measure.compression_point([-10, -20], [10, 9])
