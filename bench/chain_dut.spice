@@ -11,6 +11,3 @@ xdut rfin rfout vga_ctrl cal_busy
 + gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4
 + skew0 skew1 skew2 hold_a hold_b cmp_swap cmp_clk cmp_out vdd 0 kaibeam_rotator
 
-* The comparator's output latch has no reset, and the operating point lands on its balanced state,
-* which then resolves abruptly in a long transient. Start it from cmp_out low.
-.nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vdd}

@@ -1,10 +1,17 @@
 iq_trim_sweep: I to Q gain ratio against gain_trim at 2.45 GHz
+.include ../ip/vm_core.spice
 .param vdd=1.8
 .param icode=31 qcode=0 cmcode=13 trim=16
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-iibias vddb ibias 50u
+xbias ib_bal_i ib_bal_q ibias ib_vga ib_buf ib_det vddb 0 bias
+.include mirror_input.spice
+xload_bal_i ib_bal_i 0 mirror_input
+xload_bal_q ib_bal_q 0 mirror_input
+xload_vga ib_vga 0 mirror_input
+xload_buf ib_buf 0 mirror_input
+xload_det ib_det 0 mirror_input
 
 * BALUN OUTPUTS, 300 OHM A SIDE
 vsip sip 0 dc 0 ac 0.5

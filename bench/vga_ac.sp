@@ -14,11 +14,27 @@ xload_bal_q ib_bal_q 0 mirror_input
 xload_vm ib_vm 0 mirror_input
 xload_det ib_det 0 mirror_input
 
+* SOURCE WITH THE VECTOR MODULATOR OUTPUT IMPEDANCE
+vsp srcp 0 dc {vdd-0.3} ac 0.5
+vsn srcn 0 dc {vdd-0.3} ac 0.5 180
+rsp srcp vinp 200
+rsn srcn vinn 200
+
+* CONTROLS
+vctl ctl 0 {kctl*vdd}
+vcal cal 0 {kcal*vdd}
+
+* DEVICES UNDER TEST
+xvga vinp vinn outp outn ctl cal ib_vga vdd_vga 0 vga
+xbuf outp outn rfout ib_buf vdd_buf 0 out_buffer
+cpad rfout 0 150f
+rload rfout 0 50
+
 .control
 save all
 op
-let i_vga = -i(vsvga)
-let i_buf = -i(vsbuf)
+let i_vga = i(vsvga)
+let i_buf = i(vsbuf)
 ac lin 1 2.45e9 2.45e9
 let source = v(srcp) - v(srcn)
 let vin = v(vinp) - v(vinn)

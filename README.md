@@ -1,0 +1,77 @@
+# kaibeam-rotator
+
+kaibeam-rotator is the phase and gain element of one channel of a 2.3 to 2.5 GHz phased-array
+receive beamformer on SKY130. It turns the phase of its input through 64 states of 5.625 degrees,
+sets its gain over about 10 dB, and calibrates its own I/Q amplitude balance and quadrature skew
+at start-up. Every block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and
+res_high_po devices, simulated in ngspice. The only other elements are the four lumped coils of the
+hybrid (an inductance in series with its Q = 10 loss) and labelled wire-load estimates.
+
+```
+ rfin ─ hybrid ─ thru ─ balun_i ─┐                                   ┌─ out_buffer ─ rfout
+  50 Ω  (lumped,  cpl ── balun_q ─┤ vm_core: I and Q Gilbert cells, ├─ vga ┤  (50 Ω)
+        skew trim)               │ tail DACs, cm_dac, iq_trim      │  (triode    └─ env_det ─ sample_swap ─ strongarm ─ cmp_out
+        50 Ω iso                 └─────────────────────────────────┘   degeneration)
+ bias: constant-gm with start-up, 50 uA to every block
+ state[5:0] ─ kaibeam_decoder (SystemVerilog) ─ signs, 5-bit codes, cm_code
+```
+
+The hybrid splits the input into I and Q. Two CS/CG active baluns make them differential and
+feed a vector modulator whose I and Q cells are arrays of binary-weighted Gilbert slices. Each
+slice has its own gm pair, quad and tail leg, so the output amplitude is linear in the 5-bit code
+and the slice poles do not move with it. The quad gates set the sign. cm_dac tops the load current
+up to 44 units in every state, so the output common mode does not follow the state. A cascoded
+VGA with a triode nfet between its source nodes sets the gain, and source followers drive 50 ohm.
+The envelope detector, the sample-and-swap stage and the StrongARM comparator are the analog half
+of the calibration, which compares two states in both input orders so that the comparator offset
+cancels.
+
+## Results
+
+Every figure below is from the schematic. RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rfin, rfout | in, out | RF, 50 ohm, 2.3 to 2.5 GHz, 150 fF pads in every bench |
+| vga_ctrl | in | gain control, 0 to vdd, maximum gain at vdd; isolated by a transmission gate while cal_busy is high |
+| cal_busy | in | high during calibration: forces maximum gain whatever vga_ctrl is |
+| i_sign, i_code[4:0], q_sign, q_code[4:0], cm_code[3:0] | in | vector-modulator codes from the decoder |
+| gain_trim[4:0] | in | I/Q gain trim, 16 is nominal, about 0.1 dB of I/Q gain ratio a step |
+| skew[2:0] | in | quadrature skew trim, 4 is nominal, about 1.6 degrees a step at tt |
+| hold_a, hold_b, cmp_swap, cmp_clk | in | calibration strobes: sample C_A, sample C_B, swap the comparator inputs, compare on the rising edge |
+| cmp_out | out | comparator decision, 1 when the first input is higher |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The calibration logic that will drive these strobes is not built yet. Its cal_start input must be
+remembered when it rises during the 256-cycle wait after reset, so that the calibration starts
+when the wait ends instead of being lost.
+
+## Where things are
+
+| Folder | Contents |
+|---|---|
+| ip/ | one SPICE subcircuit a file; kaibeam_rotator.spice is the analog top |
+| rtl/ | kaibeam_decoder.sv, the combinational state decoder |
+| bench/ | ngspice decks, their post-processing and the command benches (chain_tran, calibration) |
+| tb/ | the decoder's table dump, which the build turns into the AC benches' code table |
+| signoff/ | kaibeam.toml, the copied limits, the benches and cells in parts/, and the pending list |
+| tests/ | pytest for the measurement code, and the planted faults in faults/ |
+| doc/ | design review, failure notes, plots |
+
+## Running it
+
+The project needs ngspice, Icarus Verilog, Python 3 with numpy, scikit-rf, matplotlib and pytest
+(see requirements.txt), the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this
+workplace. `signoff` simulates every bench at the corners of the specification and holds each
+figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the code table from the RTL, runs the typical benches (`signoff sim ... --corner tt`) and draws the plots in doc/ |
+| `make check` | what CI runs: build, pytest, then `signoff run` on each configuration in signoff/, and prints the pending list |
+| `.ci/run` | installs the Python packages into build/venv and runs `make check` |
+
+One bench at one corner while working: `signoff sim signoff/kaibeam.toml chain_ac --corner tt`.
