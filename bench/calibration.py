@@ -3,9 +3,6 @@
 Every ngspice run here simulates the same netlist in the same order, so each device keeps its
 mismatch draw from run to run.
 """
-
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -24,8 +21,8 @@ def control(points):
     """Control lines that run one AC point for each (state, trim, skew) and append its S21 to gains.txt."""
     lines = [".control", "set appendwrite", "set wr_singlescale", "set wr_vecnames"]
     for state, trim, skew in points:
-        lines += [f"alterparam state = {state}", f"alterparam trim = {trim}", f"alterparam skew = {skew}", "reset",
-                  CENTRE, "let s21 = v(rfout)", "wrdata gains.txt s21"]
+        lines += [f"alter vstate_select dc = {state}", f"alter vtrim_select dc = {trim}", f"alter vskew_select dc = {skew}",
+                  CENTRE, "let s21 = v(rfout)", "wrdata gains.txt s21", "destroy all"]
     return "\n".join(lines + [".endc"])
 
 
@@ -87,7 +84,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except (measure.MeasureError, spice_run.SimulationError, KeyError) as error:
-        sys.exit(f"calibration: {error}")
+    measure.run_script("calibration", main, (spice_run.SimulationError,))

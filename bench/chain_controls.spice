@@ -1,20 +1,26 @@
 * PHASE STATE, TRIMS AND GAIN
-.param state=0 skew=4 trim=16 gain_control=1 q_sign_forced=-1
+* Each setting is the DC value of a select source, so a sweep moves it with alter and no reset,
+* which in ngspice costs about 50 MB a time.
+.param state=0 skew=4 trim=16 gain_control=1
 .func bit(value, index) {floor(value/2**index) - 2*floor(value/2**(index+1))}
 
 vdd vdd 0 {vdd}
-vvga_ctrl vga_ctrl 0 {gain_control*vdd}
+vstate_select state_select 0 {state}
+vtrim_select trim_select 0 {trim}
+vskew_select skew_select 0 {skew}
+vgain_select gain_select 0 {gain_control}
+bvga_ctrl vga_ctrl 0 v = {vdd}*v(gain_select)
 vcal_busy cal_busy 0 0
 
 * TRIMS
-vgain_trim0 gain_trim0 0 {vdd*bit(trim, 0)}
-vgain_trim1 gain_trim1 0 {vdd*bit(trim, 1)}
-vgain_trim2 gain_trim2 0 {vdd*bit(trim, 2)}
-vgain_trim3 gain_trim3 0 {vdd*bit(trim, 3)}
-vgain_trim4 gain_trim4 0 {vdd*bit(trim, 4)}
-vskew0 skew0 0 {vdd*bit(skew, 0)}
-vskew1 skew1 0 {vdd*bit(skew, 1)}
-vskew2 skew2 0 {vdd*bit(skew, 2)}
+bgain_trim0 gain_trim0 0 v = {vdd}*bit(v(trim_select), 0)
+bgain_trim1 gain_trim1 0 v = {vdd}*bit(v(trim_select), 1)
+bgain_trim2 gain_trim2 0 v = {vdd}*bit(v(trim_select), 2)
+bgain_trim3 gain_trim3 0 v = {vdd}*bit(v(trim_select), 3)
+bgain_trim4 gain_trim4 0 v = {vdd}*bit(v(trim_select), 4)
+bskew0 skew0 0 v = {vdd}*bit(v(skew_select), 0)
+bskew1 skew1 0 v = {vdd}*bit(v(skew_select), 1)
+bskew2 skew2 0 v = {vdd}*bit(v(skew_select), 2)
 
 * CALIBRATION STROBES IDLE
 vhold_a hold_a 0 0

@@ -2,7 +2,6 @@
 
 import csv
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -32,14 +31,15 @@ def decoded_state(levels, vdd, lookup):
     return lookup.get((bits[0], i_code, bits[6], q_code), -1)
 
 
-def main(folder, vdd):
+def main(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
     # Icarus can't restart after ngspice's reset, so the AC runs and the transient are two decks.
     spice_run.run(folder, "chain_tran_ac", spice_run.body_of(ROOT / "bench/chain_tran_ac.sp"))
     spice_run.run(folder, "chain_tran", spice_run.body_of(ROOT / "bench/chain_tran.sp"))
     reference = [measure.complex_columns(block)[1][0][0]
                  for block in measure.read_wrdata(folder / "chain_tran_ac.txt", 3, blocks=len(SCHEDULE))]
-    (record,) = measure.read_wrdata(folder / "chain_tran_wave.txt", 15, blocks=1)
-    time, source, output, pins = record[:, 0], record[:, 1], record[:, 2], record[:, 3:]
+    (record,) = measure.read_wrdata(folder / "chain_tran_wave.txt", 16, blocks=1)
+    time, source, output, pins, vga_tail = record[:, 0], record[:, 1], record[:, 2], record[:, 3:15], record[:, 15]
     lookup = state_of_pins(ROOT / "build/gen/state_table.csv")
 
     gains, seen = [], []
@@ -62,9 +62,10 @@ def main(folder, vdd):
     print(f"distinct_states = {len(set(seen) - {-1})}")
     print(f"tran_s21_db = {measure.db(gains[0]):.3f}")
 
+    # VGA tail headroom in the last 5 ns after the 0 to 8 step
+    after_step = (time >= 2 * WINDOW_S - JUDGED_S) & (time <= 2 * WINDOW_S)
+    print(f"vga_tail_vds_mv = {1000 * vga_tail[after_step].min():.1f}")
+
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else ".")), float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    except (measure.MeasureError, spice_run.SimulationError, KeyError) as error:
-        sys.exit(f"chain_tran: {error}")
+    measure.run_script("chain_tran", main, (spice_run.SimulationError,))

@@ -14,10 +14,10 @@ set appendwrite
 set wr_singlescale
 set wr_vecnames
 foreach s 0 8 27 45
-  alterparam state = $s
-  reset
+  alter vstate_select dc = $s
   ac lin 1 2.45e9 2.45e9
   let s21 = v(rfout)
   wrdata chain_tran_ac.txt s21
+  destroy all
 end
 .endc

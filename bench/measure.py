@@ -203,3 +203,17 @@ def compression_point(levels_dbm, gains_db, drop_db=1.0):
             share = (drop_db - fall[index - 1]) / (fall[index] - fall[index - 1])
             return float(levels[index - 1] + share * (levels[index] - levels[index - 1]))
     return None
+
+
+# SCRIPT ENTRY
+
+def run_script(name, main, errors=()):
+    """Runs a bench script on its run folder; an unreadable input or a failed run exits non-zero."""
+    import os
+    import sys
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
+    try:
+        main(folder)
+    except (MeasureError, KeyError, *errors) as error:
+        sys.exit(f"{name}: {error}")

@@ -1,9 +1,5 @@
 """Input P1dB from the stepped-tone transient, printed as name = value."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 import measure
@@ -32,7 +28,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else ".")))
-    except measure.MeasureError as error:
-        sys.exit(f"p1db: {error}")
+    measure.run_script("p1db", main)

@@ -17,33 +17,32 @@ set wr_vecnames
 * maximum gain, every skew code
 foreach code 0 1 2 3 4 5 6 7
   foreach s 0 8 16 24 32 40 48 56
-    alterparam skew = $code
-    alterparam state = $s
-    reset
+    alter vskew_select dc = $code
+    alter vstate_select dc = $s
     ac lin 21 2.3e9 2.5e9
     let s11 = v(rfin) - 1
     let s21 = v(rfout)
     wrdata sparams_max.txt s11 s21
+    destroy all
   end
 end
 
 * minimum gain, mid skew code
 foreach s 0 8 16 24 32 40 48 56
-  alterparam skew = 4
-  alterparam state = $s
-  alterparam gain_control = 0
-  reset
+  alter vskew_select dc = 4
+  alter vstate_select dc = $s
+  alter vgain_select dc = 0
   ac lin 21 2.3e9 2.5e9
   let s11 = v(rfin) - 1
   let s21 = v(rfout)
   wrdata sparams_min.txt s11 s21
+  destroy all
 end
 
 * stage gains in state 0
-alterparam skew = 4
-alterparam state = 0
-alterparam gain_control = 1
-reset
+alter vskew_select dc = 4
+alter vstate_select dc = 0
+alter vgain_select dc = 1
 ac lin 1 2.45e9 2.45e9
 let hybrid = v(xdut.port_i)
 let balun = v(xdut.bal_ip) - v(xdut.bal_in)

@@ -1,9 +1,5 @@
 """S11, S21, gain range and phase drift from the sparams run, printed as name = value."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 import measure
@@ -51,7 +47,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else ".")))
-    except measure.MeasureError as error:
-        sys.exit(f"sparams: {error}")
+    measure.run_script("sparams", main)

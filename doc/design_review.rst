@@ -22,13 +22,13 @@ and the item stands in ``signoff/pending``.
        flow through the termination and the source, leaving the CS device off.
      - MIM DC block at each balun input, nfet sink under the CG source, res_high_po bias on the CS
        gate.
-     - ``balun_op`` prints the CS and CG currents and the termination current. STATUS_R1
+     - ``balun_op`` prints the CS and CG currents and the termination current. Run at every corner by ``signoff run``: CS over CG current 0.95 to 1.03 (row balun_current_balance), no current in the termination or the source at tt.
    * - R2
      - high
      - Gate-switched tail legs on one bias line: a large code step loads the line and it recovers
        too slowly for a 10 ns state window at ss_cold.
      - A low-impedance driver on the DAC bias line.
-     - ``tail_dac_step`` prints the 1 % settling time. STATUS_R2
+     - ``tail_dac_step`` prints the 1 % settling time. Run at every corner: 1.3 to 1.7 ns (row dac_settling). The bench still feeds the DAC reference and the gm bias from ideal sources (listed as pending).
    * - R3
      - high
      - A calibration started before the bias has settled, with no tone or at low gain, sees equal
@@ -44,13 +44,13 @@ and the item stands in ``signoff/pending``.
      - The decoder picks the idle cell's sign so that feedthrough adds equally to both compared
        states. The imbalance figure uses sign-differenced cell gains.
      - ``chain_ac`` prints S21 of state 0 with both idle Q signs; ``vm_codes`` prints the
-       feedthrough. STATUS_R4
+       feedthrough. Run at tt: the two idle Q signs give S21 of 3.263 and 3.265 dB, and the feedthrough is 77 dB below code 31, far less than the plan feared.
    * - R5
      - high
      - Registered codes allow only two code changes in 40 ns, and window 1 always matches itself.
      - Combinational decoder; each window is judged against the same deck's AC run of its state,
        and the bench prints the distinct states seen.
-     - ``chain_tran`` with the decoder in d_cosim. STATUS_R5
+     - ``chain_tran`` with the decoder in d_cosim. Run at every corner: 4 of 4 windows correct and 4 distinct states (row function_corners).
    * - R6
      - high
      - A drawn core would never see DRC, LVS or extraction in a configuration of kind models.
@@ -61,23 +61,23 @@ and the item stands in ``signoff/pending``.
      - One quad shared by all slices moves its source pole with the code, a phase error that no trim
        removes.
      - Each slice has its own quad, scaled with it.
-     - ``vm_codes`` prints gain and phase at codes 1, 3, 22 and 31. STATUS_R7
+     - ``vm_codes`` prints gain and phase at codes 1, 3, 22 and 31. Run at tt: codes 22, 3 and 1 lie within 0.3, 0.9 and 1.1 degrees of code 31.
    * - R8
      - medium
      - The VM output common mode steps with the code sum and eats the VGA tail headroom.
      - cm_dac tops the load current up to 44 units in every state.
-     - ``vm_codes`` prints the VM supply current in two states. STATUS_R8
+     - ``vm_codes`` prints the VM supply current in two states. Run at tt: 4.300 and 4.303 mA in states I31/Q0 and I22/Q22. ``chain_tran`` prints the VGA tail's Vds after the 0 to 8 step (vga_tail_vds_mv).
    * - R9
      - medium
      - MIM spread moves the hybrid centre by about 6 %, leaving little S11 margin at the band
        edges.
      - Pad absorbed into the port-1 capacitor, hybrid centred for the spread.
-     - ``sparams`` and ``frontend_ac`` print S11 at 2.3 and 2.5 GHz. STATUS_R9
+     - ``sparams`` and ``frontend_ac`` print S11 at 2.3 and 2.5 GHz. Run at every corner: worst S11 -10.7 dB at ss_cold, -15.3 dB at tt (row s11). The crossings are not run yet.
    * - R10
      - medium
      - The S21 budget summed to +0.5 dB, not 0, and lost more to RC poles and ss_hot.
      - Each stage budgeted with its load; more gain in the VM and VGA.
-     - ``sparams`` prints each stage's gain. STATUS_R10
+     - ``sparams`` prints each stage's gain. Run at every corner: worst S21 -3.1 dB at ss_hot (row s21_max_gain). At tt the stages give -5.5, +10.3, +2.0, +6.0 and -9.6 dB.
    * - R11
      - medium
      - The phase error terms are fixed per-state patterns, so an RSS understates their sum.
@@ -92,41 +92,41 @@ and the item stands in ``signoff/pending``.
      - medium
      - The skew step shrinks at ff_cold, so the range may not cover the quadrature spread there.
      - Range sized at the smallest step.
-     - ``frontend_ac`` prints the quadrature at every skew code. STATUS_R13
+     - ``frontend_ac`` prints the quadrature at every skew code. Run at tt, ss_hot and ff_cold: at ff_cold quadrature needs code 6.6 of 7, so no code is spare there (open).
    * - R14
      - medium
      - The skew bank also lowers its port's amplitude, which the first amplitude pass cannot see.
      - An amplitude refinement pass after the skew pass.
-     - ``calibration`` prints the imbalance after each pass. STATUS_R14
+     - ``calibration`` prints the imbalance after each pass. Run at every corner and on five mismatch samples at tt, with codes from transistor sweeps (the FSM is not built yet).
    * - R15
      - medium
      - Gain follows the reference current as about I^0.6, so a current-specified trim falls short.
      - iq_trim is specified in gain: 0.1 dB a step, at least 1.5 dB each way.
-     - ``iq_trim_sweep`` prints g_I/g_Q across the codes. STATUS_R15
+     - ``iq_trim_sweep`` prints g_I/g_Q across the codes. Run at tt: 0.118 dB a step, +1.77 and -1.88 dB at the ends. At ss_hot 0.101 dB a step.
    * - R16
      - medium
      - The VGA input capacitance follows the gain and moves the VM pole, so the phase drifts with
        gain.
      - A cascode on the VGA pair.
-     - ``vga_ac`` prints the VM-node phase at both ends of the range. STATUS_R16
+     - ``vga_ac`` prints the VM-node phase at both ends of the range. Run at tt: the VM node still moves 6.8 degrees over the range, because the cascode removes only the Miller part. The chain's drift is 3.1 to 6.3 degrees over the corners (stretch row vga_phase_drift, missed at ss_hot).
    * - R17
      - medium
      - The calibration bench and fault reruns were under-counted in the CI time.
      - Ten minutes booked for calibration; faults aim at short benches.
-     - CI wall time in each closing note. STATUS_R17
+     - CI wall time in each closing note. The CI wall time is recorded with each landing.
    * - C1
      - high
      - The pfet that forces maximum gain in calibration fights a user driver holding vga_ctrl at
        0 V, so the gain can stay 10 dB low and the search fails.
      - A transmission gate, off while cal_busy is high, separates the vga_ctrl pin from the
        triode gate, and the pfet pulls only the gate.
-     - ``vga_ac`` and ``det_cmp`` run with the pin driven to 0 V and cal_busy high. STATUS_C1
+     - ``vga_ac`` and ``det_cmp`` run with the pin driven to 0 V and cal_busy high. Run at every corner: the forced gain is within 0.001 dB of maximum gain (row calibration_gain_forced), and no current flows into the pin.
    * - C2
      - medium
      - S11 measured at the reset skew code hides a worse match at the code that calibration
        selects.
      - ``sparams`` takes S11 and S21 as the worst over all eight skew codes.
-     - ``sparams``. STATUS_C2
+     - ``sparams``. Run at every corner (rows s11 and s21_max_gain).
    * - C3
      - medium
      - A cal_start raised during the 256-cycle wait is lost, and neither cal_done nor cal_fail
