@@ -4,7 +4,7 @@ GEN := build/gen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db
 
-.PHONY: all build test check signoff characterise plots clean
+.PHONY: all build test check signoff characterise plots clean $(addprefix typical-,$(TYPICAL))
 
 all: characterise plots
 
@@ -34,10 +34,12 @@ signoff: build
 check: test signoff
 
 # TYPICAL CHARACTERISATION AND PLOTS
-characterise: build
-	set -e; for bench in $(TYPICAL); do $(SIGNOFF) sim signoff/kaibeam.toml $$bench --corner tt; done
+characterise: $(addprefix typical-,$(TYPICAL))
 
-plots:
+$(addprefix typical-,$(TYPICAL)): typical-%: build
+	$(SIGNOFF) sim signoff/kaibeam.toml $* --corner tt --samples 0
+
+plots: characterise
 	$(PYTHON) doc/plots.py build/signoff doc
 
 clean:

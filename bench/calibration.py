@@ -3,6 +3,7 @@
 Every ngspice run here simulates the same netlist in the same order, so each device keeps its
 mismatch draw from run to run.
 """
+
 from pathlib import Path
 
 import numpy as np

@@ -66,7 +66,7 @@ and the item stands in ``signoff/pending``.
      - medium
      - The VM output common mode steps with the code sum and eats the VGA tail headroom.
      - cm_dac tops the load current up to 44 units in every state.
-     - ``vm_codes`` prints the VM supply current in two states. Run at tt: 4.300 and 4.303 mA in states I31/Q0 and I22/Q22. ``chain_tran`` prints the VGA tail's Vds after the 0 to 8 step (vga_tail_vds_mv).
+     - ``vm_codes`` prints the VM supply current in two states. Run at tt: 4.300 and 4.303 mA in states I31/Q0 and I22/Q22. After the 0 to 8 step ``chain_tran`` finds the VGA tail node at 194 mV at tt and 121 mV at ss_cold, short of the 0.2 V planned (open).
    * - R9
      - medium
      - MIM spread moves the hybrid centre by about 6 %, leaving little S11 margin at the band

@@ -28,7 +28,36 @@ cancels.
 
 ## Results
 
-Every figure below is from the schematic. RESULTS_TABLE
+Every figure below is from the schematic. They come from one `signoff run signoff/kaibeam.toml` of this revision, at the
+four corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V,
+85 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and cap low), and on five fixed-seed
+mismatch samples at tt where the row asks for them. Nothing is drawn or extracted yet, and the
+real-number model does not exist yet, so no figure comes from either.
+
+| Row | Limit | tt | Worst of the corners | Bench |
+|---|---|---|---|---|
+| 64 states in order (AC, unwrapped) | 64 | 64 | tt only | chain_ac |
+| Four-state transient, windows correct | 4 | 4 | 4 at every corner | chain_tran |
+| RMS phase error after calibration | 4 deg | 0.44 deg | 0.67 deg (ss_cold), 1.06 deg (mismatch) | calibration |
+| RMS gain error after calibration | 0.8 dB | 0.067 dB | 0.096 dB (ss_cold), 0.12 dB (mismatch) | calibration |
+| I/Q imbalance after calibration | 0.3 dB | 0.036 dB | 0.106 dB (ss_cold), 0.034 dB (mismatch) | calibration |
+| I/Q imbalance before trim | printed | 0.036 dB | 0.275 dB (ff_cold) | calibration |
+| S21 at maximum gain, 2.45 GHz | -6 dB min | +2.7 dB | -3.1 dB (ss_hot) | sparams |
+| S11, 2.3 to 2.5 GHz, all skew codes | -10 dB max | -15.3 dB | -10.7 dB (ss_cold) | sparams |
+| VGA control range | 7 dB min | 9.4 dB | 7.3 dB (ss_hot) | sparams |
+| Phase drift over the VGA range (stretch) | 5 deg | 4.7 deg | 6.3 deg (ss_hot), missed | sparams |
+| 0.15 dB step resolved, offset cancelled | 1 | 1 | 1 at every corner; 2 of 5 mismatch samples | det_cmp |
+| Supply power | 60 mW | 54.7 mW | tt only | power |
+| Input P1dB at maximum gain (stretch) | -15 dBm min | -10.5 dBm | tt only | p1db |
+| Bias start-up after the supply ramp | 5 us | 0.96 us | 0.98 us (ss_hot) | startup |
+
+The calibration figures use trim codes from transistor sweeps of both trims that follow the
+passes of the calibration. The search on the real-number model, its cycle count and the model's
+agreement with the transistors are not built yet. Every row that is not met stands in
+`signoff/pending` with its reason.
+
+![Phase error and gain of the 64 states at tt](doc/chain_ac_tt.png)
+![S11 and S21 at tt](doc/sparams_tt.png)
 
 ## Ports
 
