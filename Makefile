@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 GEN := build/gen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db
+TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac
 
 .PHONY: all build test check signoff characterise plots clean $(addprefix typical-,$(TYPICAL))
 

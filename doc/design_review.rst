@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture plan was reviewed before any circuit was drawn, by reading and arithmetic alone.
-Each finding below names a case that breaks the plan, how bad it is, what we changed, and the bench
+Each finding below names a case that breaks the architecture plan, how bad it is, what we changed, and the bench
 that shows the fix. A second review of the plan added the cases C1 to C3. The status column says
 whether that bench has run on the schematic, and where; "open" means the part is not built yet
 and the item stands in ``signoff/pending``.
@@ -44,7 +44,7 @@ and the item stands in ``signoff/pending``.
      - The decoder picks the idle cell's sign so that feedthrough adds equally to both compared
        states. The imbalance figure uses sign-differenced cell gains.
      - ``chain_ac`` prints S21 of state 0 with both idle Q signs; ``vm_codes`` prints the
-       feedthrough. Run at tt: the two idle Q signs give S21 of 3.263 and 3.265 dB, and the feedthrough is 77 dB below code 31, far less than the plan feared.
+       feedthrough. Run at tt: the two idle Q signs give S21 of 3.263 and 3.265 dB, and the feedthrough is 77 dB below code 31, far below the architecture plan's estimate.
    * - R5
      - high
      - Registered codes allow only two code changes in 40 ns, and window 1 always matches itself.

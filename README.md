@@ -99,7 +99,7 @@ means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the code table from the RTL, runs the typical benches (`signoff sim ... --corner tt`) and draws the plots in doc/ |
+| `make -j8` | builds the code table from the RTL, runs every bench at tt (`signoff sim ... --corner tt`), the block benches that print the design review's figures included, and draws the plots in doc/ |
 | `make check` | what CI runs: build, pytest, then `signoff run` on each configuration in signoff/, and prints the pending list |
 | `.ci/run` | installs the Python packages into build/venv and runs `make check` |
 

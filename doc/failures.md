@@ -74,3 +74,10 @@ first cut was brought up at tt, with occasional runs at the other corners.
   decoder in d_cosim, and only when the 5 ps maximum step divided the 10 ns state windows, so that
   steps landed exactly on the digital events. A 4.7 ps maximum step and a 40.5 ns stop cleared it at
   tt. The same deck without d_cosim never failed.
+- **Calibration runs killed for memory.** Each `alterparam` and `reset` pair in a sweep leaked about
+  50 MB in ngspice, so a 64-point run grew to 3.5 GB, and nine corner and sample runs in parallel ran
+  out of memory. Every sweep now moves the DC value of a select source with `alter`, which needs no
+  reset, and the code and trim pins follow it through B-sources that read the decoder table.
+- **VGA tail short of headroom after a code step.** At ss_cold the VGA tail node sits at 121 mV in
+  the last 5 ns after the 0 to 8 step (194 mV at tt), against 0.2 V planned. It still passes every
+  row, and it stays in the pending list until the VGA bias is reworked.
