@@ -22,7 +22,7 @@ rsp srcp vinp 200
 rsn srcn vinn 200
 
 * CONTROLS
-* Both caps track during the lead-in, as in the idle state of the sequencer.
+* Both caps track during the first cycles, as in the idle state of the sequencer.
 vctl ctl 0 0
 vcal cal_src 0 {vdd}
 rcal cal_src cal 100

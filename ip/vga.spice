@@ -19,7 +19,7 @@ xrbn vbin gn vss sky130_fd_pr__res_high_po w=0.35 l=4.16
 * CASCODED PAIR
 xmip dp gp sp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=17.4 ps=21.4 $ 2.2 mA, gm near 18 mS
 xmin dn gn sn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=17.4 ps=21.4
-* Extra gate-drain feedthrough lags more at low gain, which cancels the lead of the source node and of the input node.
+* Extra gate-drain feedthrough lags more at low gain, which cancels the phase advance of the source node and of the input node.
 * The drift is cancelled from the driving source to the output, not at the input node alone.
 xcfp gp dp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 xcfn gn dn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
