@@ -1,6 +1,12 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
 GEN := build/gen
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+# The benches' post-processing runs `python3`, which must be the venv's.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac
 
@@ -8,15 +14,22 @@ TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac ba
 
 all: characterise plots
 
+# PYTHON PACKAGES
+# A venv under build/ keeps the packages away from HOME, which may be empty.
+$(VENV)/.installed: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
 # GENERATED FROM THE RTL
-build: $(GEN)/state_table.spice $(GEN)/state_table.csv $(GEN)/decoder_cosim.vvp
+build: $(VENV)/.installed $(GEN)/state_table.spice $(GEN)/state_table.csv $(GEN)/decoder_cosim.vvp
 
 $(GEN)/state_table.csv: rtl/kaibeam_decoder.sv tb/state_table_dump.sv
 	mkdir -p $(GEN)
 	iverilog -g2012 -Wall -o $(GEN)/state_table_dump.vvp $^
 	cd $(GEN) && vvp -n state_table_dump.vvp
 
-$(GEN)/state_table.spice: $(GEN)/state_table.csv bench/state_table.py
+$(GEN)/state_table.spice: $(GEN)/state_table.csv bench/state_table.py $(VENV)/.installed
 	$(PYTHON) bench/state_table.py $< $@
 
 $(GEN)/decoder_cosim.vvp: rtl/kaibeam_decoder.sv bench/decoder_cosim.sv
@@ -39,7 +52,7 @@ characterise: $(addprefix typical-,$(TYPICAL))
 $(addprefix typical-,$(TYPICAL)): typical-%: build
 	$(SIGNOFF) sim signoff/kaibeam.toml $* --corner tt --samples 0
 
-plots: characterise
+plots: characterise $(VENV)/.installed
 	$(PYTHON) doc/plots.py build/signoff doc
 
 clean:

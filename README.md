@@ -100,7 +100,7 @@ means that everything that failed stands in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make -j8` | builds the code table from the RTL, runs every bench at tt (`signoff sim ... --corner tt`), the block benches that print the design review's figures included, and draws the plots in doc/ |
-| `make check` | what CI runs: build, pytest, then `signoff run` on each configuration in signoff/, and prints the pending list |
-| `.ci/run` | installs the Python packages into build/venv and runs `make check` |
+| `make check` | what CI runs: installs the Python packages into build/venv, builds, runs pytest, then `signoff run` on each configuration in signoff/, and prints the pending list |
+| `.ci/run` | installs make if it is missing, checks for ngspice, Icarus and signoff, and runs `make check` |
 
 One bench at one corner while working: `signoff sim signoff/kaibeam.toml chain_ac --corner tt`.
