@@ -1,7 +1,10 @@
 # Design failures
 
 Each note gives what went wrong on the schematic, why, and what we changed. All were met while the
-first cut was brought up at tt, with occasional runs at the other corners.
+first cut was brought up at tt, with occasional runs at the other corners. The figures come from
+`signoff sim` runs of the block benches named in the design review (balun_op, frontend_ac,
+vm_codes, tail_dac_step, iq_trim_sweep, vga_ac, det_cmp) and from `signoff run
+signoff/kaibeam.toml`, all on the schematic.
 
 ## Front end
 
