@@ -1,6 +1,6 @@
 kaibeam-rotator chain for the calibration sweeps, driven by bench/calibration.py
 .include ../ip/kaibeam_rotator.spice
-.include ../ip/vm_core.spice
+.include ../ip/vector_modulator.spice
 .include ../build/gen/state_table.spice
 .include chain_controls.spice
 .include chain_codes.spice

@@ -1,6 +1,6 @@
 kaibeam-rotator chain transient through four phase states, codes from the decoder in d_cosim
 .include ../ip/kaibeam_rotator.spice
-.include ../ip/vm_core.spice
+.include ../ip/vector_modulator.spice
 .include chain_controls.spice
 
 * STATE SCHEDULE

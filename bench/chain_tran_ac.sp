@@ -1,6 +1,6 @@
 kaibeam-rotator chain AC of the four states that chain_tran steps through
 .include ../ip/kaibeam_rotator.spice
-.include ../ip/vm_core.spice
+.include ../ip/vector_modulator.spice
 .include ../build/gen/state_table.spice
 .include chain_controls.spice
 .include chain_codes.spice

@@ -1,5 +1,5 @@
 iq_trim_sweep: I to Q gain ratio against gain_trim at 2.45 GHz
-.include ../ip/vm_core.spice
+.include ../ip/vector_modulator.spice
 .param vdd=1.8
 .param icode=31 qcode=0 cmcode=13 trim=16
 
@@ -48,7 +48,7 @@ vgt4 gain_trim4 0 {vdd*floor(trim/16)}
 
 xvm ip in qp qn outp outn i_sign i_code0 i_code1 i_code2 i_code3 i_code4
 + q_sign q_code0 q_code1 q_code2 q_code3 q_code4 cm_code0 cm_code1 cm_code2 cm_code3
-+ gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 ibias vdd 0 vm_core
++ gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 ibias vdd 0 vector_modulator
 
 * VGA INPUT ESTIMATE
 cloadp outp 0 100f

@@ -24,7 +24,7 @@ xvm bal_ip bal_in bal_qn bal_qp vm_p vm_n
 + i_sign i_code0 i_code1 i_code2 i_code3 i_code4
 + q_sign q_code0 q_code1 q_code2 q_code3 q_code4
 + cm_code0 cm_code1 cm_code2 cm_code3
-+ gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 ib_vm vdd vss vm_core
++ gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 ib_vm vdd vss vector_modulator
 cw_vm_p vm_p vss 15f $ wire load estimate
 cw_vm_n vm_n vss 15f $ wire load estimate
 
