@@ -10,7 +10,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac
 
-.PHONY: all build test check signoff characterise plots clean $(addprefix typical-,$(TYPICAL))
+.PHONY: all build test check signoff characterise plots crossings clean $(addprefix typical-,$(TYPICAL))
 
 all: characterise plots
 
@@ -54,6 +54,10 @@ $(addprefix typical-,$(TYPICAL)): typical-%: build
 
 plots: characterise $(VENV)/.installed
 	$(PYTHON) doc/plots.py build/signoff doc
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+crossings: build
+	$(PYTHON) bench/crossings.py
 
 clean:
 	rm -rf build

@@ -67,8 +67,11 @@ def main(folder):
     points = [(state, trim, skew) for skew in range(SKEW_CODES) for state in (8, 24)]
     skew_compared = compared_db(simulate(folder, "skew", points).reshape(SKEW_CODES, 2))
     skew = int(np.argmin(np.abs(skew_compared)))
+    balance = measure.balance_code(skew_compared)
     print(f"skew_after_skew = {skew}")
     print(f"skew_difference_db = {skew_compared[skew]:.4f}")
+    print(f"skew_balance_code = {balance:.3f}")
+    print(f"skew_margin_codes = {measure.margin_codes(balance, SKEW_CODES):.3f}")
 
     # PASS 3: AMPLITUDE REFINEMENT
     near = [code for code in range(trim - REFINE_SPAN, trim + REFINE_SPAN + 1) if 0 <= code < TRIM_CODES]
@@ -82,6 +85,9 @@ def main(folder):
     print(f"rms_phase_error_deg = {measure.rms_phase_error(phases):.4f}")
     print(f"rms_gain_error_db = {measure.rms_gain_error(20 * np.log10(abs(gains))):.4f}")
     print(f"states_in_order_calibrated = {measure.states_in_order(phases)}")
+    smallest, largest = measure.step_extremes(phases)
+    print(f"step_min_deg = {smallest:.3f}")
+    print(f"step_max_deg = {largest:.3f}")
 
 
 if __name__ == "__main__":

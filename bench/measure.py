@@ -88,6 +88,12 @@ def states_in_order(phase_deg):
     return int(np.count_nonzero((advances >= 0.5 * STEP_DEG) & (advances <= 1.5 * STEP_DEG)))
 
 
+def step_extremes(phase_deg):
+    """Smallest and largest phase advance of the 64 steps, in degrees."""
+    advances = step_advances(phase_deg)
+    return float(advances.min()), float(advances.max())
+
+
 def unwrapped_phase(phase_deg):
     """Phase of each state unwrapped step by step against state 0."""
     phases = _phases(phase_deg)
@@ -127,6 +133,40 @@ def cell_gains(gain):
 def iq_imbalance_db(gain):
     g_i, g_q = cell_gains(gain)
     return abs(20 * math.log10(g_i / g_q))
+
+
+# TRIM SEARCHES
+
+def balance_code(compared_db):
+    """Fractional trim code at which the compared amplitude difference crosses zero.
+
+    The difference is taken as linear between neighbouring codes, and beyond the ends along the
+    nearest two, so a balance outside the range reads as a code below 0 or above the last one.
+    """
+    values = np.asarray(compared_db, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("a balance needs finite differences at two or more codes")
+    signs = np.sign(values)
+    if signs[0] == 0 or signs[-1] == 0 or signs[0] != signs[-1]:
+        for index in range(values.size - 1):
+            if values[index] == 0:
+                return float(index)
+            if signs[index] != signs[index + 1]:
+                return float(index + values[index] / (values[index] - values[index + 1]))
+        return float(values.size - 1)
+    if abs(values[0]) < abs(values[-1]):
+        first, second = 0, 1
+    else:
+        first, second = values.size - 2, values.size - 1
+    slope = values[second] - values[first]
+    if slope == 0:
+        raise MeasureError("the compared difference does not move with the code")
+    return float(first - values[first] / slope)
+
+
+def margin_codes(code, codes):
+    """Distance of a code to the nearer end of a range of `codes` codes."""
+    return float(min(code, codes - 1 - code))
 
 
 # S-PARAMETERS

@@ -195,3 +195,44 @@ def test_compression_point_interpolates():
 def test_compression_point_needs_rising_levels():
     with pytest.raises(MeasureError):
         measure.compression_point([-10, -20], [10, 9])
+
+
+# TRIM SEARCHES AND STEP EXTREMES
+
+def test_step_extremes_of_known_steps():
+    phases = measure.STEP_DEG * np.arange(64)
+    phases[21] -= 2.0
+    assert measure.step_extremes(phases) == pytest.approx((measure.STEP_DEG - 2.0, measure.STEP_DEG + 2.0))
+
+
+def test_step_extremes_of_a_reversed_step():
+    phases = measure.STEP_DEG * np.arange(64)
+    phases[10], phases[11] = phases[11], phases[10]
+    smallest, largest = measure.step_extremes(phases)
+    assert smallest == pytest.approx(-measure.STEP_DEG)
+    assert largest == pytest.approx(2 * measure.STEP_DEG)
+
+
+def test_balance_code_between_codes_in_both_senses():
+    rising = [-0.6, -0.4, -0.2, 0.1, 0.3, 0.5, 0.7, 0.9]
+    assert measure.balance_code(rising) == pytest.approx(2 + 0.2 / 0.3)
+    falling = [-value for value in rising]
+    assert measure.balance_code(falling) == pytest.approx(2 + 0.2 / 0.3)
+    assert measure.balance_code(rising[::-1]) == pytest.approx(7 - 2 - 0.2 / 0.3)
+
+
+def test_balance_code_outside_the_range():
+    assert measure.balance_code([0.3, 0.5, 0.7, 0.9]) == pytest.approx(-1.5)
+    assert measure.balance_code([-0.9, -0.7, -0.5, -0.3]) == pytest.approx(4.5)
+
+
+def test_margin_codes_reads_the_nearer_end():
+    assert measure.margin_codes(2.5, 8) == 2.5
+    assert measure.margin_codes(6.2, 8) == pytest.approx(0.8)
+    assert measure.margin_codes(-1.5, 8) == -1.5
+
+
+@pytest.mark.parametrize("bad", [[0.1], [0.1, float("nan")], [[0.1, 0.2]], [0.2, 0.2]])
+def test_balance_code_rejects_bad_input(bad):
+    with pytest.raises(MeasureError):
+        measure.balance_code(bad)
