@@ -42,6 +42,17 @@ signoff/kaibeam.toml`, all on the schematic.
   phase spread between codes 1 and 31. Switched nfet capacitors in each slice now hold the input
   capacitance constant, and the spread is 1.1 degrees.
 - **The 1 pF input coupling cap lost about 1 dB** against the gate load. It is now 1.8 pF.
+- **Calibrated steps out of order on mismatch samples.** On three of the five CI mismatch samples of
+  the first landing, 1 to 4 of the 64 calibrated steps fell outside half to one and a half nominal
+  steps, the shortest 1.8 degrees between states 21 and 22, where the I code crosses from 15 to 17. Each
+  bit's current was copied through one minimum-length diode (w = 4, l = 0.15) and two feed pfets,
+  and a DC mismatch run of the DAC alone (40 fixed seeds, tt) put the bit errors at 5 to 14 % and the
+  15 to 16 step at 1.0 to 1.6 LSB sigma. We moved the legs and diodes to a unit of four times the
+  area at the same W/L (w = 8, l = 0.3), gave bits 3 and 4 two and four diodes, and made the feed
+  pfets w = 64, l = 1.2. The same run gives 0.37 LSB sigma, and the calibration bench finds every
+  calibrated step between 3.3 and 6.7 degrees on the five samples at tt. A long diode of another
+  geometry would have cost no current, but its ratio to the legs moved by a factor of 8 for a
+  factor of 4 in width near weak inversion, so the diodes stay copies of the leg unit.
 - **iq_trim step short at ss_hot.** The gain goes as about I^0.7 here, and the range came out at
   +1.41 dB. The trim unit current was raised, giving 0.124 dB a step at tt and 0.101 dB at ss_hot.
 
