@@ -99,6 +99,25 @@ while code < 8
 end
 let step = (quad[7] - quad[0]) / 7
 echo skew_step_deg = $&step
+
+* BALANCING CODE
+* Interpolated where the quadrature crosses 90 degrees, or extrapolated past an end of the range.
+let balance = 7 * (90 - quad[0]) / (quad[7] - quad[0])
+let code = 0
+while code < 7
+  let below = quad[code] - 90
+  let above = quad[code + 1] - 90
+  if below * above le 0
+    let balance = code + below / (below - above)
+  end
+  let code = code + 1
+end
+let margin = balance
+if 7 - balance < margin
+  let margin = 7 - balance
+end
+echo skew_balance_code = $&balance
+echo skew_balance_margin_codes = $&margin
 echo iq_amp_db = $&iq_amp
 echo gain_i_db = $&gain_i
 echo gain_q_db = $&gain_q
