@@ -6,7 +6,7 @@ xppb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xppr vbin pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * One pair finger near the pair current density, so the pair source sits near the replica drop.
 xmrep vbin vbin vrep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrrep vrep vss vss sky130_fd_pr__res_high_po w=0.69 l=9.5 $ 3.5 kohm, tail headroom
+xrrep vrep vss vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 7.4 kohm, pair source near 0.35 V at ss_cold
 
 * INPUT COUPLING
 xcinp1 inp gp sky130_fd_pr__cap_mim_m3_1 w=25 l=20
@@ -19,13 +19,16 @@ xrbn vbin gn vss sky130_fd_pr__res_high_po w=0.35 l=4.16
 * CASCODED PAIR
 xmip dp gp sp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=17.4 ps=21.4 $ 2.2 mA, gm near 18 mS
 xmin dn gn sn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=17.4 ps=21.4
-* Extra gate-drain feedthrough lags more at low gain, which cancels the phase advance of the source node and of the input node.
-* The drift is cancelled from the driving source to the output, not at the input node alone.
-xcfp gp dp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xcfn gn dn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* Feedthrough from each gate to its cascode source lags more at low gain. It is sized in the chain
+* against the real vector-modulator output, whose node still leads about 4 degrees at low gain.
+* More of it costs S21 quickly (about 0.7 dB per 20 fF).
+xcfp gp dp sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
+xcfn gn dn sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
 * Cascode gates at vdd keep the pair drains fixed, so the pair Miller capacitance does not follow the gain.
-xmcp outn vdd dp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=23.2 ps=27.2 $ wide for a low gate-source drop
-xmcn outp vdd dn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=23.2 ps=27.2
+* Each cascode sits in its own isolated p-well tied to its source. Without body effect the pair
+* drains sit 90 mV higher, which the raised pair source needs at ss_cold.
+xmcp outn vdd dp dp sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=23.2 ps=27.2 $ wide for a low gate-source drop
+xmcn outp vdd dn dn sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=23.2 ps=27.2
 
 * LOADS
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.1 $ 190 ohm, keeps the buffer headroom at ss_cold
@@ -34,7 +37,7 @@ xrln vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.1
 * TAILS AND DEGENERATION
 xmtp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.25 nf=8 ad=12.8 as=12.8 pd=4.64 ps=14.3 $ 44 units, 2.2 mA
 xmtn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.25 nf=8 ad=12.8 as=12.8 pd=4.64 ps=14.3
-xmtri sp vctl sn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=11.6 ps=15.6 $ triode, sets the gain
+xmtri sp vctl sn vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=35 ad=20.3 as=20.3 pd=20.3 ps=24.3 $ triode, wide enough for 8 dB of range at ss_hot
 xrdeg sp sn vss sky130_fd_pr__res_high_po w=2.85 l=2.7 $ 450 ohm, bounds the range near 10 dB
 
 * GAIN CONTROL
