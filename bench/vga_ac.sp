@@ -15,10 +15,14 @@ xload_vm ib_vm 0 mirror_input
 xload_det ib_det 0 mirror_input
 
 * SOURCE WITH THE VECTOR MODULATOR OUTPUT IMPEDANCE
+* 150 ohm and 200 fF per side give the VM node the same drift over the gain range as the chain
+* does at tt (about 4 degrees).
 vsp srcp 0 dc {vdd-0.3} ac 0.5
 vsn srcn 0 dc {vdd-0.3} ac 0.5 180
-rsp srcp vinp 200
-rsn srcn vinn 200
+rsp srcp vinp 150
+rsn srcn vinn 150
+cvm_p vinp 0 200f
+cvm_n vinn 0 200f
 
 * CONTROLS
 vctl ctl 0 {kctl*vdd}
