@@ -1,9 +1,13 @@
-detector and comparator resolving a 0.15 dB step in both orders
-.param level=0.07 step=1.017419
+detector, preamplifier and comparator resolving a 0.15 dB step in both orders at three tone levels
+* chain_level is the VM output amplitude (differential peak) for the -20 dBm tone. det_cmp.py replaces
+* it with the figure of the corner's own chain AC run.
+.param chain_level=0.069
+.param step=1.017419
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vsdet vdd vdd_det 0
+vspre vdd vdd_pre 0
 
 * BIAS
 xbias ib_bal_i ib_bal_q ib_vm ib_vga ib_buf ib_det vdd 0 bias
@@ -13,28 +17,35 @@ xload_bal_q ib_bal_q 0 mirror_input
 xload_vm ib_vm 0 mirror_input
 
 * TONE
-* A is above B in the first decision and below it in the second, after seven cycles of lead-in.
-venv env 0 pwl(0 {level} 140n {level} 140.1n {level*step} 160n {level*step} 160.1n {level}
-+ 240n {level} 240.1n {level*step} 300n {level*step})
-bsp srcp 0 v = {vdd - 0.3} + 0.5*v(env)*sin(2*pi*2.45e9*time)
-bsn srcn 0 v = {vdd - 0.3} - 0.5*v(env)*sin(2*pi*2.45e9*time)
+* One idle cycle and one unjudged decision at the chain level bring the caps and the preamplifier
+* inputs to their working levels. Two decisions follow: A above B, then A below B. In cycles 3 and 4
+* the tone stays at state B, as the sequencer leaves it.
+vtarget target 0 {chain_level}
+vdrive drive 0 1
+venv env 0 pwl(0 1 100n 1 100.1n {step} 120n {step} 120.1n 1 200n 1 200.1n {step} 260n {step})
+bsp srcp_tone 0 v = {vdd - 0.3} + 0.5*v(drive)*v(env)*sin(2*pi*2.45e9*time)
+bsn srcn_tone 0 v = {vdd - 0.3} - 0.5*v(drive)*v(env)*sin(2*pi*2.45e9*time)
+vacp srcp srcp_tone dc 0 ac 0.5
+vacn srcn srcn_tone dc 0 ac 0.5 180
 rsp srcp vinp 200
 rsn srcn vinn 200
 
 * CONTROLS
-* Both caps track during the first cycles, as in the idle state of the sequencer.
 vctl ctl 0 0
 vcal cal_src 0 {vdd}
 rcal cal_src cal 100
-vha ha_src 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 220n 0 220.1n {vdd} 240n {vdd} 240.1n 0)
+vha ha_src 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0
++ 180n 0 180.1n {vdd} 200n {vdd} 200.1n 0)
 rha ha_src hold_a 100
-vhb hb_src 0 pwl(0 {vdd} 140n {vdd} 140.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0
-+ 240n 0 240.1n {vdd} 260n {vdd} 260.1n 0)
+vhb hb_src 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 120n 0 120.1n {vdd} 140n {vdd} 140.1n 0
++ 200n 0 200.1n {vdd} 220n {vdd} 220.1n 0)
 rhb hb_src hold_b 100
-vsw sw_src 0 pwl(0 0 200n 0 200.1n {vdd} 220n {vdd} 220.1n 0 280n 0 280.1n {vdd})
+vsw sw_src 0 pwl(0 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0
++ 240n 0 240.1n {vdd} 260n {vdd})
 rsw sw_src cmp_swap 100
-vck ck_src 0 pwl(0 0 190n 0 190.1n {vdd} 200n {vdd} 200.1n 0 210n 0 210.1n {vdd} 220n {vdd} 220.1n 0
-+ 270n 0 270.1n {vdd} 280n {vdd} 280.1n 0 290n 0 290.1n {vdd})
+vck ck_src 0 pwl(0 0 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0 90n 0 90.1n {vdd} 100n {vdd} 100.1n 0
++ 150n 0 150.1n {vdd} 160n {vdd} 160.1n 0 170n 0 170.1n {vdd} 180n {vdd} 180.1n 0
++ 230n 0 230.1n {vdd} 240n {vdd} 240.1n 0 250n 0 250.1n {vdd} 260n {vdd})
 rck ck_src cmp_clk 100
 
 * CHAIN
@@ -42,38 +53,60 @@ xvga vinp vinn outp outn ctl cal ib_vga vdd 0 vga
 xbuf outp outn rfout ib_buf vdd 0 out_buffer
 cpad rfout 0 150f
 rload rfout 0 50
-xdet outp outn vdet ib_det vdd_det 0 env_det
-xss vdet hold_a hold_b cmp_swap cmp_p cmp_n vdd 0 sample_swap
+xdet outp outn vdet hold_a hold_b cmp_swap cmp_clk ib_det vdd_det 0 env_det
+xss vdet hold_a hold_b cmp_swap cmp_clk pre_p pre_n vdd 0 sample_swap
+xpre pre_p pre_n cmp_p cmp_n ib_det vdd_pre 0 cmp_preamp
 xcmp cmp_p cmp_n cmp_clk cmp_out vdd 0 strongarm
 
 .control
-save v(cmp_out) v(vinp) v(vinn) v(vdet) v(xss.ca) v(xss.cb) v(vdd) i(vsdet)
-tran 10p 300n 0 20p
+* DRIVE FOR THE CHAIN LEVEL
+* The AC run gives the divider between the source and the VGA input, so the transient drives the VGA
+* input at the chain's own amplitude.
+op
+let target_v = v(target)
+ac lin 1 2.45e9 2.45e9
+let drive_gain = mag(v(vinp) - v(vinn))
+let drive_v = op1.target_v/drive_gain
+print drive_v
+set drive_value = "$&drive_v"
 
-* READINGS
-meas tran supply find v(vdd) at=1n
-meas tran i_det find i(vsdet) at=135n
-meas tran vin_pp pp v(vinp) from=130n to=140n
-meas tran first_d1 find v(cmp_out) at=199n
-meas tran first_d2 find v(cmp_out) at=219n
-meas tran second_d1 find v(cmp_out) at=279n
-meas tran second_d2 find v(cmp_out) at=299.5n
-meas tran first_a find v(xss.ca) at=185n
-meas tran first_b find v(xss.cb) at=185n
-meas tran second_a find v(xss.ca) at=265n
-meas tran second_b find v(xss.cb) at=265n
-
-* FIGURES
-let d1_first = first_d1 gt supply/2
-let d2_first = first_d2 gt supply/2
-let d1_second = second_d1 gt supply/2
-let d2_second = second_d2 gt supply/2
-let resolved = d1_first*(1 - d2_first)*(1 - d1_second)*d2_second
-let step_mv = 1000*(first_a - first_b)
-let step_second_mv = 1000*(second_a - second_b)
-let vin_peak_mv = 1000*vin_pp
-let i_det_ma = 1000*i_det
-print resolved step_mv step_second_mv d1_first d2_first d1_second d2_second vin_peak_mv i_det_ma
+save v(xdet.fs) v(xdet.o1a) v(xdet.o1b) v(xdet.ga) v(xdet.gb) v(vdd) v(cmp_out) v(vinp) v(vinn) v(vdet) v(xdet.filt) v(xdet.ref) v(xdet.sg) v(xss.ca1) v(xss.cb1) v(xss.ca2) v(xss.cb2)
++ v(pre_p) v(pre_n) v(cmp_p) v(cmp_n) v(xpre.tail) i(vsdet) i(vspre)
+* 3 dB below, at and 3 dB above the chain level
+foreach level_gain 0.707946 1 1.412538
+  let drive_now = $drive_value*$level_gain
+  alter vdrive dc = $&drive_now
+  tran 10p 260n 0 20p
+  let pre_diff = v(pre_p) - v(pre_n)
+  let out_diff = v(cmp_p) - v(cmp_n)
+  meas tran supply find v(vdd) at=1n
+  meas tran vin_pp pp v(vinp) from=90n to=100n
+  meas tran i_det find i(vsdet) at=95n
+  meas tran i_pre find i(vspre) at=95n
+  meas tran vdet_a find v(vdet) at=119.5n
+  meas tran gain_source find v(xdet.sg) at=119.5n
+  meas tran a1_first find v(xss.ca1) at=141n
+  meas tran b1_first find v(xss.cb1) at=141n
+  meas tran a2_first find v(xss.ca2) at=141n
+  meas tran b2_first find v(xss.cb2) at=141n
+  meas tran a1_second find v(xss.ca1) at=221n
+  meas tran b1_second find v(xss.cb1) at=221n
+  meas tran a2_second find v(xss.ca2) at=221n
+  meas tran b2_second find v(xss.cb2) at=221n
+  meas tran pre1_first find pre_diff at=149.9n
+  meas tran pre2_first find pre_diff at=169.9n
+  meas tran pre1_second find pre_diff at=229.9n
+  meas tran pre2_second find pre_diff at=249.9n
+  meas tran out1_first find out_diff at=149.9n
+  meas tran tail_first find v(xpre.tail) at=149.9n
+  meas tran d1_first find v(cmp_out) at=159.5n
+  meas tran d2_first find v(cmp_out) at=179.5n
+  meas tran d1_second find v(cmp_out) at=239.5n
+  meas tran d2_second find v(cmp_out) at=259.5n
+  echo "level $level_gain"
+  print supply vin_pp i_det i_pre vdet_a gain_source a1_first b1_first a2_first b2_first a1_second b1_second a2_second b2_second
+  print pre1_first pre2_first pre1_second pre2_second out1_first tail_first d1_first d2_first d1_second d2_second
+end
 .endc
 
 .end

@@ -1,9 +1,31 @@
-.subckt env_det inp inn vdet ibias vdd vss
+.subckt env_det inp inn vdet hold_a hold_b cmp_swap cmp_clk ibias vdd vss
 * BIAS
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.6 $ 50 uA, weak inversion
 
 xrdv1 vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kohm, cascode gate at vdd/2
 xrdv2 vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=54
+
+* CONTROL BUFFERS
+xiha1 han hold_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xiha2 han hold_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xihb1 hbn hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xihb2 hbn hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xisw1 swn cmp_swap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xisw2 swn cmp_swap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xick1 ckn cmp_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xick2 ckn cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* FREEZE
+* The gain stage is frozen from the order-2 comparator edge (cmp_clk and cmp_swap high) to the end of
+* cycle 2. The freeze thus starts 10 ns before state A is applied and never races the tone's change.
+xfz1 freeze han fz1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xfz2 fz1 hbn fz2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xfz3 fz2 ckn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xfz4 fz2 swn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xfz5 freeze han vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfz6 freeze hbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfz7 freeze ckn fz3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xfz8 fz3 swn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * INPUT COUPLING
 xcip inp gp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF
@@ -18,31 +40,52 @@ xrbn ibias gn vss sky130_fd_pr__res_high_po w=0.35 l=9.7
 xcsq sq vcas dsq vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.2
 xsqp dsq gp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.2 $ 6 uA
 xsqn dsq gn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.2
-xrsq vdd sq vss sky130_fd_pr__res_high_po w=0.35 l=51.8 $ 48 kohm, first filter pole
+xrsq vdd sq vss sky130_fd_pr__res_high_po w=0.35 l=40.5 $ 41 kohm, first filter pole
 xcfsq sq vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 25 fF, near 100 MHz with the drain capacitance
 
-* REFERENCE PAIR
-* Sized 1.2 times the square-law pair, so ref sits near filt at the calibration level and the gain stage stays linear.
-xcrf ref vcas dref vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.2
-xrfp dref ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=2 ad=6.96 as=6.96 pd=1.16 ps=25.2
-xrfn dref ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=2 ad=6.96 as=6.96 pd=1.16 ps=25.2
-xrref vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=51.8
-xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-
 * SECOND FILTER POLE
-xrf sq filt vss sky130_fd_pr__res_high_po w=0.35 l=7.49 $ 8 kohm, against the gain-stage gate and its Miller capacitance
+xrf sq filt vss sky130_fd_pr__res_high_po w=0.35 l=7.49 $ 8 kohm
 xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
-* DC GAIN STAGE
-* The tone pulls filt down, so the filt side drain rises with the tone amplitude.
-xga vdet filt sa vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=4 ad=11.6 as=11.6 pd=2.32 ps=22.3
-xgb db ref sb vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=4 ad=11.6 as=11.6 pd=2.32 ps=22.3
-xta sa ibias vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.25 nf=32 ad=92.8 as=92.8 pd=18.6 ps=39.2 $ 100 uA
-xtb sb ibias vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.25 nf=32 ad=92.8 as=92.8 pd=18.6 ps=39.2
-xrdg sa sb vss sky130_fd_pr__res_high_po w=2.85 l=0.88 $ 250 ohm, linear over the corner spread of the level
-xrla vdd vdet vss sky130_fd_pr__res_high_po w=0.69 l=10.6 $ 5.5 kohm
-xrlb vdd db vss sky130_fd_pr__res_high_po w=0.69 l=10.6
+* FOLLOWER
+* It charges the coupling cap quickly and leaves filt unloaded. Its body is tied to its source in an
+* isolated p-well, so filt can fall to 0.7 V at ff_cold with 3 dB more tone.
+xsf vdd filt fs fs sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
+xsk fs ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.6 $ 50 uA
+
+* AUTO-ZERO
+* Both first-stage gates sit at vb until the freeze and then float. The stages amplify only the change
+* of the tone since the freeze, whatever the level and the corner, and the release's injection and noise
+* settle before state A is sampled, so they land equally on both states.
+xrb1 vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=25 $ vb at 0.75 vdd
+xrb2 vb vss vss sky130_fd_pr__res_high_po w=0.35 l=75
+xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
+xcc fs ga sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+xcr gb vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ same node capacitance as ga, so the release injects alike
+xzap vb freeze ga vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vb is high enough for a pfet alone at every corner
+xzbp vb freeze gb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* FIRST GAIN STAGE
+* Eight times in differential, so the second stage needs no cascode against its Miller capacitance.
+xpa o1a ga s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
+xpb o1b gb s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
+xt1a s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=37.1 as=37.1 pd=9.28 ps=25.3 $ 40 uA
+xt1b s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=37.1 as=37.1 pd=9.28 ps=25.3
+xr1a vdd o1a vss sky130_fd_pr__res_high_po w=1.41 l=33.6 $ 8 kohm
+xr1b vdd o1b vss sky130_fd_pr__res_high_po w=1.41 l=33.6
+
+* SECOND GAIN STAGE
+* The tone pulls filt down and o1b down with it, so vdet rises with the tone amplitude. Its 2.5 kohm
+* loads charge two hold caps within a fifth of a cycle.
+xga vdet o1b sg vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=20.6 ps=20.6
+xgb db o1a sg vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=20.6 ps=20.6
+xta sg ibias vss vss sky130_fd_pr__nfet_01v8 w=576 l=0.25 nf=48 ad=167 as=167 pd=18.6 ps=39.2 $ 180 uA
+xtb sg ibias vss vss sky130_fd_pr__nfet_01v8 w=576 l=0.25 nf=48 ad=167 as=167 pd=18.6 ps=39.2
+xrla vdd vdet vss sky130_fd_pr__res_high_po w=1.41 l=9.66 $ 2.5 kohm, vdet near vdd - 0.45 V
+xrlb vdd db vss sky130_fd_pr__res_high_po w=1.41 l=9.66
 
 * WIRE LOADS
 cw_vdet vdet vss 10f $ wire load estimate
+cw_ga ga vss 5f $ wire load estimate
+cw_gb gb vss 5f $ wire load estimate
 .ends
