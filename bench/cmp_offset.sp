@@ -1,7 +1,7 @@
 input-referred offset of sample_swap, preamplifier and StrongARM from a slow ramp of the held difference
 * Each 80 ns decision holds A = vcm + d/2 and B = vcm - d/2, and d rises by one step a decision. The trip
 * point of each order is read from the count of decisions on either side of it.
-.param start=-3m step=0.15m count=41 vcm={vdd - 0.45}
+.param start=-4.5m step=0.15m vcm={vdd - 0.45}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -43,14 +43,14 @@ xcmp cmp_p cmp_n cmp_clk cmp_out vdd 0 strongarm
 
 .control
 save v(vdd) v(cmp_out) v(vdet) v(pre_p) v(pre_n)
-tran 50p 3280n 0 0.2n
+tran 50p 4880n 0 0.2n
 * Uniform 50 ps steps, so a decision is read by its index.
 linearize v(cmp_out) v(vdd)
 let supply = v(vdd)[0]
 let ones_order1 = 0
 let ones_order2 = 0
 let index = 0
-while index < 41
+while index < 61
   let order1 = v(cmp_out)[floor((index*80n + 59.5n)/50p)]
   let order2 = v(cmp_out)[floor((index*80n + 79.5n)/50p)]
   let ones_order1 = ones_order1 + (order1 gt supply/2)
@@ -62,8 +62,8 @@ end
 * Order 1 reads 1 once A - B passes its trip point. Order 2 presents B - A and reads 1 below its own trip,
 * which is negated so that both orders give the offset with the same sign. Their half difference is what
 * the two orders do not cancel.
-let offset_mv = 1000*(-3m + 0.15m*(41 - ones_order1) - 0.075m)
-let offset_order2_mv = -1000*(-3m + 0.15m*ones_order2 - 0.075m)
+let offset_mv = 1000*(-4.5m + 0.15m*(61 - ones_order1) - 0.075m)
+let offset_order2_mv = -1000*(-4.5m + 0.15m*ones_order2 - 0.075m)
 let offset_shared_mv = (offset_mv - offset_order2_mv)/2
 print offset_mv offset_order2_mv offset_shared_mv ones_order1 ones_order2
 .endc

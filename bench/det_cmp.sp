@@ -17,12 +17,12 @@ xload_bal_q ib_bal_q 0 mirror_input
 xload_vm ib_vm 0 mirror_input
 
 * TONE
-* One idle cycle and one unjudged decision at the chain level bring the caps and the preamplifier
+* Three idle cycles and one unjudged decision at the chain level bring the caps and the preamplifier
 * inputs to their working levels. Two decisions follow: A above B, then A below B. In cycles 3 and 4
 * the tone stays at state B, as the sequencer leaves it.
 vtarget target 0 {chain_level}
 vdrive drive 0 1
-venv env 0 pwl(0 1 100n 1 100.1n {step} 120n {step} 120.1n 1 200n 1 200.1n {step} 260n {step})
+venv env 0 pwl(0 1 140n 1 140.1n {step} 160n {step} 160.1n 1 240n 1 240.1n {step} 300n {step})
 bsp srcp_tone 0 v = {vdd - 0.3} + 0.5*v(drive)*v(env)*sin(2*pi*2.45e9*time)
 bsn srcn_tone 0 v = {vdd - 0.3} - 0.5*v(drive)*v(env)*sin(2*pi*2.45e9*time)
 vacp srcp srcp_tone dc 0 ac 0.5
@@ -34,18 +34,18 @@ rsn srcn vinn 200
 vctl ctl 0 0
 vcal cal_src 0 {vdd}
 rcal cal_src cal 100
-vha ha_src 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0
-+ 180n 0 180.1n {vdd} 200n {vdd} 200.1n 0)
+vha ha_src 0 pwl(0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0
++ 220n 0 220.1n {vdd} 240n {vdd} 240.1n 0)
 rha ha_src hold_a 100
-vhb hb_src 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 120n 0 120.1n {vdd} 140n {vdd} 140.1n 0
-+ 200n 0 200.1n {vdd} 220n {vdd} 220.1n 0)
+vhb hb_src 0 pwl(0 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0
++ 240n 0 240.1n {vdd} 260n {vdd} 260.1n 0)
 rhb hb_src hold_b 100
-vsw sw_src 0 pwl(0 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0
-+ 240n 0 240.1n {vdd} 260n {vdd})
+vsw sw_src 0 pwl(0 0 120n 0 120.1n {vdd} 140n {vdd} 140.1n 0 200n 0 200.1n {vdd} 220n {vdd} 220.1n 0
++ 280n 0 280.1n {vdd} 300n {vdd})
 rsw sw_src cmp_swap 100
-vck ck_src 0 pwl(0 0 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0 90n 0 90.1n {vdd} 100n {vdd} 100.1n 0
-+ 150n 0 150.1n {vdd} 160n {vdd} 160.1n 0 170n 0 170.1n {vdd} 180n {vdd} 180.1n 0
-+ 230n 0 230.1n {vdd} 240n {vdd} 240.1n 0 250n 0 250.1n {vdd} 260n {vdd})
+vck ck_src 0 pwl(0 0 110n 0 110.1n {vdd} 120n {vdd} 120.1n 0 130n 0 130.1n {vdd} 140n {vdd} 140.1n 0
++ 190n 0 190.1n {vdd} 200n {vdd} 200.1n 0 210n 0 210.1n {vdd} 220n {vdd} 220.1n 0
++ 270n 0 270.1n {vdd} 280n {vdd} 280.1n 0 290n 0 290.1n {vdd} 300n {vdd})
 rck ck_src cmp_clk 100
 
 * CHAIN
@@ -76,33 +76,33 @@ save v(xdet.fs) v(xdet.o1a) v(xdet.o1b) v(xdet.ga) v(xdet.gb) v(vdd) v(cmp_out) 
 foreach level_gain 0.707946 1 1.412538
   let drive_now = $drive_value*$level_gain
   alter vdrive dc = $&drive_now
-  tran 10p 260n 0 20p
+  tran 10p 300n 0 20p
   let pre_diff = v(pre_p) - v(pre_n)
   let out_diff = v(cmp_p) - v(cmp_n)
-  meas tran supply find v(vdd) at=1n
-  meas tran vin_pp pp v(vinp) from=90n to=100n
-  meas tran i_det find i(vsdet) at=95n
-  meas tran i_pre find i(vspre) at=95n
-  meas tran vdet_a find v(vdet) at=119.5n
-  meas tran gain_source find v(xdet.sg) at=119.5n
-  meas tran a1_first find v(xss.ca1) at=141n
-  meas tran b1_first find v(xss.cb1) at=141n
-  meas tran a2_first find v(xss.ca2) at=141n
-  meas tran b2_first find v(xss.cb2) at=141n
-  meas tran a1_second find v(xss.ca1) at=221n
-  meas tran b1_second find v(xss.cb1) at=221n
-  meas tran a2_second find v(xss.ca2) at=221n
-  meas tran b2_second find v(xss.cb2) at=221n
-  meas tran pre1_first find pre_diff at=149.9n
-  meas tran pre2_first find pre_diff at=169.9n
-  meas tran pre1_second find pre_diff at=229.9n
-  meas tran pre2_second find pre_diff at=249.9n
-  meas tran out1_first find out_diff at=149.9n
-  meas tran tail_first find v(xpre.tail) at=149.9n
-  meas tran d1_first find v(cmp_out) at=159.5n
-  meas tran d2_first find v(cmp_out) at=179.5n
-  meas tran d1_second find v(cmp_out) at=239.5n
-  meas tran d2_second find v(cmp_out) at=259.5n
+  meas tran supply find v(vdd) at=41n
+  meas tran vin_pp pp v(vinp) from=130n to=140n
+  meas tran i_det find i(vsdet) at=135n
+  meas tran i_pre find i(vspre) at=135n
+  meas tran vdet_a find v(vdet) at=159.5n
+  meas tran gain_source find v(xdet.sg) at=159.5n
+  meas tran a1_first find v(xss.ca1) at=181n
+  meas tran b1_first find v(xss.cb1) at=181n
+  meas tran a2_first find v(xss.ca2) at=181n
+  meas tran b2_first find v(xss.cb2) at=181n
+  meas tran a1_second find v(xss.ca1) at=261n
+  meas tran b1_second find v(xss.cb1) at=261n
+  meas tran a2_second find v(xss.ca2) at=261n
+  meas tran b2_second find v(xss.cb2) at=261n
+  meas tran pre1_first find pre_diff at=189.9n
+  meas tran pre2_first find pre_diff at=209.9n
+  meas tran pre1_second find pre_diff at=269.9n
+  meas tran pre2_second find pre_diff at=289.9n
+  meas tran out1_first find out_diff at=189.9n
+  meas tran tail_first find v(xpre.tail) at=189.9n
+  meas tran d1_first find v(cmp_out) at=199.5n
+  meas tran d2_first find v(cmp_out) at=219.5n
+  meas tran d1_second find v(cmp_out) at=279.5n
+  meas tran d2_second find v(cmp_out) at=299.5n
   echo "level $level_gain"
   print supply vin_pp i_det i_pre vdet_a gain_source a1_first b1_first a2_first b2_first a1_second b1_second a2_second b2_second
   print pre1_first pre2_first pre1_second pre2_second out1_first tail_first d1_first d2_first d1_second d2_second

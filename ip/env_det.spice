@@ -66,13 +66,13 @@ xzap vb freeze ga vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xzbp vb freeze gb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIRST GAIN STAGE
-* Eight times in differential, so the second stage needs no cascode against its Miller capacitance.
+* About twelve times in differential, so the second stage needs no cascode against its Miller capacitance.
 xpa o1a ga s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
 xpb o1b gb s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
 xt1a s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=37.1 as=37.1 pd=9.28 ps=25.3 $ 40 uA
 xt1b s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=37.1 as=37.1 pd=9.28 ps=25.3
-xr1a vdd o1a vss sky130_fd_pr__res_high_po w=1.41 l=33.6 $ 8 kohm
-xr1b vdd o1b vss sky130_fd_pr__res_high_po w=1.41 l=33.6
+xr1a vdd o1a vss sky130_fd_pr__res_high_po w=1.41 l=68.4 $ 16 kohm
+xr1b vdd o1b vss sky130_fd_pr__res_high_po w=1.41 l=68.4
 
 * SECOND GAIN STAGE
 * The tone pulls filt down and o1b down with it, so vdet rises with the tone amplitude. Its 2.5 kohm
