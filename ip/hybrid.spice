@@ -13,7 +13,7 @@ xc_main_in rfin vss sky130_fd_pr__cap_mim_m3_1 w=25.31 l=25.31 $ 1.45 pF less th
 xc_input_in rfin vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 $ 1.09 pF
 xc_main_thru thru vss sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58 $ 1.45 pF less the balun input and wire (0.95 pF)
 xc_side_thru thru vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 $ 1.09 pF
-xc_back_cpl cpl vss sky130_fd_pr__cap_mim_m3_1 w=11.36 l=11.36 $ also less the skew bank where tt balances
+xc_back_cpl cpl vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 $ also less the skew bank where tt balances
 xc_side_cpl cpl vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 $ 1.09 pF
 xc_back_iso isolated vss sky130_fd_pr__cap_mim_m3_1 w=27.04 l=27.04 $ largest single MIM, the rest moved to the other arm
 xc_input_iso isolated vss sky130_fd_pr__cap_mim_m3_1 w=22.86 l=22.86
