@@ -13,7 +13,7 @@ import spice_run
 
 ROOT = Path(__file__).resolve().parents[1]
 CENTRE = "ac lin 1 2.45e9 2.45e9"
-NOMINAL_TRIM, NOMINAL_SKEW = 16, 4
+NOMINAL_TRIM, NOMINAL_SKEW = 16, 3
 TRIM_CODES, SKEW_CODES = 32, 8
 REFINE_SPAN = 4
 

@@ -1,7 +1,7 @@
 * PHASE STATE, TRIMS AND GAIN
 * Each setting is the DC value of a select source, so a sweep moves it with alter and no reset,
 * which in ngspice costs about 50 MB a time.
-.param state=0 skew=4 trim=16 gain_control=1
+.param state=0 skew=3 trim=16 gain_control=1
 .func bit(value, index) {floor(value/2**index) - 2*floor(value/2**(index+1))}
 
 vdd vdd 0 {vdd}

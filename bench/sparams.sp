@@ -27,9 +27,9 @@ foreach code 0 1 2 3 4 5 6 7
   end
 end
 
-* minimum gain, mid skew code
+* minimum gain, skew code nearest the typical balance
 foreach s 0 8 16 24 32 40 48 56
-  alter vskew_select dc = 4
+  alter vskew_select dc = 3
   alter vstate_select dc = $s
   alter vgain_select dc = 0
   ac lin 21 2.3e9 2.5e9
@@ -40,7 +40,7 @@ foreach s 0 8 16 24 32 40 48 56
 end
 
 * stage gains in state 0
-alter vskew_select dc = 4
+alter vskew_select dc = 3
 alter vstate_select dc = 0
 alter vgain_select dc = 1
 ac lin 1 2.45e9 2.45e9
