@@ -1,7 +1,7 @@
 input-referred offset of sample_swap, preamplifier and StrongARM from a slow ramp of the held difference
 * Each 80 ns decision holds A = vcm + d/2 and B = vcm - d/2, and d rises by one step a decision. The trip
 * point of each order is read from the count of decisions on either side of it.
-.param start=-4.5m step=0.15m vcm={vdd - 0.45}
+.param start=-4.5m step=0.15m vcm={vdd - 0.27}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -19,11 +19,11 @@ vin_dc det_in 0 {vdd - 0.3}
 xdet det_in det_in det_out hold_a hold_b cmp_swap cmp_clk ib_det vdd 0 env_det
 
 * HELD DIFFERENCE
-* The 3 kohm source stands for the detector's output resistance.
+* The 1.5 kohm source stands for the detector's output resistance.
 vfirst first 0 pulse(0 1 0 0.1n 0.1n 19.9n 80n)
 vsecond second 0 pulse(0 1 20n 0.1n 0.1n 19.9n 80n)
 bdrive drive 0 v = {vcm} + 0.5*({start} + {step}*floor(time/80n))*(v(first) - v(second))
-rdrive drive vdet 3k
+rdrive drive vdet 1.5k
 
 * STROBES
 vha ha_src 0 pulse(0 {vdd} 0 0.1n 0.1n 19.9n 80n)

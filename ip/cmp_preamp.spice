@@ -6,7 +6,7 @@ xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.25 nf=24 ad=55.7 as=55.
 xrt tail vss vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 29 kohm, 20 uA at tt
 
 * INPUT PAIR
-xm1 d1 inp tail vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=8 ad=17.4 as=17.4 pd=17.4 ps=23.2 $ 60 um2, sigma 0.6 mV
+xm1 d1 inp tail vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=8 ad=17.4 as=17.4 pd=17.4 ps=23.2 $ 60 um2, sigma 0.65 mV
 xm2 d2 inn tail vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=8 ad=17.4 as=17.4 pd=17.4 ps=23.2
 
 * Cascodes at vdd keep the Miller capacitance off the hold caps.

@@ -16,16 +16,17 @@ xick1 ckn cmp_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xick2 ckn cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * FREEZE
-* The gain stage is frozen from the order-2 comparator edge (cmp_clk and cmp_swap high) to the end of
-* cycle 2. The freeze thus starts 10 ns before state A is applied and never races the tone's change.
-xfz1 freeze han fz1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xfz2 fz1 hbn fz2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xfz3 fz2 ckn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xfz4 fz2 swn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* The gain stage is frozen from the order-1 comparator edge (cmp_clk high in cycle 3) to the end of
+* cycle 2 of the next decision. Its release transient then decays for 40 ns before state A is sampled,
+* and the freeze never races the change to state A.
+xfz1 freeze han fz1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xfz2 fz1 hbn fz2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xfz3 fz2 swn fz3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xfz4 fz3 ckn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xfz5 freeze han vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfz6 freeze hbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfz7 freeze ckn fz3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xfz8 fz3 swn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xfz7 freeze swn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfz8 freeze ckn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * INPUT COUPLING
 xcip inp gp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF
@@ -75,14 +76,15 @@ xr1a vdd o1a vss sky130_fd_pr__res_high_po w=1.41 l=68.4 $ 16 kohm
 xr1b vdd o1b vss sky130_fd_pr__res_high_po w=1.41 l=68.4
 
 * SECOND GAIN STAGE
-* The tone pulls filt down and o1b down with it, so vdet rises with the tone amplitude. Its 2.5 kohm
-* loads charge two hold caps within a fifth of a cycle.
+* The tone pulls filt down and o1b down with it, so vdet rises with the tone amplitude. The low 1.5 kohm
+* loads charge two hold caps to 2 % of their last value within a cycle, so a decision keeps little of
+* the one before.
 xga vdet o1b sg vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=20.6 ps=20.6
 xgb db o1a sg vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=20.6 ps=20.6
 xta sg ibias vss vss sky130_fd_pr__nfet_01v8 w=576 l=0.25 nf=48 ad=167 as=167 pd=18.6 ps=39.2 $ 180 uA
 xtb sg ibias vss vss sky130_fd_pr__nfet_01v8 w=576 l=0.25 nf=48 ad=167 as=167 pd=18.6 ps=39.2
-xrla vdd vdet vss sky130_fd_pr__res_high_po w=1.41 l=9.66 $ 2.5 kohm, vdet near vdd - 0.45 V
-xrlb vdd db vss sky130_fd_pr__res_high_po w=1.41 l=9.66
+xrla vdd vdet vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kohm, vdet near vdd - 0.27 V
+xrlb vdd db vss sky130_fd_pr__res_high_po w=1.41 l=5.3
 
 * WIRE LOADS
 cw_vdet vdet vss 10f $ wire load estimate
