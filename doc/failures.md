@@ -95,3 +95,100 @@ signoff/kaibeam.toml`, all on the schematic.
 - **VGA tail short of headroom after a code step.** At ss_cold the VGA tail node sits at 121 mV in
   the last 5 ns after the 0 to 8 step (194 mV at tt), against 0.2 V planned. It still passes every
   row, and it stays in the pending list until the VGA bias is reworked.
+
+## Front end and VGA, second pass over the corners
+
+- **S11 of -10.7 dB at ss_cold.** The ring was centred at 2.435 GHz with 35.4 and 48.8 ohm arms, and
+  its -12 dB band is only about 21 % wide, so the cap-high corners pushed 2.5 GHz to the edge. Moving
+  the centre alone (2.46 to 2.48 GHz) reached no better than -11.4 dB over the corners and crossings
+  (frontend_ac by hand). We recentred at 2.50 GHz and raised the arms to 44 and 58.4 ohm. The balun
+  ports then match better, and their own capacitance, which does not follow the MIM spread, takes a
+  larger share of the port nodes. Worst S11 is now -12.8 dB at ss_cold (frontend_ac and sparams,
+  ss_cold), -13.0 dB at ss_hot and -18.1 dB at tt.
+- **No spare skew code at ff_cold.** With Q = 10 coils the ring's quadrature slopes by about
+  23 degrees per GHz at tt (a lossless ring stays within 2 degrees from 2.2 to 2.5 GHz), so the MIM
+  spread moves the quadrature by 3 to 4 degrees either way, and the step is smallest where it must
+  reach furthest (res and cap low). The skew unit went from 86 to 108 fF and the bank was recentred.
+  With tt at 3.35 the chain's own balance (45 against 135 degree amplitude, chain AC by hand) reached
+  5.97 at ff_cold on mismatch seed 1, because the I/Q cells add up to 0.45 code of skew. The bank
+  now balances tt at 3.24, since ff_cold sits 2.1 codes above tt and the cap-high corners only 1.6
+  below. The hybrid's balancing codes are 3.24 (tt), 1.74 (ss_cold), 1.71 (ss_hot) and 5.36
+  (ff_cold) in frontend_ac. The chain's balancing codes reach 5.86 at ff_cold (seed 1) and 1.33 at ss_hot (seed 2).
+- **VGA tail node at 121 mV in chain_tran at ss_cold.** The 0 to 8 step is not the cause: the VM
+  output common mode moves less than 2 mV between states 0, 8, 27 and 45 (operating points of the
+  chain at ss_cold and tt). The transient's operating point is taken with every decoder output at 0,
+  so the VM draws no current, and its output drops 183 mV at ss_cold (330 mV at tt) when the codes
+  arrive. The step passes the VGA input coupling, and the gate common mode returns through the bias
+  resistors and the replica's source resistor with a time constant near 45 ns, so the tail node was
+  still 80 mV low 15 to 20 ns later, on top of a pair source of only 209 mV at ss_cold. We raised the
+  replica source resistor from 3.5 to 7.4 kohm (pair source 345 mV at ss_cold) and put each cascode
+  in an isolated p-well tied to its source (pair drains 90 mV higher). chain_tran now prints 237 mV
+  at ss_cold and 332 mV at tt. An operating point with window 1's codes would remove the start-up
+  dip from the bench itself.
+- **VGA range of 7.3 dB at ss_hot.** The triode's on-resistance doubles at ss_hot, and a tail close
+  to triode shunted the source nodes. The triode went from 40 to 70 um, and the raised pair source
+  keeps the tails in saturation. The range is 9.2 dB at ss_hot (sparams).
+- **Phase drift of 6.3 degrees at ss_hot.** The gate-to-cascode feedthrough caps had been sized in
+  vga_ac against a 200 ohm source, where the VM node drifts 6.8 degrees, but in the chain it drifts
+  only 3.6, so the VGA's own lag at low gain overcorrected. We tried the cure at the cause first:
+  MIMs of about 75 fF from each gate to the opposite source hold the input capacitance, and the VM
+  node then drifts under 1.7 degrees, but the VGA itself gains 10 to 17 degrees of lead at low gain
+  and S21 drops 1.1 dB (chain AC at all four corners), so they were left out. The feedthrough caps
+  went from 88 to 68 fF, sized in the chain, which also returns about 0.7 dB of S21. vga_ac now drives
+  the VGA from 150 ohm and 200 fF per side, which reproduces the chain's node drift. The drift is
+  0.1 degrees at tt and 2.1 at ss_hot (sparams).
+
+## Calibration detection path, second revision
+
+- **A fixed detector reference cannot cover the tone's range.** At the chain's level for -20 dBm and
+  3 dB either side, the tone pulls filt down by 27 mV at ss_hot (-3 dB) and by 935 mV at ff_cold
+  (+3 dB), so any DC stage with a fixed reference saturates at one end or holds about 1 mV at the
+  other (scratch det_cmp at the four corners, first-cut env_det, levels from an AC run of the whole
+  chain). The gain stage is now auto-zeroed. Both first-stage gates are reset to vb outside the
+  decision and float from the order-1 edge of the previous decision to the end of cycle 2. The
+  stages then amplify only the change since the freeze, at any level.
+- **Reference held on filt slowed the detector.** Holding the reference gate on filt put its cap
+  behind the 48 kohm sq node (25 ns), and the floating gate followed the shared source through Cgs,
+  which cut the gain to about 2.4 (scratch det_cmp, ss_hot). A follower now isolates filt, and the
+  coupling cap sits at the follower's output.
+- **Reset switches dead at ss_cold.** With vb at 0.6 vdd both devices of the reset transmission gate
+  were off at ss_cold, so the auto-zero never settled and the held step fell as the tone rose
+  (1.8 mV at +3 dB, scratch det_cmp at ss_cold). vb is now 0.75 vdd, with pfet switches alone.
+- **The release raced the change to state A.** Releasing the freeze at the start of cycle 1, on the
+  same edge as the state change, lost about 17 % of A's step (scratch det_cmp, ss_hot). The freeze
+  now starts at the order-1 comparator edge of cycle 3, 30 ns before state A.
+- **Hold caps remember the previous decision.** With 3 kohm loads and two 1.15 pF caps the tracking
+  time constant was about 7 ns, so each held difference kept about 6 % of the previous one. The
+  second stage now has 1.5 kohm loads and the track switches are wider (about 2 %).
+- **First decision after power-up is wrong.** The caps and the preamplifier inputs start at the
+  operating point's floating levels. At ss_cold, order 1 saw 108 % of the held difference and
+  order 2 saw 75 % (scratch det_cmp). The bench now runs one unjudged decision in its lead-in. The
+  sequencer needs such a decision too.
+- **Slow detector settling gives unequal weights to A and B.** The sq pole, the 16 kohm first-stage
+  node and the cap tracking settle the chain to about 72 % in one cycle. A's step then reads 6.3 mV
+  and B's step 10.2 mV at ss_hot, -3 dB (signoff sim det_cmp --corner ss_hot). The decisions are
+  right, but the held step is set by the smaller value. Not fixed.
+- **Preamplifier gain spread.** With a mirror-only tail the gain ran from 7.6 (ss_cold, bias current
+  halved) to 10.4 (tt, ff_cold) in an AC run of the preamplifier. A resistor now carries part of the
+  tail current. det_cmp prints 8.0 to 9.3 at the -3 dB level.
+- **Offset larger than the pair predicts.** cmp_offset gives a sigma of 1.5 mV in order 1 and 1.14 mV
+  in order 2 (signoff sim cmp_offset --corner tt, five samples), against 0.65 mV for the 60 um2 pair.
+  Sample 4 holds a 2-sigma draw of the pair. There is also about 1.4 mV of order-dependent offset
+  that the two orders do not cancel. An 80 um2 pair with 1.4 pF caps dropped the hold transfer to
+  0.735 and lowered the held step at ss_hot, so it was not kept. Not fixed.
+- **Offset bench read no decisions.** `let x = a > b` in an ngspice control block redirects output
+  to a file named b. The bench uses `gt`.
+- **Narrow second stage misread at ff_cold.** Halving the second-stage pair (w=60) to speed the
+  16 kohm node raised the ss_hot step to 7.8 mV, but at ff_cold (chain level) decision 2 held
+  +145 mV instead of about -70 mV and misread (signoff sim det_cmp --corner ff_cold). Reverted to
+  w=120. The cause was not found.
+- **Hold transfer below 0.75.** With vdet at vdd - 0.27 V the preamplifier input capacitance grows,
+  so order 1 sees 0.69 (tt), 0.64 (ff_cold), 0.74 (ss_cold), 0.76 (ss_hot) and 0.68 (ss, -40 C,
+  1.62 V, res and cap low) of the held difference (det_cmp hold_transfer_min). Order 2 still
+  matches order 1 within 2 %. Larger caps slow the tracking. Not fixed.
+- **No operating point at ff_cold with the preamplifier.** Every AC point of the calibration bench at
+  ff_cold failed dynamic gmin, true gmin and source stepping and fell back to a transient operating
+  point, so the run did not finish in 30 minutes (signoff sim calibration --corner ff_cold). Swapping
+  blocks back to the first cut one at a time in a scratch deck at ff_cold pointed at the preamplifier's
+  cascodes, whose gates sit at vdd with the body at vss. With each cascode in an isolated p-well tied
+  to its source, true gmin stepping converges again, as in the first cut.
