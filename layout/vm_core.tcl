@@ -1,0 +1,535 @@
+# Magic script that draws vm_core with the kit's device generators and straight wires.
+
+# DRAWING HELPERS
+proc um {value} { format %.3fum $value }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Vertical m2 line, 0.26 um wide
+proc vline {x y1 y2} { rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# m2 line from a device pin to a track, with the via onto the track
+proc drop {x y_pin y_track} {
+    vline $x $y_pin $y_track
+    via2 $x $y_track
+}
+
+proc place {cell x y {orient 0}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make
+}
+
+# p substrate tap strip, stacked up to a metal3 vss track
+proc ptap {x1 x2 yc} {
+    rect psubdiff $x1 [expr {$yc - 0.4}] $x2 [expr {$yc + 0.4}]
+    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$yc - 0.25}] [expr {$x2 - 0.2}] [expr {$yc + 0.25}]
+    rect locali [expr {$x1 + 0.1}] [expr {$yc - 0.3}] [expr {$x2 - 0.1}] [expr {$yc + 0.3}]
+    rect viali [expr {$x1 + 0.3}] [expr {$yc - 0.2}] [expr {$x2 - 0.3}] [expr {$yc + 0.2}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$yc - 0.4}] [expr {$x2 - 0.1}] [expr {$yc + 0.4}]
+    rect via1 [expr {$x1 + 0.3}] [expr {$yc - 0.13}] [expr {$x2 - 0.3}] [expr {$yc + 0.13}]
+    rect metal2 [expr {$x1 + 0.1}] [expr {$yc - 0.3}] [expr {$x2 - 0.1}] [expr {$yc + 0.3}]
+    rect via2 [expr {$x1 + 0.3}] [expr {$yc - 0.14}] [expr {$x2 - 0.3}] [expr {$yc + 0.14}]
+}
+
+# n well tap strip, stacked up to metal2
+proc ntap {x1 x2 yc} {
+    rect nsubdiff $x1 [expr {$yc - 0.4}] $x2 [expr {$yc + 0.4}]
+    rect nsubdiffcont [expr {$x1 + 0.2}] [expr {$yc - 0.25}] [expr {$x2 - 0.2}] [expr {$yc + 0.25}]
+    rect locali [expr {$x1 + 0.1}] [expr {$yc - 0.3}] [expr {$x2 - 0.1}] [expr {$yc + 0.3}]
+    rect viali [expr {$x1 + 0.3}] [expr {$yc - 0.2}] [expr {$x2 - 0.3}] [expr {$yc + 0.2}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$yc - 0.4}] [expr {$x2 - 0.1}] [expr {$yc + 0.4}]
+    rect via1 [expr {$x1 + 0.3}] [expr {$yc - 0.13}] [expr {$x2 - 0.3}] [expr {$yc + 0.13}]
+    rect metal2 [expr {$x1 + 0.1}] [expr {$yc - 0.3}] [expr {$x2 - 0.1}] [expr {$yc + 0.3}]
+}
+
+# DEVICE PROTOTYPES
+# Generated once, then placed as instances of the same cell
+load vm_proto -force
+set prototypes {
+    gm   nfet {w 1 l 0.15 nf 2}
+    leg  nfet {w 4 l 0.3 nf 2}
+    cap  nfet {w 1.8 l 0.15 nf 1}
+    half nfet {w 2 l 0.15 nf 1}
+    pref pfet {w 16 l 1.2 nf 4}
+    pcm  pfet {w 4 l 0.3 nf 4}
+}
+set offset 0
+foreach {kind device parameters} $prototypes {
+    box [um $offset] 0 [um $offset] 0
+    magic::gencell sky130::sky130_fd_pr__${device}_01v8 proto_$kind {*}$parameters guard 0
+    set def($kind) [instance list celldef proto_$kind]
+    incr offset 20
+}
+box [um $offset] 0 [um $offset] 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 proto_res l 2.25 guard 0
+set def(res) [instance list celldef proto_res]
+
+# ROW GEOMETRY
+# Column frame of the I row, y growing away from the output tracks
+set pitch 7.6
+set y_outp 0.7
+set y_outn 1.9
+set y_quad 4.0
+set y_sign_b 5.8
+set y_sign 6.8
+set y_gm 8.6
+set y_inp 10.5
+set y_inn 11.4
+set y_vcas 12.3
+set y_drain(3) 13.2
+set y_drain(4) 14.1
+set y_cap 16.2
+for {set bit 0} {$bit < 5} {incr bit} {
+    set y_on($bit) [expr {18.5 + 0.9 * $bit}]
+    set y_gate($bit) [expr {28.5 + 0.9 * $bit}]
+}
+set y_leg 25.0
+set y_vss_leg 25.65
+set y_vss_top 33.7
+set y_cm_vcas 5.8
+set y_cm_vss 6.8
+for {set bit 0} {$bit < 4} {incr bit} { set y_cm_gate($bit) [expr {10.5 + 0.9 * $bit}] }
+
+# UNIT MACROS
+# Two-finger gm unit. The poly bridge joins the two gates, whose contacts alternate ends.
+# Source on an m2 bar above the centre, drain via below it, gate via on the top contact.
+proc gm_unit {x y} {
+    place $::def(gm) $x $y
+    rect poly [expr {$x - 0.315}] [expr {$y + 0.61}] [expr {$x + 0.075}] [expr {$y + 0.76}]
+    via1 [expr {$x - 0.48}] [expr {$y + 0.26}]
+    via1 [expr {$x + 0.48}] [expr {$y + 0.26}]
+    rect metal2 [expr {$x - 0.61}] [expr {$y + 0.1}] [expr {$x + 0.61}] [expr {$y + 0.42}]
+    via1 $x [expr {$y - 0.26}]
+    rect metal1 [expr {$x + 0.095}] [expr {$y + 0.66}] [expr {$x + 0.385}] [expr {$y + 0.98}]
+    via1 [expr {$x + 0.24}] [expr {$y + 0.82}]
+    rect metal1 [expr {$x - 0.385}] [expr {$y - 0.98}] [expr {$x - 0.095}] [expr {$y - 0.66}]
+}
+
+# Tail leg unit: source bar above the centre, drain via below, gate strap over the top contacts
+proc leg_unit {x y} {
+    place $::def(leg) $x $y
+    via1 [expr {$x - 0.59}] [expr {$y + 0.65}]
+    via1 [expr {$x + 0.59}] [expr {$y + 0.65}]
+    rect metal2 [expr {$x - 0.72}] [expr {$y + 0.45}] [expr {$x + 0.72}] [expr {$y + 0.85}]
+    via1 $x [expr {$y - 1.0}]
+    rect metal1 [expr {$x - 0.44}] [expr {$y + 2.16}] [expr {$x + 0.44}] [expr {$y + 2.5}]
+    via1 $x [expr {$y + 2.33}]
+    rect metal1 [expr {$x - 0.44}] [expr {$y - 2.5}] [expr {$x + 0.44}] [expr {$y - 2.16}]
+}
+
+# Input capacitance holder: drain and source are both the on net, so m1 joins them
+proc cap_unit {x y} {
+    place $::def(cap) $x $y
+    rect metal1 [expr {$x - 0.335}] [expr {$y - 0.3}] [expr {$x + 0.335}] [expr {$y + 0.3}]
+    via1 $x $y
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 1.38}] [expr {$x + 0.145}] [expr {$y - 1.06}]
+    via1 $x [expr {$y - 1.22}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y + 1.06}] [expr {$x + 0.145}] [expr {$y + 1.38}]
+}
+
+# Common-mode half unit: drain via on the left strip, source via on the right, gate via on top
+proc half_unit {x y} {
+    place $::def(half) $x $y
+    via1 [expr {$x - 0.22}] [expr {$y - 0.5}]
+    via1 [expr {$x + 0.22}] [expr {$y - 0.5}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y + 1.16}] [expr {$x + 0.145}] [expr {$y + 1.48}]
+    via1 $x [expr {$y + 1.32}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 1.48}] [expr {$x + 0.145}] [expr {$y - 1.16}]
+}
+
+proc column_tap {} {
+    ptap 0.4 [expr {$::pitch - 0.4}] $::y_vss_top
+}
+
+# COLUMN CELLS
+# Gilbert slice of one bit: sign quad, gm pair, capacitance holders and its own tail leg
+proc slice_column {bit} {
+    global y_outp y_outn y_quad y_sign y_sign_b y_gm y_inp y_inn y_cap y_on y_leg y_vss_leg y_gate
+    load vm_slice$bit -force
+    foreach {x out sign} [list 1.1 $y_outp $y_sign_b 2.9 $y_outn $y_sign 4.7 $y_outn $y_sign_b 6.5 $y_outp $y_sign] {
+        gm_unit $x $y_quad
+        drop $x [expr {$y_quad - 0.26}] $out
+        drop [expr {$x + 0.24}] [expr {$y_quad + 0.82}] $sign
+    }
+    rect metal2 0.49 [expr {$y_quad + 0.1}] 3.51 [expr {$y_quad + 0.42}]
+    rect metal2 4.09 [expr {$y_quad + 0.1}] 7.11 [expr {$y_quad + 0.42}]
+
+    foreach {x in} [list 2.2 $y_inp 5.8 $y_inn] {
+        gm_unit $x $y_gm
+        vline $x [expr {$y_quad + 0.1}] [expr {$y_gm - 0.26}]
+        drop [expr {$x + 0.24}] [expr {$y_gm + 0.82}] $in
+    }
+    rect metal2 1.59 [expr {$y_gm + 0.1}] 6.41 [expr {$y_gm + 0.42}]
+
+    foreach {x in} [list 1.2 $y_inp 6.8 $y_inn] {
+        cap_unit $x $y_cap
+        drop $x [expr {$y_cap - 1.22}] $in
+        drop $x $y_cap $y_on($bit)
+    }
+
+    leg_unit 4.0 $y_leg
+    vline 4.0 [expr {$y_gm + 0.1}] [expr {$y_leg - 1.0}]
+    via2 4.0 $y_vss_leg
+    drop 4.0 [expr {$y_leg + 2.33}] $y_gate($bit)
+    column_tap
+}
+
+# Bit diode of the tail DAC in the leg position, with its two cascodes in the gm positions
+proc diode_column {bit} {
+    global y_gm y_vcas y_drain y_leg y_vss_leg y_gate
+    load vm_diode$bit -force
+    foreach x {2.2 5.8} {
+        gm_unit $x $y_gm
+        vline $x 7.15 [expr {$y_gm - 0.26}]
+        drop [expr {$x + 0.24}] [expr {$y_gm + 0.82}] $y_vcas
+    }
+    rect metal2 1.59 [expr {$y_gm + 0.1}] 6.41 [expr {$y_gm + 0.42}]
+    rect metal2 0.37 7.15 5.93 7.45
+    drop 0.5 7.15 $y_gate($bit)
+
+    leg_unit 4.0 $y_leg
+    vline 4.0 [expr {$y_gm + 0.1}] [expr {$y_leg - 1.0}]
+    if {$bit >= 3} { via2 4.0 $y_drain($bit) }
+    via2 4.0 $y_vss_leg
+    drop 4.0 [expr {$y_leg + 2.33}] $y_gate($bit)
+    column_tap
+}
+
+# Dummy leg at an array end, every terminal on vss
+proc dummy_column {} {
+    global y_leg y_vss_leg
+    load vm_dummy -force
+    leg_unit 4.0 $y_leg
+    vline 4.0 [expr {$y_leg - 1.16}] [expr {$y_leg + 2.49}]
+    via2 4.0 $y_vss_leg
+    column_tap
+}
+
+# Common-mode leg and its cascode top, one output side
+proc cm_pair {ox bit out} {
+    global y_quad y_gm y_cm_vcas y_cm_vss y_cm_gate
+    set x [expr {$ox + 1.1}]
+    gm_unit $x $y_quad
+    drop $x [expr {$y_quad - 0.26}] $out
+    drop [expr {$x + 0.24}] [expr {$y_quad + 0.82}] $y_cm_vcas
+    set x [expr {$ox + 1.0}]
+    half_unit $x $y_gm
+    vline [expr {$x - 0.22}] [expr {$y_quad + 0.1}] [expr {$y_gm - 0.34}]
+    drop [expr {$x + 0.22}] [expr {$y_gm - 0.66}] $y_cm_vss
+    drop $x [expr {$y_gm + 1.32}] $y_cm_gate($bit)
+}
+
+# Common-mode bit diode and its cascode; the cascode drain goes round on the west or east side
+proc cm_diode {ox bit side} {
+    global y_quad y_gm y_cm_vcas y_cm_vss y_cm_gate
+    set x [expr {$ox + 1.1}]
+    gm_unit $x $y_quad
+    drop [expr {$x + 0.24}] [expr {$y_quad + 0.82}] $y_cm_vcas
+    if {$side eq "west"} { set route [expr {$ox + 0.2}] } else { set route [expr {$ox + 2.0}] }
+    vline $x 2.6 [expr {$y_quad - 0.26}]
+    rect metal2 [expr {min($route, $x) - 0.13}] 2.6 [expr {max($route, $x) + 0.13}] 2.9
+    drop $route 2.6 $y_cm_gate($bit)
+    set x [expr {$ox + 1.0}]
+    half_unit $x $y_gm
+    vline [expr {$x - 0.22}] [expr {$y_quad + 0.1}] [expr {$y_gm - 0.34}]
+    drop [expr {$x + 0.22}] [expr {$y_gm - 0.66}] $y_cm_vss
+    drop $x [expr {$y_gm + 1.32}] $y_cm_gate($bit)
+}
+
+proc cm_column {bit pairs} {
+    global y_outp y_outn
+    load vm_cm$bit -force
+    set ox 0
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        cm_pair $ox $bit $y_outp
+        cm_pair [expr {$ox + 1.8}] $bit $y_outn
+        set ox [expr {$ox + 3.6}]
+    }
+    column_tap
+}
+
+proc cm_diode_columns {} {
+    global y_quad
+    load vm_cmdiode_a -force
+    cm_diode 0 3 west
+    cm_diode 1.8 3 east
+    rect metal2 0.49 [expr {$y_quad + 0.1}] 3.51 [expr {$y_quad + 0.42}]
+    cm_diode 5.4 2 west
+    column_tap
+    load vm_cmdiode_b -force
+    cm_diode 0 0 west
+    cm_diode 3.6 1 west
+    column_tap
+}
+
+for {set bit 0} {$bit < 5} {incr bit} {
+    slice_column $bit
+    diode_column $bit
+}
+dummy_column
+cm_column 0 1
+cm_column 1 2
+cm_column 2 2
+cm_column 3 2
+cm_diode_columns
+
+# ARRAY ORDER
+# Forty units a DAC, symmetric about the centre where the counts allow. s is a slice, d a bit diode.
+set half_order {s4 s3 d4 s4 s2 s4 d3 s3 s4 s1 s4 d4 s3 s2 s4 s3 s4 s4 d1 s0}
+set other_half {d0 d2 s4 s4 s3 s4 s2 s3 d4 s4 s1 s4 s3 d3 s4 s2 s4 d4 s3 s4}
+set order [concat dummy dummy $half_order $other_half dummy dummy]
+
+# Pfet order of a tail DAC: reference in the middle, feeds mirrored about it, a dummy at each end
+set pfet_half {f1 f4 f3 f2 f4 f0 f4 f3 f4 r}
+set pfet_order [concat dummy $pfet_half [lreverse $pfet_half] dummy]
+
+set x_gap [expr {[llength $order] * $pitch}]
+set x_cm [expr {$x_gap + 8.0}]
+set cm_i {vm_cm3 vm_cm3 vm_cm2 vm_cm1 vm_cmdiode_a}
+set cm_q {vm_cm3 vm_cm3 vm_cm2 vm_cm0 vm_cmdiode_b}
+set x_cm_end [expr {$x_cm + 5 * $pitch}]
+set x_load [expr {$x_cm_end + 2.0}]
+set x_end [expr {$x_load + 20.0}]
+
+# Pfet rows
+set y_feed0 35.5
+set y_pref 49.0
+set y_pcm 45.0
+set y_iref 58.5
+set y_vdd 59.5
+set y_ntap 60.7
+
+# TOP CELL
+load vm_core -force
+
+# Both rows; the Q row is the I row mirrored about the output tracks
+foreach {side sign orient} {i 1 0 q -1 v} {
+    set column 0
+    foreach unit $order {
+        switch -glob $unit {
+            dummy { set cell vm_dummy }
+            s* { set cell vm_slice[string index $unit 1] }
+            d* { set cell vm_diode[string index $unit 1] }
+        }
+        place $cell [expr {$column * $pitch}] 0 $orient
+        incr column
+    }
+    set column 0
+    foreach cell [set cm_$side] {
+        place $cell [expr {$x_cm + $column * $pitch}] 0 $orient
+        incr column
+    }
+}
+
+# Row tracks, drawn in the I frame and mirrored for Q
+proc track {sign y half x1 x2 {name ""}} {
+    set y [expr {$sign * $y}]
+    rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    if {$name ne ""} {
+        label_port $name metal3 $x1 [expr {$y - $half}] [expr {$x1 + 2.0}] [expr {$y + $half}]
+    }
+}
+
+foreach {side sign in_p in_n} {i 1 gip gin q -1 gqp gqn} {
+    track $sign $y_outp 0.4 0 [expr {$x_load + 8.0}]
+    track $sign $y_outn 0.4 0 [expr {$x_load + 17.0}]
+    track $sign $y_sign_b 0.3 0 $x_gap ${side}_straight
+    track $sign $y_sign 0.3 0 $x_gap ${side}_cross
+    track $sign $y_inp 0.25 0 $x_gap $in_p
+    track $sign $y_inn 0.25 0 $x_gap $in_n
+    track $sign $y_vcas 0.25 0 [expr {$x_gap + 1.7}]
+    track $sign $y_drain(3) 0.25 0 $x_gap
+    track $sign $y_drain(4) 0.25 0 $x_gap
+    for {set bit 0} {$bit < 5} {incr bit} {
+        track $sign $y_on($bit) 0.25 0 $x_gap ${side}_on$bit
+        track $sign $y_gate($bit) 0.25 0 $x_gap ${side}_gate$bit
+    }
+    track $sign $y_vss_leg 0.35 0 $x_cm_end
+    track $sign $y_vss_top 0.5 0 $x_cm_end
+    track $sign $y_cm_vcas 0.3 [expr {$x_gap + 1.3}] $x_cm_end
+    track $sign $y_cm_vss 0.3 [expr {$x_gap + 2.3}] $x_cm_end
+    for {set bit 0} {$bit < 4} {incr bit} {
+        track $sign $y_cm_gate($bit) 0.25 [expr {$x_gap + 3.3 + $bit}] $x_cm_end
+    }
+}
+
+# GAP BETWEEN THE ARRAYS AND THE CM DAC
+# Metal4 risers join the I and Q copies of the shared nets
+proc riser {x ys} {
+    set low [expr {-[lindex [lsort -real $ys] end]}]
+    set high [lindex [lsort -real $ys] end]
+    rect metal4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+    foreach y $ys {
+        via3 $x $y
+        via3 $x [expr {-$y}]
+    }
+}
+riser [expr {$x_gap + 1.5}] [list $y_vcas $y_cm_vcas]
+riser [expr {$x_gap + 2.5}] [list $y_cm_vss $y_vss_leg $y_vss_top]
+for {set bit 0} {$bit < 4} {incr bit} {
+    riser [expr {$x_gap + 3.5 + $bit}] [list $y_cm_gate($bit)]
+}
+label_port vcas metal4 [expr {$x_gap + 1.3}] -1.0 [expr {$x_gap + 1.7}] 1.0
+label_port vss metal3 0 [expr {$y_vss_top - 0.5}] 2.0 [expr {$y_vss_top + 0.5}]
+for {set bit 0} {$bit < 4} {incr bit} {
+    set x [expr {$x_gap + 3.5 + $bit}]
+    label_port cm_gate$bit metal4 [expr {$x - 0.2}] -1.0 [expr {$x + 0.2}] 1.0
+}
+
+# PFET ROWS
+# Sources on an m2 bar at the top, drains on one at the bottom, gates strapped on m1
+proc pfet {kind x y sign role feed_y} {
+    global y_iref y_vdd y_ntap
+    if {$kind eq "pref"} {
+        set strip 1.49; set half 8.0; set pad 8.205
+    } else {
+        set strip 0.59; set half 2.0; set pad 2.205
+    }
+    place $::def($kind) $x $y
+    set y_source [expr {$y + $sign * ($half - 0.6)}]
+    set y_drain [expr {$y - $sign * ($half - 0.6)}]
+    foreach k {-2 0 2} { via1 [expr {$x + $k * $strip}] $y_source }
+    foreach k {-1 1} { via1 [expr {$x + $k * $strip}] $y_drain }
+    rect metal2 [expr {$x - 2 * $strip - 0.13}] [expr {$y_source - 0.16}] [expr {$x + 2 * $strip + 0.13}] [expr {$y_source + 0.16}]
+    rect metal2 [expr {$x - $strip - 0.13}] [expr {$y_drain - 0.16}] [expr {$x + $strip + 0.13}] [expr {$y_drain + 0.16}]
+    set strap [expr {2 * $strip - 0.165}]
+    rect metal1 [expr {$x - $strap}] [expr {$y + $sign * $pad}] [expr {$x + $strap}] [expr {$y + $sign * ($pad + 0.4)}]
+    rect metal1 [expr {$x - $strap}] [expr {$y - $sign * $pad}] [expr {$x + $strap}] [expr {$y - $sign * ($pad + 0.4)}]
+    set y_gate [expr {$y + $sign * ($pad + 0.24)}]
+    via1 $x $y_gate
+    drop [expr {$x - 2 * $strip}] $y_source [expr {$sign * $y_vdd}]
+    switch $role {
+        dummy {
+            vline $x $y_drain $y_gate
+            vline [expr {$x - 2 * $strip}] $y_source [expr {$sign * $y_ntap}]
+        }
+        ref {
+            drop $x $y_gate [expr {$sign * $y_iref}]
+            via2 $x $y_drain
+            rect metal3 [expr {$x - 0.2}] $y_drain [expr {$x + 0.2}] [expr {$sign * $y_iref}]
+        }
+        feed {
+            drop $x $y_gate [expr {$sign * $y_iref}]
+            drop $x $y_drain $feed_y
+        }
+    }
+}
+
+set x_pfet [expr {($x_gap - [llength $pfet_order] * $pitch) / 2.0 + $pitch / 2.0}]
+set x_pfet_end [expr {$x_pfet + ([llength $pfet_order] - 1) * $pitch}]
+foreach {side sign} {i 1 q -1} {
+    set column 0
+    foreach unit $pfet_order {
+        set x [expr {$x_pfet + $column * $pitch}]
+        switch -glob $unit {
+            dummy { pfet pref $x [expr {$sign * $y_pref}] $sign dummy 0 }
+            r { pfet pref $x [expr {$sign * $y_pref}] $sign ref 0 }
+            f* {
+                set bit [string index $unit 1]
+                pfet pref $x [expr {$sign * $y_pref}] $sign feed [expr {$sign * ($y_feed0 + 0.9 * $bit)}]
+            }
+        }
+        incr column
+    }
+    set x1 [expr {$x_pfet - 3.8}]
+    set x2 [expr {$x_pfet_end + 3.8}]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        track $sign [expr {$y_feed0 + 0.9 * $bit}] 0.25 $x1 $x2 ${side}_feed$bit
+    }
+    track $sign $y_iref 0.25 $x1 $x2 iref_$side
+    rect nwell $x1 [expr {$sign * ($y_pref - 8.6)}] $x2 [expr {$sign * ($y_ntap + 0.7)}]
+    ntap [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] [expr {$sign * $y_ntap}]
+}
+
+# Common-mode DAC pfets above the I row's cm columns
+set cm_pfets {dummy f3 f1 r f0 r f2 f3 dummy}
+set x_pcm [expr {$x_cm + 2.0}]
+set column 0
+foreach unit $cm_pfets {
+    set x [expr {$x_pcm + $column * 3.8}]
+    switch -glob $unit {
+        dummy { pfet pcm $x $y_pcm 1 dummy 0 }
+        r { pfet pcm $x $y_pcm 1 ref 0 }
+        f* { pfet pcm $x $y_pcm 1 feed [expr {$y_feed0 + 0.9 * [string index $unit 1]}] }
+    }
+    incr column
+}
+set x1 [expr {$x_pcm - 2.0}]
+set x2 [expr {$x_pcm + 8 * 3.8 + 2.0}]
+for {set bit 0} {$bit < 4} {incr bit} {
+    track 1 [expr {$y_feed0 + 0.9 * $bit}] 0.25 $x1 $x2 cm_feed$bit
+}
+track 1 $y_iref 0.25 $x1 $x2 iref_cm
+rect nwell $x1 [expr {$y_pcm - 2.6}] $x2 [expr {$y_ntap + 0.7}]
+ntap [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $y_ntap
+
+# SUPPLY
+# vdd tracks over both pfet rows, tied to the n well taps and joined by a riser at the right end
+foreach sign {1 -1} {
+    track $sign $y_vdd 0.4 [expr {$x_pfet - 3.8}] $x_end
+}
+riser [expr {$x_end - 1.0}] [list $y_vdd]
+label_port vdd metal3 [expr {$x_end - 4.0}] [expr {$y_vdd - 0.4}] [expr {$x_end - 2.0}] [expr {$y_vdd + 0.4}]
+
+# LOAD
+# Four 400 ohm strips above the output tracks, vdd at the top end
+set y_res 8.0
+foreach {column out} [list 0 $y_outp 1 $y_outp 2 $y_outn 3 $y_outn] {
+    set x [expr {$x_load + 3.0 + 4.5 * $column}]
+    place $def(res) $x $y_res
+    via1 $x [expr {$y_res - 2.1}]
+    via1 $x [expr {$y_res + 2.1}]
+    drop $x [expr {$y_res - 2.1}] $out
+    drop $x [expr {$y_res + 2.1}] $y_vdd
+}
+
+# Output tracks of the two rows joined at the load
+foreach {x y} [list [expr {$x_load - 0.5}] $y_outp [expr {$x_load + 0.5}] $y_outn] {
+    vline $x [expr {-$y}] $y
+    via2 $x $y
+    via2 $x [expr {-$y}]
+}
+label_port outp metal3 [expr {$x_load - 2.5}] [expr {$y_outp - 0.4}] [expr {$x_load - 0.5}] [expr {$y_outp + 0.4}]
+label_port outn metal3 [expr {$x_load - 2.5}] [expr {$y_outn - 0.4}] [expr {$x_load - 0.5}] [expr {$y_outn + 0.4}]
+
+# OUTPUT
+select top cell
+drc catchup
+drc check
+set errors [drc listall why]
+puts "DRC_COUNT [llength $errors]"
+foreach {why boxes} $errors { puts "DRC: $why [llength $boxes] [lrange $boxes 0 2]" }
+cellname delete vm_proto
+writeall force
+gds write vm_core.gds
+quit -noprompt
