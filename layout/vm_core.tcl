@@ -61,6 +61,15 @@ proc ptap {x1 x2 yc} {
     rect via2 [expr {$x1 + 0.3}] [expr {$yc - 0.14}] [expr {$x2 - 0.3}] [expr {$yc + 0.14}]
 }
 
+# Tap strip that stops at metal1, for rows crossed by m2 lines
+proc tap_m1 {diff contact x1 x2 yc} {
+    rect $diff $x1 [expr {$yc - 0.35}] $x2 [expr {$yc + 0.35}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$yc - 0.2}] [expr {$x2 - 0.2}] [expr {$yc + 0.2}]
+    rect locali $x1 [expr {$yc - 0.3}] $x2 [expr {$yc + 0.3}]
+    rect viali [expr {$x1 + 0.3}] [expr {$yc - 0.15}] [expr {$x2 - 0.3}] [expr {$yc + 0.15}]
+    rect metal1 $x1 [expr {$yc - 0.35}] $x2 [expr {$yc + 0.35}]
+}
+
 # n well tap strip, stacked up to metal2
 proc ntap {x1 x2 yc} {
     rect nsubdiff $x1 [expr {$yc - 0.4}] $x2 [expr {$yc + 0.4}]
@@ -116,6 +125,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 set y_leg 25.0
 set y_vss_leg 25.65
 set y_vss_top 33.7
+set y_tap_low 6.3
 set y_cm_vcas 5.8
 set y_cm_vss 6.8
 for {set bit 0} {$bit < 4} {incr bit} { set y_cm_gate($bit) [expr {10.5 + 0.9 * $bit}] }
@@ -167,8 +177,11 @@ proc half_unit {x y} {
     rect metal1 [expr {$x - 0.145}] [expr {$y - 1.48}] [expr {$x + 0.145}] [expr {$y - 1.16}]
 }
 
+# Two substrate tap strips a column keep every n diffusion within the latch-up distance.
+# The lower one runs through the sign tracks and joins its neighbours into one strip a row.
 proc column_tap {} {
     ptap 0.4 [expr {$::pitch - 0.4}] $::y_vss_top
+    tap_m1 psubdiff psubdiffcont 0 $::pitch $::y_tap_low
 }
 
 # COLUMN CELLS
@@ -328,6 +341,8 @@ set y_pcm 45.0
 set y_iref 58.5
 set y_vdd 59.5
 set y_ntap 60.7
+set y_ntap_low(pref) 39.7
+set y_ntap_low(pcm) 41.4
 
 # TOP CELL
 load vm_core -force
@@ -374,13 +389,27 @@ foreach {side sign in_p in_n} {i 1 gip gin q -1 gqp gqn} {
         track $sign $y_on($bit) 0.25 0 $x_gap ${side}_on$bit
         track $sign $y_gate($bit) 0.25 0 $x_gap ${side}_gate$bit
     }
-    track $sign $y_vss_leg 0.35 0 $x_cm_end
-    track $sign $y_vss_top 0.5 0 $x_cm_end
+    track $sign $y_vss_leg 0.35 -1.0 $x_cm_end
+    track $sign $y_vss_top 0.5 -1.0 $x_cm_end
     track $sign $y_cm_vcas 0.3 [expr {$x_gap + 1.3}] $x_cm_end
     track $sign $y_cm_vss 0.3 [expr {$x_gap + 2.3}] $x_cm_end
     for {set bit 0} {$bit < 4} {incr bit} {
         track $sign $y_cm_gate($bit) 0.25 [expr {$x_gap + 3.3 + $bit}] $x_cm_end
     }
+}
+
+# Lower tap strips of both rows, carried through the gap and tied to vss at the left end and in the gap
+foreach sign {1 -1} {
+    set y [expr {$sign * $y_tap_low}]
+    tap_m1 psubdiff psubdiffcont -1.4 0 $y
+    tap_m1 psubdiff psubdiffcont $x_gap $x_cm $y
+    via1 -0.7 $y
+    vline -0.7 $y [expr {$sign * $y_vss_top}]
+    via2 -0.7 [expr {$sign * $y_vss_leg}]
+    via2 -0.7 [expr {$sign * $y_vss_top}]
+    set x [expr {$x_gap + 2.5}]
+    via1 $x $y
+    drop $x $y [expr {$sign * $y_cm_vss}]
 }
 
 # GAP BETWEEN THE ARRAYS AND THE CM DAC
@@ -409,7 +438,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 # PFET ROWS
 # Sources on an m2 bar at the top, drains on one at the bottom, gates strapped on m1
 proc pfet {kind x y sign role feed_y} {
-    global y_iref y_vdd y_ntap
+    global y_iref y_vdd y_ntap y_ntap_low
     if {$kind eq "pref"} {
         set strip 1.49; set half 8.0; set pad 8.205
     } else {
@@ -430,7 +459,9 @@ proc pfet {kind x y sign role feed_y} {
     drop [expr {$x - 2 * $strip}] $y_source [expr {$sign * $y_vdd}]
     switch $role {
         dummy {
-            vline $x $y_drain $y_gate
+            set y_low [expr {$sign * $y_ntap_low($kind)}]
+            vline $x $y_low $y_gate
+            via1 $x $y_low
             vline [expr {$x - 2 * $strip}] $y_source [expr {$sign * $y_ntap}]
         }
         ref {
@@ -467,8 +498,9 @@ foreach {side sign} {i 1 q -1} {
         track $sign [expr {$y_feed0 + 0.9 * $bit}] 0.25 $x1 $x2 ${side}_feed$bit
     }
     track $sign $y_iref 0.25 $x1 $x2 iref_$side
-    rect nwell $x1 [expr {$sign * ($y_pref - 8.6)}] $x2 [expr {$sign * ($y_ntap + 0.7)}]
+    rect nwell $x1 [expr {$sign * ($y_ntap_low(pref) - 0.7)}] $x2 [expr {$sign * ($y_ntap + 0.7)}]
     ntap [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] [expr {$sign * $y_ntap}]
+    tap_m1 nsubdiff nsubdiffcont [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] [expr {$sign * $y_ntap_low(pref)}]
 }
 
 # Common-mode DAC pfets above the I row's cm columns
@@ -490,8 +522,9 @@ for {set bit 0} {$bit < 4} {incr bit} {
     track 1 [expr {$y_feed0 + 0.9 * $bit}] 0.25 $x1 $x2 cm_feed$bit
 }
 track 1 $y_iref 0.25 $x1 $x2 iref_cm
-rect nwell $x1 [expr {$y_pcm - 2.6}] $x2 [expr {$y_ntap + 0.7}]
+rect nwell $x1 [expr {$y_ntap_low(pcm) - 0.7}] $x2 [expr {$y_ntap + 0.7}]
 ntap [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $y_ntap
+tap_m1 nsubdiff nsubdiffcont [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $y_ntap_low(pcm)
 
 # SUPPLY
 # vdd tracks over both pfet rows, tied to the n well taps and joined by a riser at the right end
