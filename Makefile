@@ -10,7 +10,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac
 
-.PHONY: all build test check signoff characterise plots clean $(addprefix typical-,$(TYPICAL))
+.PHONY: all build layout test check signoff characterise plots clean $(addprefix typical-,$(TYPICAL))
 
 all: characterise plots
 
@@ -36,11 +36,22 @@ $(GEN)/decoder_cosim.vvp: rtl/kaibeam_decoder.sv bench/decoder_cosim.sv
 	mkdir -p $(GEN)
 	iverilog -g2012 -Wall -o $@ $^
 
+# LAYOUT OF THE CORE
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vm_core.gds
+
+build/layout/vm_core.gds: layout/vm_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vm_core.tcl > magic.log 2>&1
+	test -s $@
+
 # TESTS AND SIGN-OFF
 test: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 	cat signoff/pending
 
