@@ -1,5 +1,3 @@
-# Magic script that draws vm_core with the kit's device generators and straight wires.
-
 # DRAWING HELPERS
 proc um {value} { format %.3fum $value }
 
@@ -106,15 +104,14 @@ set def(res) [instance list celldef proto_res]
 # ROW GEOMETRY
 # Column frame of the I row, y growing away from the output tracks
 set pitch 7.6
-set y_outp 0.7
-set y_outn 1.9
+set y_out 0.9
 set y_quad 4.0
 set y_sign_b 5.8
 set y_sign 6.8
 set y_gm 8.6
 set y_inp 10.5
-set y_inn 11.4
-set y_vcas 12.3
+set y_inn 12.3
+set y_vcas 11.4
 set y_drain(3) 13.2
 set y_drain(4) 14.1
 set y_cap 16.2
@@ -186,9 +183,17 @@ proc column_tap {} {
 
 # COLUMN CELLS
 # Gilbert slice of one bit: sign quad, gm pair, capacitance holders and its own tail leg
-proc slice_column {bit} {
-    global y_outp y_outn y_quad y_sign y_sign_b y_gm y_inp y_inn y_cap y_on y_leg y_vss_leg y_gate
-    load vm_slice$bit -force
+# One output track a side is shared by both rows, so the outn drops of the I row and the outp
+# drops of the Q row cross the axis. Each row then needs its own cell.
+proc out_tracks {row} {
+    if {$row eq "i"} { set sign 1 } else { set sign -1 }
+    return [list [expr {$sign * $::y_out}] [expr {-$sign * $::y_out}]]
+}
+
+proc slice_column {bit row} {
+    global y_quad y_sign y_sign_b y_gm y_inp y_inn y_cap y_on y_leg y_vss_leg y_gate
+    lassign [out_tracks $row] y_outp y_outn
+    load vm_slice${bit}_$row -force
     foreach {x out sign} [list 1.1 $y_outp $y_sign_b 2.9 $y_outn $y_sign 4.7 $y_outn $y_sign_b 6.5 $y_outp $y_sign] {
         gm_unit $x $y_quad
         drop $x [expr {$y_quad - 0.26}] $out
@@ -279,9 +284,9 @@ proc cm_diode {ox bit side} {
     drop $x [expr {$y_gm + 1.32}] $y_cm_gate($bit)
 }
 
-proc cm_column {bit pairs} {
-    global y_outp y_outn
-    load vm_cm$bit -force
+proc cm_column {bit pairs row} {
+    lassign [out_tracks $row] y_outp y_outn
+    load vm_cm${bit}_$row -force
     set ox 0
     for {set pair 0} {$pair < $pairs} {incr pair} {
         cm_pair $ox $bit $y_outp
@@ -306,14 +311,17 @@ proc cm_diode_columns {} {
 }
 
 for {set bit 0} {$bit < 5} {incr bit} {
-    slice_column $bit
+    slice_column $bit i
+    slice_column $bit q
     diode_column $bit
 }
 dummy_column
-cm_column 0 1
-cm_column 1 2
-cm_column 2 2
-cm_column 3 2
+foreach row {i q} {
+    cm_column 1 2 $row
+    cm_column 2 2 $row
+    cm_column 3 2 $row
+}
+cm_column 0 1 q
 cm_diode_columns
 
 # ARRAY ORDER
@@ -328,8 +336,8 @@ set pfet_order [concat dummy $pfet_half [lreverse $pfet_half] dummy]
 
 set x_gap [expr {[llength $order] * $pitch}]
 set x_cm [expr {$x_gap + 8.0}]
-set cm_i {vm_cm3 vm_cm3 vm_cm2 vm_cm1 vm_cmdiode_a}
-set cm_q {vm_cm3 vm_cm3 vm_cm2 vm_cm0 vm_cmdiode_b}
+set cm_i {vm_cm3_i vm_cm3_i vm_cm2_i vm_cm1_i vm_cmdiode_a}
+set cm_q {vm_cm3_q vm_cm3_q vm_cm2_q vm_cm0_q vm_cmdiode_b}
 set x_cm_end [expr {$x_cm + 5 * $pitch}]
 set x_load [expr {$x_cm_end + 2.0}]
 set x_end [expr {$x_load + 20.0}]
@@ -353,7 +361,7 @@ foreach {side sign orient} {i 1 0 q -1 v} {
     foreach unit $order {
         switch -glob $unit {
             dummy { set cell vm_dummy }
-            s* { set cell vm_slice[string index $unit 1] }
+            s* { set cell vm_slice[string index $unit 1]_$side }
             d* { set cell vm_diode[string index $unit 1] }
         }
         place $cell [expr {$column * $pitch}] 0 $orient
@@ -375,13 +383,16 @@ proc track {sign y half x1 x2 {name ""}} {
     }
 }
 
+set y_outp $y_out
+set y_outn [expr {-$y_out}]
+track 1 $y_outp 0.3 0 [expr {$x_load + 8.0}]
+track 1 $y_outn 0.3 0 [expr {$x_load + 17.0}]
+
 foreach {side sign in_p in_n} {i 1 gip gin q -1 gqp gqn} {
-    track $sign $y_outp 0.4 0 [expr {$x_load + 8.0}]
-    track $sign $y_outn 0.4 0 [expr {$x_load + 17.0}]
     track $sign $y_sign_b 0.3 0 $x_gap ${side}_straight
     track $sign $y_sign 0.3 0 $x_gap ${side}_cross
-    track $sign $y_inp 0.25 0 $x_gap $in_p
-    track $sign $y_inn 0.25 0 $x_gap $in_n
+    track $sign $y_inp 0.17 0 $x_gap $in_p
+    track $sign $y_inn 0.17 0 $x_gap $in_n
     track $sign $y_vcas 0.25 0 [expr {$x_gap + 1.7}]
     track $sign $y_drain(3) 0.25 0 $x_gap
     track $sign $y_drain(4) 0.25 0 $x_gap
@@ -546,12 +557,6 @@ foreach {column out} [list 0 $y_outp 1 $y_outp 2 $y_outn 3 $y_outn] {
     drop $x [expr {$y_res + 2.1}] $y_vdd
 }
 
-# Output tracks of the two rows joined at the load
-foreach {x y} [list [expr {$x_load - 0.5}] $y_outp [expr {$x_load + 0.5}] $y_outn] {
-    vline $x [expr {-$y}] $y
-    via2 $x $y
-    via2 $x [expr {-$y}]
-}
 label_port outp metal3 [expr {$x_load - 2.5}] [expr {$y_outp - 0.4}] [expr {$x_load - 0.5}] [expr {$y_outp + 0.4}]
 label_port outn metal3 [expr {$x_load - 2.5}] [expr {$y_outn - 0.4}] [expr {$x_load - 0.5}] [expr {$y_outn + 0.4}]
 
