@@ -35,6 +35,13 @@ proc drop {x y_pin y_track} {
     via2 $x $y_track
 }
 
+# Drop onto a metal4 output track; the pad makes the metal3 minimum area
+proc drop_out {x y_pin y_track} {
+    drop $x $y_pin $y_track
+    rect metal3 [expr {$x - 0.25}] [expr {$y_track - 0.25}] [expr {$x + 0.25}] [expr {$y_track + 0.25}]
+    via3 $x $y_track
+}
+
 proc place {cell x y {orient 0}} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell $orient child 0 0 parent [um $x] [um $y]
@@ -196,7 +203,7 @@ proc slice_column {bit row} {
     load vm_slice${bit}_$row -force
     foreach {x out sign} [list 1.1 $y_outp $y_sign_b 2.9 $y_outn $y_sign 4.7 $y_outn $y_sign_b 6.5 $y_outp $y_sign] {
         gm_unit $x $y_quad
-        drop $x [expr {$y_quad - 0.26}] $out
+        drop_out $x [expr {$y_quad - 0.26}] $out
         drop [expr {$x + 0.24}] [expr {$y_quad + 0.82}] $sign
     }
     rect metal2 0.49 [expr {$y_quad + 0.1}] 3.51 [expr {$y_quad + 0.42}]
@@ -258,7 +265,7 @@ proc cm_pair {ox bit out} {
     global y_quad y_gm y_cm_vcas y_cm_vss y_cm_gate
     set x [expr {$ox + 1.1}]
     gm_unit $x $y_quad
-    drop $x [expr {$y_quad - 0.26}] $out
+    drop_out $x [expr {$y_quad - 0.26}] $out
     drop [expr {$x + 0.24}] [expr {$y_quad + 0.82}] $y_cm_vcas
     set x [expr {$ox + 1.0}]
     half_unit $x $y_gm
@@ -385,8 +392,15 @@ proc track {sign y half x1 x2 {name ""}} {
 
 set y_outp $y_out
 set y_outn [expr {-$y_out}]
-track 1 $y_outp 0.3 0 [expr {$x_load + 8.0}]
-track 1 $y_outn 0.3 0 [expr {$x_load + 17.0}]
+# The output tracks run on metal4, where the m2 drops of the other side cross them with less
+# capacitance. They step down to metal3 under the risers in the gap.
+foreach {y x_stop} [list $y_outp [expr {$x_load + 8.0}] $y_outn [expr {$x_load + 17.0}]] {
+    rect metal4 0 [expr {$y - 0.3}] [expr {$x_gap + 1.0}] [expr {$y + 0.3}]
+    rect metal3 [expr {$x_gap + 0.4}] [expr {$y - 0.3}] [expr {$x_gap + 7.6}] [expr {$y + 0.3}]
+    rect metal4 [expr {$x_gap + 7.0}] [expr {$y - 0.3}] $x_stop [expr {$y + 0.3}]
+    via3 [expr {$x_gap + 0.7}] $y
+    via3 [expr {$x_gap + 7.3}] $y
+}
 
 foreach {side sign in_p in_n} {i 1 gip gin q -1 gqp gqn} {
     track $sign $y_sign_b 0.3 0 $x_gap ${side}_straight
@@ -553,12 +567,12 @@ foreach {column out} [list 0 $y_outp 1 $y_outp 2 $y_outn 3 $y_outn] {
     place $def(res) $x $y_res
     via1 $x [expr {$y_res - 2.1}]
     via1 $x [expr {$y_res + 2.1}]
-    drop $x [expr {$y_res - 2.1}] $out
+    drop_out $x [expr {$y_res - 2.1}] $out
     drop $x [expr {$y_res + 2.1}] $y_vdd
 }
 
-label_port outp metal3 [expr {$x_load - 2.5}] [expr {$y_outp - 0.4}] [expr {$x_load - 0.5}] [expr {$y_outp + 0.4}]
-label_port outn metal3 [expr {$x_load - 2.5}] [expr {$y_outn - 0.4}] [expr {$x_load - 0.5}] [expr {$y_outn + 0.4}]
+label_port outp metal4 [expr {$x_load - 2.5}] [expr {$y_outp - 0.4}] [expr {$x_load - 0.5}] [expr {$y_outp + 0.4}]
+label_port outn metal4 [expr {$x_load - 2.5}] [expr {$y_outn - 0.4}] [expr {$x_load - 0.5}] [expr {$y_outn + 0.4}]
 
 # OUTPUT
 select top cell
