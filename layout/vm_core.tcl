@@ -189,7 +189,6 @@ proc column_tap {} {
 }
 
 # COLUMN CELLS
-# Gilbert slice of one bit: sign quad, gm pair, capacitance holders and its own tail leg
 # One output track a side is shared by both rows, so the outn drops of the I row and the outp
 # drops of the Q row cross the axis. Each row then needs its own cell.
 proc out_tracks {row} {
@@ -197,6 +196,7 @@ proc out_tracks {row} {
     return [list [expr {$sign * $::y_out}] [expr {-$sign * $::y_out}]]
 }
 
+# Gilbert slice of one bit: sign quad, gm pair, capacitance holders and its own tail leg
 proc slice_column {bit row} {
     global y_quad y_sign y_sign_b y_gm y_inp y_inn y_cap y_on y_leg y_vss_leg y_gate
     lassign [out_tracks $row] y_outp y_outn
@@ -552,7 +552,7 @@ ntap [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $y_ntap
 tap_m1 nsubdiff nsubdiffcont [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $y_ntap_low(pcm)
 
 # SUPPLY
-# vdd tracks over both pfet rows, tied to the n well taps and joined by a riser at the right end
+# vdd tracks over both pfet rows, joined by a riser at the right end
 foreach sign {1 -1} {
     track $sign $y_vdd 0.4 [expr {$x_pfet - 3.8}] $x_end
 }
