@@ -117,10 +117,10 @@ set y_sign_b 5.8
 set y_sign 6.8
 set y_gm 8.6
 set y_inp 10.5
-set y_inn 12.3
-set y_vcas 11.4
-set y_drain(3) 13.2
-set y_drain(4) 14.1
+set y_inn 12.9
+set y_vcas 11.7
+set y_drain(3) 14.0
+set y_drain(4) 14.9
 set y_cap 16.2
 for {set bit 0} {$bit < 5} {incr bit} {
     set y_on($bit) [expr {18.5 + 0.9 * $bit}]
@@ -396,9 +396,9 @@ set y_outn [expr {-$y_out}]
 # The output tracks run on metal4, where the m2 drops of the other side cross them with less
 # capacitance. They step down to metal3 under the risers in the gap.
 foreach {y x_stop} [list $y_outp [expr {$x_load + 8.0}] $y_outn [expr {$x_load + 17.0}]] {
-    rect metal4 0 [expr {$y - 0.3}] [expr {$x_gap + 1.0}] [expr {$y + 0.3}]
-    rect metal3 [expr {$x_gap + 0.4}] [expr {$y - 0.3}] [expr {$x_gap + 7.6}] [expr {$y + 0.3}]
-    rect metal4 [expr {$x_gap + 7.0}] [expr {$y - 0.3}] $x_stop [expr {$y + 0.3}]
+    rect metal4 0 [expr {$y - 0.2}] [expr {$x_gap + 1.0}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x_gap + 0.4}] [expr {$y - 0.2}] [expr {$x_gap + 7.6}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x_gap + 7.0}] [expr {$y - 0.2}] $x_stop [expr {$y + 0.2}]
     via3 [expr {$x_gap + 0.7}] $y
     via3 [expr {$x_gap + 7.3}] $y
 }
