@@ -112,7 +112,7 @@ set def(res) [instance list celldef proto_res]
 # Column frame of the I row, y growing away from the output tracks
 set pitch 7.6
 set y_out 0.9
-set y_quad 2.4
+set y_quad 1.4
 set y_sign_b 5.8
 set y_sign 6.8
 set y_gm 8.6
@@ -281,7 +281,7 @@ proc cm_diode {ox bit side} {
     gm_unit $x $y_quad
     drop [expr {$x + 0.24}] [expr {$y_quad + 0.82}] $y_cm_vcas
     if {$side eq "west"} { set route [expr {$ox + 0.2}] } else { set route [expr {$ox + 2.0}] }
-    set y_jog [expr {$y_quad - 1.4}]
+    set y_jog [expr {$y_quad - 0.9}]
     vline $x $y_jog [expr {$y_quad - 0.26}]
     rect metal2 [expr {min($route, $x) - 0.13}] $y_jog [expr {max($route, $x) + 0.13}] [expr {$y_jog + 0.3}]
     drop $route $y_jog $y_cm_gate($bit)
