@@ -1,4 +1,4 @@
-"""Calibration trims from transistor sweeps, and the 64 states at the chosen codes.
+"""Calibration trims from transistor searches, and the 64 states at the chosen codes.
 
 Every ngspice run here simulates the same netlist in the same order, so each device keeps its
 mismatch draw from run to run.
@@ -54,14 +54,29 @@ def imbalance(folder, name, trim, skew, known):
     return measure.iq_imbalance_db([*known, *rest])
 
 
+def trim_search(folder, name, low, high, skew, found):
+    """Binary search of the amplitude trim, one ngspice run a step; found collects the gains of states 0 and 16."""
+    runs = []
+
+    def compare(codes):
+        runs.append(codes)
+        gains = trim_sweep(folder, f"{name}{len(runs)}", codes, skew)
+        found.update(zip(codes, gains))
+        return compared_db(gains)
+
+    code, asked = measure.binary_balance(compare, low, high)
+    return code, asked
+
+
 def main(folder):
     # PASS 1: I/Q AMPLITUDE, STATE 0 AGAINST 16
-    trims = list(range(TRIM_CODES))
-    gains = trim_sweep(folder, "amplitude", trims, NOMINAL_SKEW)
-    trim = trims[int(np.argmin(np.abs(compared_db(gains))))]
-    print(f"iq_imbalance_before_db = {imbalance(folder, 'before', NOMINAL_TRIM, NOMINAL_SKEW, gains[NOMINAL_TRIM]):.4f}")
+    found = {}
+    before = trim_sweep(folder, "nominal", [NOMINAL_TRIM], NOMINAL_SKEW)[0]
+    print(f"iq_imbalance_before_db = {imbalance(folder, 'before', NOMINAL_TRIM, NOMINAL_SKEW, before):.4f}")
+    trim, asked = trim_search(folder, "amplitude", 0, TRIM_CODES - 1, NOMINAL_SKEW, found)
     print(f"trim_after_amplitude = {trim}")
-    print(f"iq_imbalance_after_amplitude_db = {imbalance(folder, 'after_amplitude', trim, NOMINAL_SKEW, gains[trim]):.4f}")
+    print(f"trim_codes_asked = {asked}")
+    print(f"iq_imbalance_after_amplitude_db = {imbalance(folder, 'after_amplitude', trim, NOMINAL_SKEW, found[trim]):.4f}")
 
     # PASS 2: QUADRATURE SKEW, 45 AGAINST 135 DEGREES
     points = [(state, trim, skew) for skew in range(SKEW_CODES) for state in (8, 24)]
@@ -74,8 +89,7 @@ def main(folder):
     print(f"skew_margin_codes = {measure.margin_codes(balance, SKEW_CODES):.3f}")
 
     # PASS 3: AMPLITUDE REFINEMENT
-    near = [code for code in range(trim - REFINE_SPAN, trim + REFINE_SPAN + 1) if 0 <= code < TRIM_CODES]
-    trim = near[int(np.argmin(np.abs(compared_db(trim_sweep(folder, "refine", near, skew)))))]
+    trim, _ = trim_search(folder, "refine", max(trim - REFINE_SPAN, 0), min(trim + REFINE_SPAN, TRIM_CODES - 1), skew, {})
     print(f"trim_after_refinement = {trim}")
 
     # 64 STATES AT THE CHOSEN CODES

@@ -14,7 +14,7 @@ CORNERS = {
     "ff_cold_rc_high": "ff transistors, 1.98 V, -40 C, res and cap high",
 }
 BENCHES = ["startup", "balun_op", "frontend_ac", "vm_codes", "tail_dac_step", "vga_ac", "det_cmp"]
-WORKERS = 4
+WORKERS = 2
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), (.*)$")
 

@@ -164,6 +164,35 @@ def balance_code(compared_db):
     return float(first - values[first] / slope)
 
 
+def binary_balance(compare, low, high):
+    """Code in [low, high] whose difference lies nearest zero, by a binary search on its sign.
+
+    `compare` maps a list of codes to their differences in dB and is called once for the two ends
+    and the middle, then once a step. The difference must be monotonic in the code, either way.
+    """
+    found = {}
+
+    def ask(codes):
+        codes = [code for code in codes if code not in found]
+        if codes:
+            values = np.asarray(compare(codes), dtype=float)
+            if values.shape != (len(codes),) or not np.all(np.isfinite(values)):
+                raise MeasureError("a trim search needs one finite difference for each code asked")
+            found.update(zip(codes, values))
+
+    ask([low, (low + high) // 2, high])
+    rising = found[high] >= found[low]
+    below, above = low, high
+    while above - below > 1:
+        middle = (below + above) // 2
+        ask([middle])
+        if (found[middle] >= 0) == rising:
+            above = middle
+        else:
+            below = middle
+    return min((below, above), key=lambda code: (abs(found[code]), code)), len(found)
+
+
 def margin_codes(code, codes):
     """Distance of a code to the nearer end of a range of `codes` codes."""
     return float(min(code, codes - 1 - code))

@@ -236,3 +236,27 @@ def test_margin_codes_reads_the_nearer_end():
 def test_balance_code_rejects_bad_input(bad):
     with pytest.raises(MeasureError):
         measure.balance_code(bad)
+
+
+def test_binary_balance_finds_the_nearest_code_in_both_senses():
+    asked = []
+
+    def rising(codes):
+        asked.append(list(codes))
+        return [0.1 * (code - 12.3) for code in codes]
+
+    assert measure.binary_balance(rising, 0, 31) == (12, len(sum(asked, [])))
+    assert measure.binary_balance(lambda codes: [0.1 * (12.7 - code) for code in codes], 0, 31)[0] == 13
+    assert len(asked) <= 6
+
+
+def test_binary_balance_rails_at_the_end():
+    assert measure.binary_balance(lambda codes: [code + 5.0 for code in codes], 0, 31)[0] == 0
+    assert measure.binary_balance(lambda codes: [code - 50.0 for code in codes], 0, 31)[0] == 31
+
+
+def test_binary_balance_rejects_a_broken_answer():
+    with pytest.raises(MeasureError):
+        measure.binary_balance(lambda codes: [float("nan")] * len(codes), 0, 31)
+    with pytest.raises(MeasureError):
+        measure.binary_balance(lambda codes: [0.0], 0, 31)
