@@ -14,7 +14,7 @@ CORNERS = {
     "ff_cold_rc_high": "ff transistors, 1.98 V, -40 C, res and cap high",
 }
 BENCHES = ["startup", "balun_op", "frontend_ac", "vm_codes", "tail_dac_step", "vga_ac", "det_cmp"]
-WORKERS = 2
+WORKERS = 4
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), (.*)$")
 
@@ -33,9 +33,10 @@ def run_bench(bench):
             match = ROW.match(line)
             if match:
                 rows.append((match[1], match[2]))
-        if done.returncode or not figures:
+        # signoff sim exits non-zero when a row is missed, so only a run without figures has failed.
+        if not figures:
             last = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
-            figures = f"the run failed: {last[0]}"
+            figures = f"the run failed (exit {done.returncode}): {last[0]}"
         results.append((corner, figures, rows))
     return bench, results
 
@@ -46,9 +47,10 @@ def main():
 
     lines = ["# Crossings", "",
              "These runs hold each block's shortest bench at the crossings of the specification's ranges of",
-             "process, supply, temperature and passives, which CI does not run. They are made on the schematic",
-             "by `make crossings` (bench/crossings.py, with the corners of bench/crossings.toml), and this file",
-             "is written by that script. A row that is missed here is kept in `signoff/pending`.", "",
+             "process, supply, temperature and passives, which CI does not run. They are made by `make crossings`",
+             "(bench/crossings.py, with the corners of bench/crossings.toml) on the schematic, with the drawn",
+             "vm_core extracted wherever a bench holds it (vm_codes, tail_dac_step and the level run of det_cmp),",
+             "and this file is written by that script. A row that is missed here is listed in `signoff/pending`.", "",
              "| Crossing | Conditions |", "|---|---|"]
     lines += [f"| {name} | {about} |" for name, about in CORNERS.items()]
     misses = 0

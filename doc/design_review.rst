@@ -3,9 +3,10 @@ Design review
 
 The architecture plan was reviewed before any circuit was drawn, by reading and arithmetic alone.
 Each finding below names a case that breaks the architecture plan, how bad it is, what we changed, and the bench
-that shows the fix. A second review of the plan added the cases C1 to C3. The status column says
-whether that bench has run on the schematic, and where; "open" means the part is not built yet
-and the item stands in ``signoff/pending``.
+that shows the fix. A second review of the plan added the cases C1 to C3, and the review of the
+plan's second revision, after the first cut had run at every corner, added S1 to S5. The status
+column says whether that bench has run, where, and whether on the schematic or with the drawn core
+extracted; "open" means the part is not built yet and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,7 @@ and the item stands in ``signoff/pending``.
      - Gate-switched tail legs on one bias line: a large code step loads the line and it recovers
        too slowly for a 10 ns state window at ss_cold.
      - A low-impedance driver on the DAC bias line.
-     - ``tail_dac_step`` prints the 1 % settling time. Run at every corner: 1.3 to 1.7 ns (row dac_settling). The bench still feeds the DAC reference and the gm bias from ideal sources (listed as pending).
+     - ``tail_dac_step`` now drives the I cell through the real bias, iq_trim and gm replica of the vector modulator and prints the 1 % settling time (row dac_settling). With the drawn core extracted: 2.3 ns at tt and 5.3 ns at ff_cold (3.0 ns at ff_cold on the schematic), so the row is missed at ff_cold and stands in ``signoff/pending``; the larger feed pfets chosen for bit matching are the suspected cause, not yet traced.
    * - R3
      - high
      - A calibration started before the bias has settled, with no tone or at low gain, sees equal
@@ -55,7 +56,7 @@ and the item stands in ``signoff/pending``.
      - high
      - A drawn core would never see DRC, LVS or extraction in a configuration of kind models.
      - The core gets its own configuration of kind analog once drawn.
-     - Open: the core is not drawn yet.
+     - ``signoff/vm_core.toml`` (kind analog) judges DRC in KLayout and Magic, LVS and extraction of the drawn core, with the rows lsb_gain_error and lsb_gain_error_mismatch on the core alone; the layout fault tests/faults/shorted_msb_gate.patch must fail LVS. The core has its layout key in ``signoff/parts/vm.toml``, so every chain bench simulates the extracted core.
    * - R7
      - medium
      - One quad shared by all slices moves its source pole with the code, a phase error that no trim
@@ -72,12 +73,12 @@ and the item stands in ``signoff/pending``.
      - MIM spread moves the hybrid centre by about 6 %, leaving little S11 margin at the band
        edges.
      - Pad absorbed into the port-1 capacitor, hybrid centred for the spread.
-     - ``sparams`` and ``frontend_ac`` print S11 at 2.3 and 2.5 GHz. Run at every corner: worst S11 -10.7 dB at ss_cold, -15.3 dB at tt (row s11). The crossings are not run yet.
+     - ``sparams`` and ``frontend_ac`` print S11 at 2.3 and 2.5 GHz over all eight skew codes. The ring is now centred at 2.50 GHz with 44 and 58.4 ohm arms; row s11_margin holds -11 dB at every corner with the extracted core (see the README for the figures), and ``make crossings`` gives -13.0 to -17.4 dB at the three crossings (frontend_ac, doc/crossings.md).
    * - R10
      - medium
      - The S21 budget summed to +0.5 dB, not 0, and lost more to RC poles and ss_hot.
      - Each stage budgeted with its load; more gain in the VM and VGA.
-     - ``sparams`` prints each stage's gain. Run at every corner: worst S21 -3.1 dB at ss_hot (row s21_max_gain). At tt the stages give -5.5, +10.3, +2.0, +6.0 and -9.6 dB.
+     - ``sparams`` prints each stage's gain at every corner on the extracted core. S21 at maximum gain is -5.4 dB at ss_hot (sparams, extracted core), met against -6 dB but short of the -3 dB schematic target, because the drawn rows add about 127 fF on each output and 100 fF on each gm input (pending row s21-margin-extracted).
    * - R11
      - medium
      - The phase error terms are fixed per-state patterns, so an RSS understates their sum.
@@ -92,12 +93,12 @@ and the item stands in ``signoff/pending``.
      - medium
      - The skew step shrinks at ff_cold, so the range may not cover the quadrature spread there.
      - Range sized at the smallest step.
-     - ``frontend_ac`` prints the quadrature at every skew code. Run at tt, ss_hot and ff_cold: at ff_cold quadrature needs code 6.6 of 7, so no code is spare there (open).
+     - ``calibration`` prints the chosen skew code, its fractional balance and skew_margin_codes (rows skew_margin and skew_margin_mismatch, at least one code); ``frontend_ac`` prints the hybrid's own balancing code (rows skew_balance_margin and its mismatch row). The skew unit grew from 86 to 108 fF and the bank was recentred, so tt balances near code 3.2, and the hybrid's balance lies between 1.67 and 5.36 over the corners and crossings (frontend_ac).
    * - R14
      - medium
      - The skew bank also lowers its port's amplitude, which the first amplitude pass cannot see.
      - An amplitude refinement pass after the skew pass.
-     - ``calibration`` prints the imbalance after each pass. Run at every corner and on five mismatch samples at tt, with codes from transistor sweeps (the FSM is not built yet).
+     - ``calibration`` prints the imbalance after each pass. Binary trim searches on transistor runs give the codes (the FSM on the model is not built yet).
    * - R15
      - medium
      - Gain follows the reference current as about I^0.6, so a current-specified trim falls short.
@@ -113,7 +114,7 @@ and the item stands in ``signoff/pending``.
      - medium
      - The calibration bench and fault reruns were under-counted in the CI time.
      - Ten minutes booked for calibration; faults aim at short benches.
-     - CI wall time in each closing note. The CI wall time is recorded with each landing.
+     - CI wall time in each closing note. This revision's CI runs the chain benches on the extracted core, whose AC points take about three times as long, so calibration, chain_tran and sparams carry longer run limits.
    * - C1
      - high
      - The pfet that forces maximum gain in calibration fights a user driver holding vga_ctrl at
@@ -133,3 +134,36 @@ and the item stands in ``signoff/pending``.
        ever rises.
      - The FSM stores a rising cal_start seen during the wait and starts when the wait ends.
      - Open: the FSM is not built yet; its logic bench must raise cal_start early.
+   * - S1
+     - high
+     - At the swap each hold cap meets a comparator gate that still holds the other state, so order 2
+       sees about half of order 1's held difference, and the two trip searches part.
+     - Each state is sampled onto two caps; order 1 presents the first pair, order 2 the second pair
+       crossed; the preamplifier inputs are shorted before each connection.
+     - ``det_cmp`` prints the preamplifier's input difference before each edge in both orders (rows order_balance and order_balance_mismatch, order 2 within 10 % of order 1). Run at every corner and on five samples: order 2 within 0.1 to 7.7 % of order 1 (det_cmp, signoff sim on the schematic with the extracted core). The hold transfer is 0.64 to 0.76 against the 0.75 planned.
+   * - S2
+     - high
+     - A DC stage with more gain against a reference matched at one tone level saturates at ss_hot and
+       ss_cold, and a fixed bench level hides it.
+     - The detector's gain stages are auto-zeroed once a decision and frozen from the order-1 edge;
+       the preamplifier (gain about 9) takes the gain after the hold.
+     - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). Order 1's sigma is 1.50 mV against 1.2 mV, and at ff_cold one to four of the five samples misread the second decision; both stand in ``signoff/pending``.
+   * - S3
+     - medium
+     - With the offset far below a skew step both trip searches return one code, so the residual is up
+       to a full step.
+     - One full step booked at each corner's step; the smallest step that leaves a spare code at
+       ff_cold.
+     - The skew step is 2.0 to 2.9 degrees over the corners (frontend_ac), larger than the 2.1 degrees planned, so the booked residual grows. The logic bench that sweeps the true balance over one code is open, since the FSM is not built yet.
+   * - S4
+     - medium
+     - The CPU table left out the block benches and the model fault.
+     - A short model bench of its own; CI wall time and CPU time recorded each landing.
+     - Open for the model bench, which waits for the model. CI wall time in each closing note.
+   * - S5
+     - medium
+     - The drawn core fails LVS whatever is drawn while its children carry ideal wire-load capacitors, and
+       a deck that includes ip/vm_core.spice by path puts the schematic beside the extracted core.
+     - vm_core holds no wire load; its parent vector_modulator, included by the decks and never
+       listed, holds the rest; no deck includes the leaf by path.
+     - ``signoff run signoff/vm_core.toml``: LVS matches 733 devices and 54 ports. The chain benches' cell files hold only the extracted vm_core and none of its children.

@@ -8,10 +8,12 @@ res_high_po devices, simulated in ngspice. The only other elements are the four 
 hybrid (an inductance in series with its Q = 10 loss) and labelled wire-load estimates.
 
 ```
- rfin ─ hybrid ─ thru ─ balun_i ─┐                                   ┌─ out_buffer ─ rfout
-  50 Ω  (lumped,  cpl ── balun_q ─┤ vm_core: I and Q Gilbert cells, ├─ vga ┤  (50 Ω)
-        skew trim)               │ tail DACs, cm_dac, iq_trim      │  (triode    └─ env_det ─ sample_swap ─ strongarm ─ cmp_out
-        50 Ω iso                 └─────────────────────────────────┘   degeneration)
+ rfin ─ hybrid ─ thru ─ balun_i ─┐ vector_modulator                 ┌─ out_buffer ─ rfout
+  50 Ω  (lumped,  cpl ── balun_q ─┤  vm_core (drawn): I and Q slices, ├─ vga ┤  (50 Ω)
+        skew trim)               │  tail DAC units, cm_dac, load    │  (triode    └─ env_det ─ sample_swap ─ cmp_preamp ─ strongarm ─ cmp_out
+        50 Ω iso                 │  schematic: coupling, bias,      │   degeneration)  (auto-zeroed)  (four hold caps)
+                                 │  iq_trim, steering switches      │
+                                 └──────────────────────────────────┘
  bias: constant-gm with start-up, 50 uA to every block
  state[5:0] ─ kaibeam_decoder (SystemVerilog) ─ signs, 5-bit codes, cm_code
 ```
@@ -19,45 +21,74 @@ hybrid (an inductance in series with its Q = 10 loss) and labelled wire-load est
 The hybrid splits the input into I and Q. Two CS/CG active baluns make them differential and
 feed a vector modulator whose I and Q cells are arrays of binary-weighted Gilbert slices. Each
 slice has its own gm pair, quad and tail leg, so the output amplitude is linear in the 5-bit code
-and the slice poles do not move with it. The quad gates set the sign. cm_dac tops the load current
-up to 44 units in every state, so the output common mode does not follow the state. A cascoded
-VGA with a triode nfet between its source nodes sets the gain, and source followers drive 50 ohm.
-The envelope detector, the sample-and-swap stage and the StrongARM comparator are the analog half
-of the calibration, which compares two states in both input orders so that the comparator offset
-cancels.
+and the slice poles do not move with it. The quad gates set the sign. Each bit's legs copy a diode
+of the same unit device, fed by large pfets, so the bit ratios are device counts. cm_dac tops the
+load current up to 44 units in every state, so the output common mode does not follow the state.
+A cascoded VGA with a triode nfet between its source nodes sets the gain, and source followers
+drive 50 ohm.
+
+The envelope detector, the sample-and-swap stage, the preamplifier and the StrongARM comparator
+are the analog half of the calibration. The detector's gain stages are auto-zeroed once a decision,
+so they amplify only the change of the tone. Each state is held on two capacitors, and the two
+orders of a decision present the two pairs crossed, so the comparator offset cancels and both
+orders see the same held difference. The preamplifier's gain of about 9 divides the StrongARM's
+offset and keeps its kickback off the hold capacitors.
+
+The drawn core, `vm_core`, holds both slice arrays, both tail DAC unit arrays with their diodes and
+feed pfets, cm_dac and the load. Its parent `vector_modulator` (input coupling, gm bias replica,
+iq_trim, sign drivers and the DAC steering switches) stays schematic. Each DAC's row places its 31
+slices and 9 bit diodes common-centroid for bits 1 to 4, with two dummy legs at each end, and the
+Q row mirrors the I row about the output tracks. layout/vm_core.tcl draws it with the kit's device
+generators and straight wires.
+
+![Drawn vm_core, 404 by 123 um](doc/vm_core.png)
 
 ## Results
 
-Every figure below is from the schematic. They come from one `signoff run signoff/kaibeam.toml` of this revision, at the
-four corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V,
-85 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and cap low), and on five fixed-seed
-mismatch samples at tt where the row asks for them. Nothing is drawn or extracted yet, and the
-real-number model does not exist yet, so no figure comes from either.
+The figures below come from one `.ci/run` of this revision on a clean clone (its `signoff run
+signoff/kaibeam.toml`), at the four corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
+high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and cap low),
+and on five fixed-seed mismatch samples at tt where the row asks for them. Every chain bench
+simulates the drawn vm_core as Magic extracted it (capacitance only), with the other blocks on the
+schematic, so the rows marked "extracted core" hold the drawn layout. The real-number model does not
+exist yet, so no figure comes from it.
 
 | Row | Limit | tt | Worst of the corners | Bench |
 |---|---|---|---|---|
-| 64 states in order (AC, unwrapped) | 64 | 64 | tt only | chain_ac |
-| Four-state transient, windows correct | 4 | 4 | 4 at every corner | chain_tran |
-| RMS phase error after calibration | 4 deg | 0.44 deg | 0.67 deg (ss_cold), 1.06 deg (mismatch) | calibration |
-| RMS gain error after calibration | 0.8 dB | 0.067 dB | 0.096 dB (ss_cold), 0.12 dB (mismatch) | calibration |
-| I/Q imbalance after calibration | 0.3 dB | 0.036 dB | 0.106 dB (ss_cold), 0.034 dB (mismatch) | calibration |
-| I/Q imbalance before trim | printed | 0.036 dB | 0.275 dB (ff_cold) | calibration |
-| S21 at maximum gain, 2.45 GHz | -6 dB min | +2.7 dB | -3.1 dB (ss_hot) | sparams |
-| S11, 2.3 to 2.5 GHz, all skew codes | -10 dB max | -15.3 dB | -10.7 dB (ss_cold) | sparams |
-| VGA control range | 7 dB min | 9.4 dB | 7.3 dB (ss_hot) | sparams |
-| Phase drift over the VGA range (stretch) | 5 deg | 4.7 deg | 6.3 deg (ss_hot), missed | sparams |
-| 0.15 dB step resolved, offset cancelled | 1 | 1 | 1 at every corner; 2 of 5 mismatch samples | det_cmp |
-| Supply power | 60 mW | 54.7 mW | tt only | power |
-| Input P1dB at maximum gain (stretch) | -15 dBm min | -10.5 dBm | tt only | p1db |
-| Bias start-up after the supply ramp | 5 us | 0.96 us | 0.98 us (ss_hot) | startup |
+| 64 states in order (AC, unwrapped), extracted core | 64 | 64 | tt only | chain_ac |
+| Four-state transient, windows correct, extracted core | 4 | 4 | 4 at every corner | chain_tran |
+| RMS phase error after calibration, extracted core | 4 deg | 0.51 deg | 0.77 deg (ss_cold), 0.72 deg (mismatch) | calibration |
+| RMS gain error after calibration, extracted core | 0.8 dB | 0.078 dB | 0.107 dB (ss_cold), 0.108 dB (mismatch) | calibration |
+| I/Q imbalance after calibration, extracted core | 0.3 dB | 0.001 dB | 0.026 dB (ss_hot), 0.063 dB (mismatch) | calibration |
+| I/Q imbalance before trim, extracted core | printed | 0.001 dB | 0.48 dB over the corners | calibration |
+| Calibrated steps, smallest and largest, extracted core | 2.81 to 8.44 deg | 4.0 to 6.7 deg | 3.12 deg (mismatch), 7.08 deg (ss_cold) | calibration |
+| Skew margin to the nearer end of the range, extracted core | 1 code | 3.19 | 1.27 (ff_cold), 2.97 (mismatch) | calibration |
+| S21 at maximum gain, 2.45 GHz, extracted core | -6 dB min | +0.7 dB | -5.44 dB (ss_hot) | sparams |
+| S11, 2.3 to 2.5 GHz, all skew codes, extracted core | -10 dB max | -18.1 dB | -12.8 dB (ss_cold) | sparams |
+| VGA control range, extracted core | 7 dB min | 10.7 dB | 9.1 dB (ss_hot) | sparams |
+| Phase drift over the VGA range (stretch), extracted core | 5 deg | 2.1 deg | 3.9 deg (ss_hot) | sparams |
+| 0.15 dB step resolved, offset cancelled | 1 | 1 | 1 at every corner and on the five samples | det_cmp |
+| Held step at the chain's level and 3 dB either side | 6 mV (design value) | 16.6 mV | 4.6 mV (ss_hot), missed | det_cmp |
+| Offset sigma of sample_swap, preamplifier and StrongARM | 1.2 mV | 1.50 mV (order 1), 1.11 mV (order 2), missed in order 1 | tt only | cmp_offset |
+| DAC code step 0 to 31, 1 % settling, extracted core | 3 ns | 2.3 ns | 5.3 ns (ff_cold), missed | tail_dac_step |
+| Supply power | 60 mW | 56.9 mW | tt only | power |
+| Input P1dB at maximum gain (stretch) | -15 dBm min | -9.6 dBm | tt only | p1db |
+| Bias start-up after the supply ramp | 5 us | 0.98 us | 0.98 us (ss_hot) | startup |
 
-The calibration figures use trim codes from transistor sweeps of both trims that follow the
-passes of the calibration. The search on the real-number model, its cycle count and the model's
-agreement with the transistors are not built yet. Every row that is not met stands in
-`signoff/pending` with its reason.
+Figures in the "Worst" column are the worst over the four corners, and "mismatch" marks the worst of
+the five samples at tt. The drawn core alone is judged by `signoff run signoff/vm_core.toml` (DRC in
+KLayout and Magic, LVS, extraction and the I cell's code 1 against code 31), which is run beside the
+chain's configuration. The calibration figures use trim codes from binary searches on transistor runs
+that follow the passes of the calibration. The search on the real-number model, its cycle count and
+the model's agreement with the transistors are not built yet. Every row that is not met stands in
+`signoff/pending` with its reason. `make crossings` runs the block benches at the crossings of the
+ranges and writes doc/crossings.md.
 
-![Phase error and gain of the 64 states at tt](doc/chain_ac_tt.png)
-![S11 and S21 at tt](doc/sparams_tt.png)
+The two plots below are from the first cut's typical run on the schematic and were not redrawn for
+this revision (`make plots` redraws them).
+
+![Phase error and gain of the 64 states at tt, first cut](doc/chain_ac_tt.png)
+![S11 and S21 at tt, first cut](doc/sparams_tt.png)
 
 ## Ports
 
@@ -68,30 +99,32 @@ agreement with the transistors are not built yet. Every row that is not met stan
 | cal_busy | in | high during calibration: forces maximum gain whatever vga_ctrl is |
 | i_sign, i_code[4:0], q_sign, q_code[4:0], cm_code[3:0] | in | vector-modulator codes from the decoder |
 | gain_trim[4:0] | in | I/Q gain trim, 16 is nominal, about 0.1 dB of I/Q gain ratio a step |
-| skew[2:0] | in | quadrature skew trim, 4 is nominal, about 1.6 degrees a step at tt |
-| hold_a, hold_b, cmp_swap, cmp_clk | in | calibration strobes: sample C_A, sample C_B, swap the comparator inputs, compare on the rising edge |
+| skew[2:0] | in | quadrature skew trim, about 2.3 degrees a step at tt; the typical balance lies near code 3 |
+| hold_a, hold_b, cmp_swap, cmp_clk | in | calibration strobes: sample both A caps, sample both B caps, present the second pair crossed (order 2), compare on the rising edge; the preamplifier's input short and the detector's auto-zero are derived from them |
 | cmp_out | out | comparator decision, 1 when the first input is higher |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The calibration logic that will drive these strobes is not built yet. Its cal_start input must be
 remembered when it rises during the 256-cycle wait after reset, so that the calibration starts
-when the wait ends instead of being lost.
+when the wait ends instead of being lost. The first decision after power-up starts from floating
+hold levels, so the sequencer must run one unjudged decision before the first search.
 
 ## Where things are
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a file; kaibeam_rotator.spice is the analog top |
+| ip/ | one SPICE subcircuit a file; kaibeam_rotator.spice is the analog top, vm_core.spice the drawn leaf and vector_modulator.spice its schematic parent |
+| layout/ | vm_core.tcl, the Magic script of the drawn core |
 | rtl/ | kaibeam_decoder.sv, the combinational state decoder |
 | bench/ | ngspice decks, their post-processing and the command benches (chain_tran, calibration) |
 | tb/ | the decoder's table dump, which the build turns into the AC benches' code table |
-| signoff/ | kaibeam.toml, the copied limits, the benches and cells in parts/, and the pending list |
+| signoff/ | kaibeam.toml (kind models, the whole chain), vm_core.toml (kind analog, DRC, LVS and extraction of the core), the copied limits, the benches and cells in parts/, and the pending list |
 | tests/ | pytest for the measurement code, and the planted faults in faults/ |
-| doc/ | design review, failure notes, plots |
+| doc/ | design review, failure notes, crossings, plots and the picture of the core with its script |
 
 ## Running it
 
-The project needs ngspice, Icarus Verilog, Python 3 with numpy, scikit-rf, matplotlib and pytest
+The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with numpy, scikit-rf, matplotlib and pytest
 (see requirements.txt), the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this
 workplace. `signoff` simulates every bench at the corners of the specification and holds each
 figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -100,7 +133,9 @@ means that everything that failed stands in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make -j8` | builds the code table from the RTL, runs every bench at tt (`signoff sim ... --corner tt`), the block benches that print the design review's figures included, and draws the plots in doc/ |
-| `make check` | what CI runs: installs the Python packages into build/venv, builds, runs pytest, then `signoff run` on each configuration in signoff/, and prints the pending list |
-| `.ci/run` | installs make if it is missing, checks for ngspice, Icarus and signoff, and runs `make check` |
+| `make layout` | draws the core into build/layout/vm_core.gds (a build product, never committed) |
+| `make check` | what CI runs: installs the Python packages into build/venv, builds, draws the core, runs pytest, then `signoff run` on each configuration in signoff/, and prints the pending list |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md |
+| `.ci/run` | installs make if it is missing, checks for ngspice, Icarus, Magic, Netgen, KLayout and signoff, and runs `make check` |
 
-One bench at one corner while working: `signoff sim signoff/kaibeam.toml chain_ac --corner tt`.
+One bench at one corner while working: `signoff sim signoff/kaibeam.toml chain_ac --corner tt`. While drawing, `signoff extract signoff/vm_core.toml` gives the match and the extracted netlist in seconds.

@@ -1,10 +1,12 @@
 # Design failures
 
-Each note gives what went wrong on the schematic, why, and what we changed. All were met while the
-first cut was brought up at tt, with occasional runs at the other corners. The figures come from
-`signoff sim` runs of the block benches named in the design review (balun_op, frontend_ac,
-vm_codes, tail_dac_step, iq_trim_sweep, vga_ac, det_cmp) and from `signoff run
-signoff/kaibeam.toml`, all on the schematic.
+Each note gives what went wrong, why, and what we changed. The notes up to "Chain and benches"
+were met while the first cut was brought up at tt, with occasional runs at the other corners, from
+`signoff sim` runs of the block benches named in the design review (balun_op, frontend_ac, vm_codes,
+tail_dac_step, iq_trim_sweep, vga_ac, det_cmp) and from `signoff run signoff/kaibeam.toml`, all on the
+schematic. The later sections come from the second pass over the corners and mismatch, the rebuilt
+detection path and the drawn core. Each of those notes names its run, and a figure from the drawn
+core says so.
 
 ## Front end
 
@@ -21,8 +23,8 @@ signoff/kaibeam.toml`, all on the schematic.
 - **CS gain 3.4 dB low with l = 0.5.** The long device's Cgs divided the signal with a single
   coupling cap. l = 0.35 and two 30 x 30 um coupling caps fixed it.
 - **Quadrature spread of the lossy hybrid.** A lossless ring holds 90 +- 0.5 degrees over the MIM
-  spread, but Q = 10 coils give about +- 3 degrees. The skew bank absorbs it, and that is why
-  ff_cold has no spare skew code (see the pending list).
+  spread, but Q = 10 coils give about +- 3 degrees. The skew bank absorbs it, and in the first cut
+  that left no spare skew code at ff_cold (see the second pass below).
 
 ## Vector modulator
 
@@ -94,7 +96,7 @@ signoff/kaibeam.toml`, all on the schematic.
   reset, and the code and trim pins follow it through B-sources that read the decoder table.
 - **VGA tail short of headroom after a code step.** At ss_cold the VGA tail node sits at 121 mV in
   the last 5 ns after the 0 to 8 step (194 mV at tt), against 0.2 V planned. It still passes every
-  row, and it stays in the pending list until the VGA bias is reworked.
+  row, and the second pass below reworks the VGA bias.
 
 ## Front end and VGA, second pass over the corners
 
@@ -192,3 +194,12 @@ signoff/kaibeam.toml`, all on the schematic.
   blocks back to the first cut one at a time in a scratch deck at ff_cold pointed at the preamplifier's
   cascodes, whose gates sit at vdd with the body at vss. With each cascode in an isolated p-well tied
   to its source, true gmin stepping converges again, as in the first cut.
+
+## Drawn core
+
+- **Unused gate contacts below the metal1 minimum area.** The kit's generator puts a poly contact at both ends of every finger (and alternates them on the 0.15 um devices), and the contacts we did not wire were single small metal1 pads (met1.6, 2,460 boxes in Magic's own check on the first build of layout/vm_core.tcl). Fix: every unused contact gets a metal1 patch of 0.29 by 0.32 um or a strap across the fingers.
+- **Latch-up distance.** The first drawing had one substrate tap strip at the top of each column and one n-well tap above each pfet row. `signoff run signoff/vm_core.toml --only drc,lvs` (first run) failed Magic's LU.2 (1,649 n-diffusion points more than 15 um from a p-tap, the sign quads and capacitance holders) and LU.3 (267 p-diffusion points of the 16 um tall reference pfets). KLayout and LVS passed. Fix: a second tap strip through the sign tracks of every column, joined into one strip a row and tied to vss at the left end and in the gap, and a second n-well tap under each pfet row, tied to vdd through the dummy pfets.
+- **Leaf schematic without its children.** `signoff extract signoff/vm_core.toml` refused the first configuration ("the schematic of vm_core has no .subckt tail_dac"), because only ip/vm_core.spice was read. Fix: the vm_core cell lists its four schematic files, in vm_core.toml and in signoff/parts/vm.toml.
+- **Output and input pairs coupled along the rows.** The first clean drawing put outp and outn on adjacent metal3 tracks 0.4 um apart for the 400 um of the rows, and gip next to gin. The extracted core gave 96 fF from outp to outn and 40 fF from gip to gin, and `signoff sim signoff/kaibeam.toml chain_ac --corner tt --samples 0` fell from s21_mean_db 3.54 (schematic) to -1.55 (extracted). Fix: outn moved 1.55 um away from outp, vcas placed between gip and gin, and the tracks narrowed, which gave 44 fF and 8 fF.
+- **Extracted core loses output gain.** After the two fixes above the drawn core still carried about 155 fF of wiring on each output and 104 to 119 fF on each gm input, against the schematic's 5 fF input estimates. `signoff sim signoff/kaibeam.toml sparams --corner ss_hot --samples 0` gave s21_db -6.63 with the output tracks on metal4 (schematic -3.1), below the -6 dB row. Fix, in part: one output track a side shared by both rows, wider spacing in the input band, and the sign quads moved next to the output tracks, which brought the wiring to 127 fF an output (27 fF of it from outp to outn) and 98 to 108 fF an input. The same run then gave -6.17 dB, still 0.17 dB short. The rest comes from the 400 um row length and the drain wiring inside the sign quads, and is not fixed.
+- **Schematic-side fault on a drawn leaf.** tests/faults/crossed_msb_sign.patch no longer applied after the split of vm_core (its lines name i_tail4), and a patch of ip/vm_core.spice cannot move a run that simulates the extracted core. Fix: the fault now crosses the code lines of the two top I bits at their switches in ip/vector_modulator.spice (tests/faults/crossed_msb_code.patch); `signoff sim signoff/kaibeam.toml chain_ac --corner tt --samples 0` with it applied gave 52 states in order instead of 64.
