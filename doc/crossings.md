@@ -1,9 +1,10 @@
 # Crossings
 
 These runs hold each block's shortest bench at the crossings of the specification's ranges of
-process, supply, temperature and passives, which CI does not run. They are made on the schematic
-by `make crossings` (bench/crossings.py, with the corners of bench/crossings.toml), and this file
-is written by that script. A row that is missed here is kept in `signoff/pending`.
+process, supply, temperature and passives, which CI does not run. They are made by `make crossings`
+(bench/crossings.py, with the corners of bench/crossings.toml) on the schematic, with the drawn
+vm_core extracted wherever a bench holds it (vm_codes, tail_dac_step and the level run of det_cmp),
+and this file is written by that script. A row that is missed here is listed in `signoff/pending`.
 
 | Crossing | Conditions |
 |---|---|
@@ -47,9 +48,9 @@ is written by that script. A row that is missed here is kept in `signoff/pending
 
 | Crossing | Rows | Figures |
 |---|---|---|
-| ss_cold_rc_low | dac_settling: missed on the schematic: 3.576322 ns (at most 3) at ss_cold_rc_low | the run failed: Not a sign-off. Schematic of bias, iq_trim, dac_switch; runs in build/signoff/crossings.sim.tail_dac_step/spec |
-| ff_hot_low_supply | dac_settling: missed on the schematic: 5.558819 ns (at most 3) at ff_hot_low_supply | the run failed: Not a sign-off. Schematic of bias, iq_trim, dac_switch; runs in build/signoff/crossings.sim.tail_dac_step/spec |
-| ff_cold_rc_high | dac_settling: missed on the schematic: 5.725431 ns (at most 3) at ff_cold_rc_high | the run failed: Not a sign-off. Schematic of bias, iq_trim, dac_switch; runs in build/signoff/crossings.sim.tail_dac_step/spec |
+| ss_cold_rc_low | dac_settling: missed on the schematic: 3.576322 ns (at most 3) at ss_cold_rc_low | full=2.9853, zero=1.3294, i15=2.1307, i16=2.1893, last_up=5.5763e-09, last_down=1.4915e-08, last_mid=3.8637e-08, unit_ua=58.58, settle_ns_0_31=3.5763, settle_ns_31_0=2.9152, settle_ns_15_16=6.6368 |
+| ff_hot_low_supply | dac_settling: missed on the schematic: 5.558819 ns (at most 3) at ff_hot_low_supply | full=4.0017, zero=1.7952, i15=2.871, i16=2.9537, last_up=7.5588e-09, last_down=1.4795e-08, last_mid=3.6396e-08, unit_ua=82.661, settle_ns_0_31=5.5588, settle_ns_31_0=2.7953, settle_ns_15_16=4.3957 |
+| ff_cold_rc_high | dac_settling: missed on the schematic: 5.725431 ns (at most 3) at ff_cold_rc_high | full=2.7628, zero=1.2308, i15=1.9772, i16=2.0339, last_up=7.7254e-09, last_down=1.4446e-08, last_mid=3.5988e-08, unit_ua=56.664, settle_ns_0_31=5.7254, settle_ns_31_0=2.4463, settle_ns_15_16=3.9876 |
 
 ## vga_ac
 
@@ -63,6 +64,6 @@ is written by that script. A row that is missed here is kept in `signoff/pending
 
 | Crossing | Rows | Figures |
 |---|---|---|
-| ss_cold_rc_low | step_resolved: met on the schematic: 1 (at least 1) at ss_cold_rc_low<br>order_balance: met on the schematic: 0.0045 (at most 0.1) at ss_cold_rc_low<br>held_step: missed on the schematic: 5.124 mV (at least 6) at ss_cold_rc_low | the run failed: Not a sign-off. Schematic of bias, coil_q10, hybrid, balun, iq_trim and 7 more; runs in build/signoff/crossings.sim.det_cmp/spec |
+| ss_cold_rc_low | step_resolved: met on the schematic: 1 (at least 1) at ss_cold_rc_low<br>order_balance: met on the schematic: 0.0045 (at most 0.1) at ss_cold_rc_low<br>held_step: missed on the schematic: 5.124 mV (at least 6) at ss_cold_rc_low | chain_level_mv=38.706, low_resolved=1, low_vin_peak_mv=27.35, low_held_up_mv=5.124, low_held_down_mv=-8.743, low_first_order1_mv=3.785, low_first_order2_mv=3.786, low_second_order1_mv=-6.409, low_second_order2_mv=-6.391, low_order_ratio_up=1.0003, low_order_ratio_down=0.9971, low_vdet_v=1.3535, low_gain_vds_v=0.9137, low_preamp_tail_vds_v=0.5648, low_preamp_gain=7.891, mid_resolved=1, mid_vin_peak_mv=38.63, mid_held_up_mv=9.359, mid_held_down_mv=-16.56, mid_first_order1_mv=6.918, mid_first_order2_mv=6.921, mid_second_order1_mv=-12.116, mid_second_order2_mv=-12.076, mid_order_ratio_up=1.0003, mid_order_ratio_down=0.9966, mid_vdet_v=1.3543, mid_gain_vds_v=0.9145, mid_preamp_tail_vds_v=0.5642, mid_preamp_gain=7.878, high_resolved=1 and 23 more |
 | ff_hot_low_supply | step_resolved: met on the schematic: 1 (at least 1) at ff_hot_low_supply<br>order_balance: met on the schematic: 0.0016 (at most 0.1) at ff_hot_low_supply<br>held_step: met on the schematic: 12.166 mV (at least 6) at ff_hot_low_supply | chain_level_mv=46.261, low_resolved=1, low_vin_peak_mv=32.68, low_held_up_mv=12.166, low_held_down_mv=-14.882, low_first_order1_mv=9.197, low_first_order2_mv=9.194, low_second_order1_mv=-11.246, low_second_order2_mv=-11.243, low_order_ratio_up=0.9996, low_order_ratio_down=0.9997, low_vdet_v=1.3772, low_gain_vds_v=1.0988, low_preamp_tail_vds_v=0.655, low_preamp_gain=8.949, mid_resolved=1, mid_vin_peak_mv=46.16, mid_held_up_mv=25.221, mid_held_down_mv=-29.801, mid_first_order1_mv=18.998, mid_first_order2_mv=18.988, mid_second_order1_mv=-22.425, mid_second_order2_mv=-22.42, mid_order_ratio_up=0.9995, mid_order_ratio_down=0.9998, mid_vdet_v=1.3922, mid_gain_vds_v=1.1133, mid_preamp_tail_vds_v=0.6617, mid_preamp_gain=8.911, high_resolved=1 and 23 more |
-| ff_cold_rc_high | step_resolved: missed on the schematic: 0 (at least 1) at ff_cold_rc_high<br>order_balance: met on the schematic: 0.0209 (at most 0.1) at ff_cold_rc_high<br>held_step: missed on the schematic: 5.964 mV (at least 6) at ff_cold_rc_high | the run failed: Not a sign-off. Schematic of bias, coil_q10, hybrid, balun, iq_trim and 7 more; runs in build/signoff/crossings.sim.det_cmp/spec |
+| ff_cold_rc_high | step_resolved: missed on the schematic: 0 (at least 1) at ff_cold_rc_high<br>order_balance: met on the schematic: 0.0209 (at most 0.1) at ff_cold_rc_high<br>held_step: missed on the schematic: 5.964 mV (at least 6) at ff_cold_rc_high | chain_level_mv=48.407, low_resolved=1, low_vin_peak_mv=34.18, low_held_up_mv=11.673, low_held_down_mv=-26.441, low_first_order1_mv=9.105, low_first_order2_mv=9.103, low_second_order1_mv=-20.042, low_second_order2_mv=-19.751, low_order_ratio_up=0.9997, low_order_ratio_down=0.9855, low_vdet_v=1.5857, low_gain_vds_v=0.8815, low_preamp_tail_vds_v=0.7974, low_preamp_gain=10.19, mid_resolved=1, mid_vin_peak_mv=48.27, mid_held_up_mv=16.522, mid_held_down_mv=-27.058, mid_first_order1_mv=12.889, mid_first_order2_mv=12.884, mid_second_order1_mv=-20.372, mid_second_order2_mv=-19.947, mid_order_ratio_up=0.9996, mid_order_ratio_down=0.9791, mid_vdet_v=1.5854, mid_gain_vds_v=0.8804, mid_preamp_tail_vds_v=0.7959, mid_preamp_gain=10.142, high_resolved=0 and 23 more |
