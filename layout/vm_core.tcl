@@ -54,17 +54,21 @@ proc label_port {name layer x1 y1 x2 y2} {
     port make
 }
 
-# p substrate tap strip, stacked up to a metal3 vss track
-proc ptap {x1 x2 yc} {
-    rect psubdiff $x1 [expr {$yc - 0.4}] $x2 [expr {$yc + 0.4}]
-    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$yc - 0.25}] [expr {$x2 - 0.2}] [expr {$yc + 0.25}]
+# Tap strip stacked up to metal2, and to a metal3 track where top is metal3
+proc tap {diff contact x1 x2 yc top} {
+    rect $diff $x1 [expr {$yc - 0.4}] $x2 [expr {$yc + 0.4}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$yc - 0.25}] [expr {$x2 - 0.2}] [expr {$yc + 0.25}]
     rect locali [expr {$x1 + 0.1}] [expr {$yc - 0.3}] [expr {$x2 - 0.1}] [expr {$yc + 0.3}]
     rect viali [expr {$x1 + 0.3}] [expr {$yc - 0.2}] [expr {$x2 - 0.3}] [expr {$yc + 0.2}]
     rect metal1 [expr {$x1 + 0.1}] [expr {$yc - 0.4}] [expr {$x2 - 0.1}] [expr {$yc + 0.4}]
     rect via1 [expr {$x1 + 0.3}] [expr {$yc - 0.13}] [expr {$x2 - 0.3}] [expr {$yc + 0.13}]
     rect metal2 [expr {$x1 + 0.1}] [expr {$yc - 0.3}] [expr {$x2 - 0.1}] [expr {$yc + 0.3}]
-    rect via2 [expr {$x1 + 0.3}] [expr {$yc - 0.14}] [expr {$x2 - 0.3}] [expr {$yc + 0.14}]
+    if {$top eq "metal3"} {
+        rect via2 [expr {$x1 + 0.3}] [expr {$yc - 0.14}] [expr {$x2 - 0.3}] [expr {$yc + 0.14}]
+    }
 }
+proc ptap {x1 x2 yc} { tap psubdiff psubdiffcont $x1 $x2 $yc metal3 }
+proc ntap {x1 x2 yc} { tap nsubdiff nsubdiffcont $x1 $x2 $yc metal2 }
 
 # Tap strip that stops at metal1, for rows crossed by m2 lines
 proc tap_m1 {diff contact x1 x2 yc} {
@@ -73,17 +77,6 @@ proc tap_m1 {diff contact x1 x2 yc} {
     rect locali $x1 [expr {$yc - 0.3}] $x2 [expr {$yc + 0.3}]
     rect viali [expr {$x1 + 0.3}] [expr {$yc - 0.15}] [expr {$x2 - 0.3}] [expr {$yc + 0.15}]
     rect metal1 $x1 [expr {$yc - 0.35}] $x2 [expr {$yc + 0.35}]
-}
-
-# n well tap strip, stacked up to metal2
-proc ntap {x1 x2 yc} {
-    rect nsubdiff $x1 [expr {$yc - 0.4}] $x2 [expr {$yc + 0.4}]
-    rect nsubdiffcont [expr {$x1 + 0.2}] [expr {$yc - 0.25}] [expr {$x2 - 0.2}] [expr {$yc + 0.25}]
-    rect locali [expr {$x1 + 0.1}] [expr {$yc - 0.3}] [expr {$x2 - 0.1}] [expr {$yc + 0.3}]
-    rect viali [expr {$x1 + 0.3}] [expr {$yc - 0.2}] [expr {$x2 - 0.3}] [expr {$yc + 0.2}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$yc - 0.4}] [expr {$x2 - 0.1}] [expr {$yc + 0.4}]
-    rect via1 [expr {$x1 + 0.3}] [expr {$yc - 0.13}] [expr {$x2 - 0.3}] [expr {$yc + 0.13}]
-    rect metal2 [expr {$x1 + 0.1}] [expr {$yc - 0.3}] [expr {$x2 - 0.1}] [expr {$yc + 0.3}]
 }
 
 # DEVICE PROTOTYPES

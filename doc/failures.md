@@ -203,3 +203,22 @@ core says so.
 - **Output and input pairs coupled along the rows.** The first clean drawing put outp and outn on adjacent metal3 tracks 0.4 um apart for the 400 um of the rows, and gip next to gin. The extracted core gave 96 fF from outp to outn and 40 fF from gip to gin, and `signoff sim signoff/kaibeam.toml chain_ac --corner tt --samples 0` fell from s21_mean_db 3.54 (schematic) to -1.55 (extracted). Fix: outn moved 1.55 um away from outp, vcas placed between gip and gin, and the tracks narrowed, which gave 44 fF and 8 fF.
 - **Extracted core loses output gain.** After the two fixes above the drawn core still carried about 155 fF of wiring on each output and 104 to 119 fF on each gm input, against the schematic's 5 fF input estimates. `signoff sim signoff/kaibeam.toml sparams --corner ss_hot --samples 0` gave s21_db -6.63 with the output tracks on metal4 (schematic -3.1), below the -6 dB row. Fix, in part: one output track a side shared by both rows, wider spacing in the input band, and the sign quads moved next to the output tracks, which brought the wiring to 127 fF an output (27 fF of it from outp to outn) and 98 to 108 fF an input. The same run then gave -6.17 dB, still 0.17 dB short. The rest comes from the 400 um row length and the drain wiring inside the sign quads, and is not fixed.
 - **Schematic-side fault on a drawn leaf.** tests/faults/crossed_msb_sign.patch no longer applied after the split of vm_core (its lines name i_tail4), and a patch of ip/vm_core.spice cannot move a run that simulates the extracted core. Fix: the fault now crosses the code lines of the two top I bits at their switches in ip/vector_modulator.spice (tests/faults/crossed_msb_code.patch); `signoff sim signoff/kaibeam.toml chain_ac --corner tt --samples 0` with it applied gave 52 states in order instead of 64.
+
+## Chain on the extracted core
+
+- **DAC settling missed at three corners.** The 0 to 31 code step settles to 1 % in 2.3 ns at tt but
+  in 3.1 (ss_hot), 3.8 (ss_cold) and 5.3 ns (ff_cold) with the drawn core extracted, and in 3.0 ns at
+  ff_cold on the schematic (tail_dac_step in the clean-clone CI run of this revision, and `signoff sim
+  ... tail_dac_step --corner ff_cold --schematic`). The first cut settled in 1.3 to 1.7 ns on ideal
+  references. The suspected cause is the new feed pfets (w = 64, l = 1.2), whose 14 pF of gate on the
+  reference line recovers slowly once a code step disturbs it. It is not traced or fixed. A DC mismatch
+  run of the DAC alone gave nearly the same bit matching with feeds of w = 32, l = 0.6, so smaller feeds
+  are the first thing to try. The row stands in the pending list.
+- **Held step short at ss_hot.** The extracted core lowers the chain's level at ss_hot (36.5 mV at the
+  VM output for -20 dBm), so 3 dB below it the held step is 4.6 mV against the 6 mV design value
+  (det_cmp, CI run). Not fixed. The row stands in the pending list.
+- **Misread second decision on mismatch samples at ff_cold.** `signoff sim signoff/kaibeam.toml det_cmp
+  --corner ff_cold` misread one to four of the five samples, with the second decision's held difference
+  of the wrong sign or several times too large (for example +226 mV where about -37 mV is expected).
+  CI's mismatch rows run at tt, where all five resolve. The cause is not found. It stands in the pending
+  list.
