@@ -253,6 +253,16 @@ proc dummy_column {} {
     column_tap
 }
 
+# Common-mode half-unit leg under a cascode
+proc cm_leg {ox bit} {
+    global y_quad y_gm y_cm_vss y_cm_gate
+    set x [expr {$ox + 1.0}]
+    half_unit $x $y_gm
+    vline [expr {$x - 0.22}] [expr {$y_quad + 0.1}] [expr {$y_gm - 0.34}]
+    drop [expr {$x + 0.22}] [expr {$y_gm - 0.66}] $y_cm_vss
+    drop $x [expr {$y_gm + 1.32}] $y_cm_gate($bit)
+}
+
 # Common-mode leg and its cascode top, one output side
 proc cm_pair {ox bit out} {
     global y_quad y_gm y_cm_vcas y_cm_vss y_cm_gate
@@ -260,11 +270,7 @@ proc cm_pair {ox bit out} {
     gm_unit $x $y_quad
     drop_out $x [expr {$y_quad - 0.26}] $out
     drop [expr {$x + 0.24}] [expr {$y_quad + 0.82}] $y_cm_vcas
-    set x [expr {$ox + 1.0}]
-    half_unit $x $y_gm
-    vline [expr {$x - 0.22}] [expr {$y_quad + 0.1}] [expr {$y_gm - 0.34}]
-    drop [expr {$x + 0.22}] [expr {$y_gm - 0.66}] $y_cm_vss
-    drop $x [expr {$y_gm + 1.32}] $y_cm_gate($bit)
+    cm_leg $ox $bit
 }
 
 # Common-mode bit diode and its cascode; the cascode drain goes round on the west or east side
@@ -278,11 +284,7 @@ proc cm_diode {ox bit side} {
     vline $x $y_jog [expr {$y_quad - 0.26}]
     rect metal2 [expr {min($route, $x) - 0.13}] $y_jog [expr {max($route, $x) + 0.13}] [expr {$y_jog + 0.3}]
     drop $route $y_jog $y_cm_gate($bit)
-    set x [expr {$ox + 1.0}]
-    half_unit $x $y_gm
-    vline [expr {$x - 0.22}] [expr {$y_quad + 0.1}] [expr {$y_gm - 0.34}]
-    drop [expr {$x + 0.22}] [expr {$y_gm - 0.66}] $y_cm_vss
-    drop $x [expr {$y_gm + 1.32}] $y_cm_gate($bit)
+    cm_leg $ox $bit
 }
 
 proc cm_column {bit pairs row} {
