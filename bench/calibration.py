@@ -79,14 +79,21 @@ def main(folder):
     print(f"iq_imbalance_after_amplitude_db = {imbalance(folder, 'after_amplitude', trim, NOMINAL_SKEW, found[trim]):.4f}")
 
     # PASS 2: QUADRATURE SKEW, 45 AGAINST 135 DEGREES
-    points = [(state, trim, skew) for skew in range(SKEW_CODES) for state in (8, 24)]
-    skew_compared = compared_db(simulate(folder, "skew", points).reshape(SKEW_CODES, 2))
-    skew = int(np.argmin(np.abs(skew_compared)))
-    balance = measure.balance_code(skew_compared)
+    skew_runs = []
+
+    def skew_compare(codes):
+        skew_runs.append(codes)
+        points = [(state, trim, code) for code in codes for state in (8, 24)]
+        return compared_db(simulate(folder, f"skew{len(skew_runs)}", points).reshape(len(codes), 2))
+
+    below, above, skew_found = measure.binary_bracket(skew_compare, 0, SKEW_CODES - 1)
+    skew = min((below, above), key=lambda code: (abs(skew_found[code]), code))
+    balance = measure.bracket_balance(below, above, skew_found)
     print(f"skew_after_skew = {skew}")
-    print(f"skew_difference_db = {skew_compared[skew]:.4f}")
+    print(f"skew_difference_db = {skew_found[skew]:.4f}")
     print(f"skew_balance_code = {balance:.3f}")
     print(f"skew_margin_codes = {measure.margin_codes(balance, SKEW_CODES):.3f}")
+    print(f"skew_codes_asked = {len(skew_found)}")
 
     # PASS 3: AMPLITUDE REFINEMENT
     trim, _ = trim_search(folder, "refine", max(trim - REFINE_SPAN, 0), min(trim + REFINE_SPAN, TRIM_CODES - 1), skew, {})

@@ -164,11 +164,13 @@ def balance_code(compared_db):
     return float(first - values[first] / slope)
 
 
-def binary_balance(compare, low, high):
-    """Code in [low, high] whose difference lies nearest zero, by a binary search on its sign.
+def binary_bracket(compare, low, high):
+    """Two neighbouring codes in [low, high] whose differences straddle zero, by a binary search on its sign.
 
     `compare` maps a list of codes to their differences in dB and is called once for the two ends
     and the middle, then once a step. The difference must be monotonic in the code, either way.
+    Where it never changes sign, the two codes at the nearer end come back. Returns both codes and
+    every difference asked, by code.
     """
     found = {}
 
@@ -190,7 +192,23 @@ def binary_balance(compare, low, high):
             above = middle
         else:
             below = middle
+    return below, above, found
+
+
+def binary_balance(compare, low, high):
+    """Code in [low, high] whose difference lies nearest zero, and the number of codes asked."""
+    below, above, found = binary_bracket(compare, low, high)
     return min((below, above), key=lambda code: (abs(found[code]), code)), len(found)
+
+
+def bracket_balance(below, above, found):
+    """Fractional code at which the difference crosses zero, on the line through two neighbouring codes."""
+    if above != below + 1 or below not in found or above not in found:
+        raise MeasureError("a bracketed balance needs the differences at two neighbouring codes")
+    slope = found[above] - found[below]
+    if slope == 0:
+        raise MeasureError("the compared difference does not move with the code")
+    return float(below - found[below] / slope)
 
 
 def margin_codes(code, codes):

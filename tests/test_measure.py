@@ -260,3 +260,28 @@ def test_binary_balance_rejects_a_broken_answer():
         measure.binary_balance(lambda codes: [float("nan")] * len(codes), 0, 31)
     with pytest.raises(MeasureError):
         measure.binary_balance(lambda codes: [0.0], 0, 31)
+
+
+def test_binary_bracket_balance_matches_the_full_sweep_in_both_senses():
+    for compared in ([0.2 * (code - 5.35) for code in range(8)], [0.2 * (5.35 - code) for code in range(8)]):
+        below, above, found = measure.binary_bracket(lambda codes: [compared[code] for code in codes], 0, 7)
+        assert (below, above) == (5, 6)
+        assert measure.bracket_balance(below, above, found) == pytest.approx(5.35)
+        assert measure.bracket_balance(below, above, found) == pytest.approx(measure.balance_code(compared))
+        assert len(found) < 8
+
+
+def test_bracket_balance_extrapolates_beyond_the_ends():
+    for compared, balance in (([0.3 + 0.2 * code for code in range(8)], -1.5), ([0.2 * code - 2.3 for code in range(8)], 11.5)):
+        below, above, found = measure.binary_bracket(lambda codes: [compared[code] for code in codes], 0, 7)
+        assert measure.bracket_balance(below, above, found) == pytest.approx(balance)
+        assert measure.bracket_balance(below, above, found) == pytest.approx(measure.balance_code(compared))
+
+
+def test_bracket_balance_rejects_codes_that_are_not_neighbours_or_not_asked():
+    with pytest.raises(MeasureError):
+        measure.bracket_balance(2, 4, {2: -0.1, 4: 0.1})
+    with pytest.raises(MeasureError):
+        measure.bracket_balance(2, 3, {2: -0.1})
+    with pytest.raises(MeasureError):
+        measure.bracket_balance(2, 3, {2: 0.1, 3: 0.1})
