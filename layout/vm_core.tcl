@@ -287,13 +287,29 @@ proc cm_diode {ox bit side} {
     cm_leg $ox $bit
 }
 
-proc cm_column {bit pairs row} {
+# Dummy common-mode leg pair, every terminal on vss through one m2 plate
+proc cm_dummy_pair {ox} {
+    global y_gm y_cm_vss
+    foreach dx {1.0 2.8} {
+        set x [expr {$ox + $dx}]
+        half_unit $x $y_gm
+        rect metal2 [expr {$x - 0.35}] [expr {$y_gm - 0.66}] [expr {$x + 0.35}] [expr {$y_gm + 1.48}]
+        drop $x [expr {$y_gm - 0.66}] $y_cm_vss
+    }
+}
+
+# Common-mode column of two pair slots, each a bit number or d for a dummy pair
+proc cm_column {name slots row} {
     lassign [out_tracks $row] y_outp y_outn
-    load vm_cm${bit}_$row -force
+    load $name -force
     set ox 0
-    for {set pair 0} {$pair < $pairs} {incr pair} {
-        cm_pair $ox $bit $y_outp
-        cm_pair [expr {$ox + 1.8}] $bit $y_outn
+    foreach bit $slots {
+        if {$bit eq "d"} {
+            cm_dummy_pair $ox
+        } else {
+            cm_pair $ox $bit $y_outp
+            cm_pair [expr {$ox + 1.8}] $bit $y_outn
+        }
         set ox [expr {$ox + 3.6}]
     }
     column_tap
@@ -319,13 +335,20 @@ for {set bit 0} {$bit < 5} {incr bit} {
     diode_column $bit
 }
 dummy_column
-foreach row {i q} {
-    cm_column 1 2 $row
-    cm_column 2 2 $row
-    cm_column 3 2 $row
-}
-cm_column 0 1 q
 cm_diode_columns
+cm_column vm_cmdummy {d d} i
+
+# Common-mode pair slots, both rows on one x axis. Bits 3, 2 and 1 are centred on the middle
+# of the axis; bit 0 and a dummy pair take the last two slots, one either side of it.
+set cm_slots(i) {{3 2} {0 3} {3 1} {2 3}}
+set cm_slots(q) {{3 2} {1 3} {3 d} {2 3}}
+foreach row {i q} {
+    set column 0
+    foreach slots $cm_slots($row) {
+        cm_column vm_cm${column}_$row $slots $row
+        incr column
+    }
+}
 
 # ARRAY ORDER
 # Forty units a DAC, symmetric about the centre where the counts allow. s is a slice, d a bit diode.
@@ -339,9 +362,10 @@ set pfet_order [concat dummy $pfet_half [lreverse $pfet_half] dummy]
 
 set x_gap [expr {[llength $order] * $pitch}]
 set x_cm [expr {$x_gap + 8.0}]
-set cm_i {vm_cm3_i vm_cm3_i vm_cm2_i vm_cm1_i vm_cmdiode_a}
-set cm_q {vm_cm3_q vm_cm3_q vm_cm2_q vm_cm0_q vm_cmdiode_b}
-set x_cm_end [expr {$x_cm + 5 * $pitch}]
+# Common-mode columns: the diodes in the middle, a dummy column at each end
+set cm_i {vm_cmdummy vm_cm0_i vm_cm1_i vm_cmdiode_a vm_cm2_i vm_cm3_i vm_cmdummy}
+set cm_q {vm_cmdummy vm_cm0_q vm_cm1_q vm_cmdiode_b vm_cm2_q vm_cm3_q vm_cmdummy}
+set x_cm_end [expr {$x_cm + [llength $cm_i] * $pitch}]
 set x_load [expr {$x_cm_end + 2.0}]
 set x_end [expr {$x_load + 20.0}]
 
