@@ -47,8 +47,8 @@ cw_iref_q iref_q vss 20f $ wire load estimate
 cw_iref_cm iref_cm vss 20f $ wire load estimate
 
 * CODE INVERTERS FOR THE INPUT CAPACITANCE HOLDERS
-* The second stage charges about 0.2 pF of holder channel and on line a bit. It is wide because its
-* supply current is part of the tail current step, which a w = 1 pfet dragged out over 3 ns at ss_cold.
+* The second stage charges up to 0.2 pF of holder channel and on line a bit. It is wide because that
+* charge is drawn from the supply of the tail current, so it must come well inside the 3 ns settling.
 xpic0a i_off0 i_code0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnic0a i_off0 i_code0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpic0b i_on0 i_off0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
