@@ -2,7 +2,7 @@ tail_dac_step: I cell code steps with the real references, summed at the vector 
 .include ../ip/vector_modulator.spice
 
 * Gear integration, because the trapezoidal rule rings on the supply current of the extracted core
-* (its sign flips every time step for tens of ns after a code step, while every node is settled).
+* (its sign flips every time step for more than 10 ns after a code step, while every node is settled).
 .option method=gear
 
 vdd vdd 0 {vdd}
