@@ -57,6 +57,7 @@ let settle_ns_0_31 = (last_up-2e-9)*1e9
 let settle_ns_31_0 = (last_down-12e-9)*1e9
 let settle_ns_15_16 = (last_mid-32e-9)*1e9
 let unit_ua = (i16-i15)*1e3
-print full unit_ua settle_ns_0_31 settle_ns_31_0 settle_ns_15_16
+let unit_step_lsb = 31*(i16-i15)/(full-zero)
+print full unit_ua unit_step_lsb settle_ns_0_31 settle_ns_31_0 settle_ns_15_16
 .endc
 .end
