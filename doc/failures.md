@@ -206,14 +206,34 @@ core says so.
 
 ## Chain on the extracted core
 
-- **DAC settling missed at three corners.** The 0 to 31 code step settles to 1 % in 2.3 ns at tt but
-  in 3.1 (ss_hot), 3.8 (ss_cold) and 5.3 ns (ff_cold) with the drawn core extracted, and in 3.0 ns at
-  ff_cold on the schematic (tail_dac_step in the clean-clone CI run of this revision, and `signoff sim
-  ... tail_dac_step --corner ff_cold --schematic`). The first cut settled in 1.3 to 1.7 ns on ideal
-  references. The suspected cause is the new feed pfets (w = 64, l = 1.2), whose 14 pF of gate on the
-  reference line recovers slowly once a code step disturbs it. It is not traced or fixed. A DC mismatch
-  run of the DAC alone gave nearly the same bit matching with feeds of w = 32, l = 0.6, so smaller feeds
-  are the first thing to try. The row stands in the pending list.
+- **The DAC step settled slowly for three reasons, and none of them was the gate charge of the
+  feeds alone.** On the extracted core the 0 to 31 step settled in 2.3 ns at tt and 3.8 ns at
+  ss_cold, and 15 to 16 took 4.7 ns at tt. The nodes of the step deck were traced one by one (scratch
+  copies of `signoff sim ... tail_dac_step` at tt, ss_cold and ff_cold):
+  - The dump pfet held an off feed about 0.1 V (tt) to 0.13 V (ff_cold) below the level it took
+    when steered onto the bit's gate line. Every code step moved the feed drains, which kicked the
+    reference line by about 1.4 mV through the gate-drain capacitance of the feed pfets, and that
+    line recovers with about 8 ns. The reference sets both the feed currents and the legs, so the
+    supply current stayed near 1 % off for several ns (ff_cold schematic: 3.0 ns). With the dump
+    forced to the gate voltage the kick vanished. Fix: each switch dumps into a diode that copies
+    the bit's own diodes (w = 4 a finger, l = 0.3), so the feed sits at the same voltage either
+    way. Halving the feeds (w = 32, l = 0.6) alone was worse at 2 ns (larger kick, shorter recovery).
+  - The w = 1 pfets that drive the on lines of the input capacitance holders took about 3 ns to
+    charge 0.2 pF a bit at ss_cold. Their supply current is part of the measured step, up to
+    0.48 mA at 0.3 ns and still 54 uA at 2.8 ns. Fix: w = 8 / 4 second stage, w = 2 / 1 first stage.
+  - The w = 0.5 / 1 inverters of the steering switches and the w = 1 pull-down of the gate line
+    were slow against the wider switches of bits 3 and 4 (gate line still 0.3 V high 1 ns after
+    31 to 0 at ss_cold). Fix: inverters and pull-down sized with the switch width.
+- **Trapezoidal ringing on the supply current.** After these fixes the tt step deck showed the
+  supply current flipping sign every 10 ps time step, about 60 uA peak to peak, for more than
+  10 ns after a falling code step, while every saved node was settled. That read as 5.1 ns (31 to 0)
+  and 6.5 ns (15 to 16). Fix: `.option method=gear` in the step deck. The core as it was before
+  these fixes reads nearly the same with Gear (tt, extracted: 2.25, 2.24 and 4.5 ns against 2.26, 2.46 and 4.7 ns),
+  so the change in method does not account for the improvement.
+- **Remaining margin at ss_cold.** The slew of the gate lines from 0 V to about 0.8 V on the
+  feed current is now the limit (about 1.5 ns at ss_cold). A gate line parked near 0.5 V while
+  off (tried with an ideal 0.55 V source only) cut the ss_cold 0 to 31 step to 1.6 ns, but a real
+  park needs a low-impedance node that takes the charge of the lines turning off, which was not built.
 - **Held step short at ss_hot.** The extracted core lowers the chain's level at ss_hot (36.5 mV at the
   VM output for -20 dBm), so 3 dB below it the held step is 4.6 mV against the 6 mV design value
   (det_cmp, CI run). Not fixed. The row stands in the pending list.
@@ -222,3 +242,16 @@ core says so.
   of the wrong sign or several times too large (for example +226 mV where about -37 mV is expected).
   CI's mismatch rows run at tt, where all five resolve. The cause is not found. It stands in the pending
   list.
+- **Every chain operating point needs true gmin stepping.** In chain_ac, sparams and calibration each
+  AC point's operating point fails direct Newton and dynamic gmin stepping at every corner and
+  converges only by true gmin stepping, 800 to 1800 iterations (about 9 s at tt and 25 s at ff_cold
+  with the extracted core). The calibration bench at ff_cold ran 50 minutes of the CI run's 52. Scratch
+  runs of the chain deck at tt traced part of it. Nodesets from a converged point on every node except
+  the detector's converge in 8 iterations, while leaving the detector's second stage (vdet, db, sg)
+  free fails. Each block alone converges directly (front end, VGA with buffer, vector modulator, the
+  detection path in det_cmp). The extracted core alone needs dynamic gmin stepping with the I DAC's
+  MSB and cm_dac bit 3 on (114 direct iterations with itl1 = 400), where the schematic core converges
+  in 45. A 10 Mohm shunt on every node, KLU and a raised itl1 do not give direct convergence of the
+  whole chain, and KLU made some points fall through to source stepping. Not fixed, so the CI wall
+  time stays above its 30-minute aim. The skew pass of the calibration bench now uses a binary
+  search (about 10 AC points instead of 16).
