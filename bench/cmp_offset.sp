@@ -37,8 +37,8 @@ vck2 ck_src ck_mid pulse(0 {vdd} 70n 0.1n 0.1n 9.9n 80n)
 rck ck_src cmp_clk 100
 
 * DEVICES UNDER TEST
-xss vdet hold_a hold_b cmp_swap cmp_clk pre_p pre_n vdd 0 sample_swap
-xpre pre_p pre_n cmp_p cmp_n ib_det vdd 0 cmp_preamp
+xss vdet hold_a hold_b cmp_swap cmp_clk pre_p pre_n pre_short vdd 0 sample_swap
+xpre pre_p pre_n cmp_p cmp_n pre_short ib_det vdd 0 cmp_preamp
 xcmp cmp_p cmp_n cmp_clk cmp_out vdd 0 strongarm
 
 .control

@@ -54,8 +54,8 @@ xbuf outp outn rfout ib_buf vdd 0 out_buffer
 cpad rfout 0 150f
 rload rfout 0 50
 xdet outp outn vdet hold_a hold_b cmp_swap cmp_clk ib_det vdd_det 0 env_det
-xss vdet hold_a hold_b cmp_swap cmp_clk pre_p pre_n vdd 0 sample_swap
-xpre pre_p pre_n cmp_p cmp_n ib_det vdd_pre 0 cmp_preamp
+xss vdet hold_a hold_b cmp_swap cmp_clk pre_p pre_n pre_short vdd 0 sample_swap
+xpre pre_p pre_n cmp_p cmp_n pre_short ib_det vdd_pre 0 cmp_preamp
 xcmp cmp_p cmp_n cmp_clk cmp_out vdd 0 strongarm
 
 .control
@@ -70,7 +70,7 @@ let drive_v = op1.target_v/drive_gain
 print drive_v
 set drive_value = "$&drive_v"
 
-save v(xdet.fs) v(xdet.o1a) v(xdet.o1b) v(xdet.ga) v(xdet.gb) v(vdd) v(cmp_out) v(vinp) v(vinn) v(vdet) v(xdet.filt) v(xdet.ref) v(xdet.sg) v(xss.ca1) v(xss.cb1) v(xss.ca2) v(xss.cb2)
+save v(xdet.fs) v(xdet.o1a) v(xdet.o1b) v(xdet.ga) v(xdet.gb) v(vdd) v(cmp_out) v(vinp) v(vinn) v(vdet) v(xdet.sg) v(xss.ca1) v(xss.cb1) v(xss.ca2) v(xss.cb2)
 + v(pre_p) v(pre_n) v(cmp_p) v(cmp_n) v(xpre.tail) i(vsdet) i(vspre)
 * 3 dB below, at and 3 dB above the chain level
 foreach level_gain 0.707946 1 1.412538

@@ -1,4 +1,10 @@
-.subckt cmp_preamp inp inn outp outn nbias vdd vss
+.subckt cmp_preamp inp inn outp outn short nbias vdd vss
+* CONTROL BUFFERS
+xiz1 zn short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xiz2 zn short vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xiz3 z zn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xiz4 z zn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * TAIL
 * A mirror of the detector reference and a resistor share the tail. The bias current halves at ss_cold,
 * the resistor's current does not, so the gain stays near 8 to 10 over the corners.
@@ -6,19 +12,35 @@ xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.25 nf=24 ad=55.7 as=55.
 xrt tail vss vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 29 kohm, 20 uA at tt
 
 * INPUT PAIR
-xm1 d1 inp tail vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=8 ad=17.4 as=17.4 pd=17.4 ps=23.2 $ 60 um2, sigma 0.65 mV
-xm2 d2 inn tail vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=8 ad=17.4 as=17.4 pd=17.4 ps=23.2
+* Its offset is stored at the outputs, so the pair is small. It loads each hold cap with under 0.1 pF.
+xm1 d1 inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
+xm2 d2 inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
 
 * Cascodes at vdd keep the Miller capacitance off the hold caps. Each sits in an isolated p-well tied to
 * its source, since with the body at vss no operating point of the chain converged at ff_cold.
-xc1 outn vdd d1 d1 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=5.8 ps=8
-xc2 outp vdd d2 d2 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=5.8 ps=8
+xc1 an vdd d1 d1 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=5.8 ps=8
+xc2 ap vdd d2 d2 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=5.8 ps=8
 
 * LOADS
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=52 $ 12 kohm, wide so that its mismatch adds under 0.2 mV at the input
-xrln vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=52
+xrlp vdd ap vss sky130_fd_pr__res_high_po w=1.41 l=52 $ 12 kohm
+xrln vdd an vss sky130_fd_pr__res_high_po w=1.41 l=52
+
+* OFFSET STORAGE
+* While sample_swap shorts the inputs, the comparator inputs are held at vr, so the coupling caps store
+* the amplified offset of the pair and loads. They are released with the short, before the crossbar closes.
+xcsp ap outp sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF
+xcsn an outn sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xzpn outp z vr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzpp outp zn vr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xznn outn z vr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xznp outn zn vr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrv1 vdd vr vss sky130_fd_pr__res_high_po w=0.35 l=21.3 $ 20 kohm
+xrv2 vr vss vss sky130_fd_pr__res_high_po w=0.35 l=53.5 $ 50 kohm, vr near 0.71 vdd
+xcv vr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, takes the comparator's kickback at each reset
 
 * WIRE LOADS
 cw_outp outp vss 5f $ wire load estimate
 cw_outn outn vss 5f $ wire load estimate
+cw_ap ap vss 5f $ wire load estimate
+cw_an an vss 5f $ wire load estimate
 .ends

@@ -38,21 +38,34 @@ xrbn ibias gn vss sky130_fd_pr__res_high_po w=0.35 l=9.7
 * Sources are grounded, so the two drain currents add and the fundamental cancels at the shared drain.
 * In weak inversion the mean current grows by tens of percent at the calibration level.
 * The cascode stops the drain swing from feeding back through the short-channel output conductance.
-xcsq sq vcas dsq vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.2
+* sq carries no filter cap. Its pole near 1 ns keeps the detector inside its cycle, and the stages
+* after it remove the 4.9 GHz ripple.
+xcsq sq vcas dsq vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=1.16 ps=11.2 $ narrow for a small sq node
 xsqp dsq gp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.2 $ 6 uA
 xsqn dsq gn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.2
-xrsq vdd sq vss sky130_fd_pr__res_high_po w=0.35 l=40.5 $ 41 kohm, first filter pole
-xcfsq sq vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 25 fF, near 100 MHz with the drain capacitance
+xrsq vdd sq vss sky130_fd_pr__res_high_po w=0.35 l=40.5 $ 41 kohm
 
-* SECOND FILTER POLE
-xrf sq filt vss sky130_fd_pr__res_high_po w=0.35 l=7.49 $ 8 kohm
-xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* REPLICA PAIR
+* A copy of the square-law pair without the tone drives the reference side of the gain stage. Any
+* step of ibias, vcas or the supply then reaches both first-stage gates alike. A common step of 1 uV
+* on the square-law gates moves sq as much as 2 % of the 0.15 dB step, and the control edges kick
+* ibias by several mV.
+xcrp vss gpr sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ same gate node as the tone side
+xcrn vss gnr sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xrbpr ibias gpr vss sky130_fd_pr__res_high_po w=0.35 l=9.7
+xrbnr ibias gnr vss sky130_fd_pr__res_high_po w=0.35 l=9.7
+xcsqr sqr vcas dsqr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=1.16 ps=11.2
+xsqpr dsqr gpr vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.2
+xsqnr dsqr gnr vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=1.16 ps=21.2
+xrsqr vdd sqr vss sky130_fd_pr__res_high_po w=0.35 l=40.5
 
-* FOLLOWER
-* It charges the coupling cap quickly and leaves filt unloaded. Its body is tied to its source in an
-* isolated p-well, so filt can fall to 0.7 V at ff_cold with 3 dB more tone.
-xsf vdd filt fs fs sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
+* FOLLOWERS
+* They charge the coupling caps quickly and leave sq unloaded. Each body is tied to its source in an
+* isolated p-well, so sq can fall to 0.7 V at ff_cold with 3 dB more tone.
+xsf vdd sq fs fs sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
 xsk fs ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.6 $ 50 uA
+xsfr vdd sqr fsr fsr sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
+xskr fsr ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.6
 
 * AUTO-ZERO
 * Both first-stage gates sit at vb until the freeze and then float. The stages amplify only the change
@@ -61,13 +74,13 @@ xsk fs ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 
 xrb1 vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=25 $ vb at 0.75 vdd
 xrb2 vb vss vss sky130_fd_pr__res_high_po w=0.35 l=75
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
-xcc fs ga sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
-xcr gb vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ same node capacitance as ga, so the release injects alike
+xcca fs ga sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, 0.88 of the follower step reaches the gate
+xccb fsr gb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xzap vb freeze ga vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vb is high enough for a pfet alone at every corner
 xzbp vb freeze gb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIRST GAIN STAGE
-* About twelve times in differential, so the second stage needs no cascode against its Miller capacitance.
+* About nine times in differential.
 xpa o1a ga s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
 xpb o1b gb s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
 xt1a s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=37.1 as=37.1 pd=9.28 ps=25.3 $ 40 uA
@@ -76,11 +89,11 @@ xr1a vdd o1a vss sky130_fd_pr__res_high_po w=1.41 l=68.4 $ 16 kohm
 xr1b vdd o1b vss sky130_fd_pr__res_high_po w=1.41 l=68.4
 
 * SECOND GAIN STAGE
-* The tone pulls filt down and o1b down with it, so vdet rises with the tone amplitude. The low 1.5 kohm
-* loads charge two hold caps to 2 % of their last value within a cycle, so a decision keeps little of
-* the one before.
-xga vdet o1b sg vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=20.6 ps=20.6
-xgb db o1a sg vss sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=20.6 ps=20.6
+* The tone pulls sq down and o1b down with it, so vdet rises with the tone amplitude. The 1.5 kohm
+* loads track two 0.5 pF hold caps with a time constant near 2 ns. A short pair keeps the Miller load
+* on the 16 kohm first-stage nodes small.
+xga vdet o1b sg vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=23.2 ps=30.2
+xgb db o1a sg vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=23.2 ps=30.2
 xta sg ibias vss vss sky130_fd_pr__nfet_01v8 w=576 l=0.25 nf=48 ad=167 as=167 pd=18.6 ps=39.2 $ 180 uA
 xtb sg ibias vss vss sky130_fd_pr__nfet_01v8 w=576 l=0.25 nf=48 ad=167 as=167 pd=18.6 ps=39.2
 xrla vdd vdet vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kohm, vdet near vdd - 0.27 V

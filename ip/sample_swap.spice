@@ -1,13 +1,24 @@
-.subckt sample_swap vdet hold_a hold_b cmp_swap cmp_clk out_p out_n vdd vss
+.subckt sample_swap vdet hold_a hold_b cmp_swap cmp_clk out_p out_n sh vdd vss
 * CONTROL BUFFERS
-xiha1 han hold_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Each track enable waits for the other state's nfet gate to fall, so the A caps open before the B caps
+* close. When both moved on the same edge, the closing B switches pulled vdet while the A switches
+* injected, and the held difference read 1 to 3 mV low with no step at all.
+xiha1 han hold_a ha1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xiha5 ha1 hbd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xiha2 han hold_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xiha6 han hbd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xiha3 ha han vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xiha4 ha han vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xihb1 hbn hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xihb1 hbn hold_b hb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xihb5 hb1 had vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xihb2 hbn hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xihb6 hbn had vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xihb3 hb hbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xihb4 hb hbn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xihd1 had ha vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xihd2 had ha vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xihd3 hbd hb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xihd4 hbd hb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xisw1 swn cmp_swap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xisw2 swn cmp_swap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xisw3 sw swn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -74,10 +85,10 @@ xtb2n vdet hb cb2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xtb2p vdet hbn cb2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * HOLD CAPACITORS
-xca1 ca1 vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF, four times the preamplifier input at ss_hot
-xca2 ca2 vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xcb1 cb1 vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xcb2 cb2 vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xca1 ca1 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, about six times the preamplifier input
+xca2 ca2 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcb1 cb1 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcb2 cb2 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * CROSSBAR
 * Order 1 presents the first A cap against the first B cap, order 2 the second B cap against the second A cap.
