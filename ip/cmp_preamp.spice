@@ -12,7 +12,7 @@ xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.25 nf=24 ad=55.7 as=55.
 xrt tail vss vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 29 kohm, 20 uA at tt
 
 * INPUT PAIR
-* Its offset is stored at the outputs, so the pair is small. It loads each hold cap with under 0.1 pF.
+* Its offset is stored at the outputs, so the pair is small. It loads each hold cap with about 0.1 pF.
 xm1 d1 inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
 xm2 d2 inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
 

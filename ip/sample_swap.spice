@@ -85,7 +85,7 @@ xtb2n vdet hb cb2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xtb2p vdet hbn cb2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * HOLD CAPACITORS
-xca1 ca1 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, about six times the preamplifier input
+xca1 ca1 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, four to seven times the preamplifier input
 xca2 ca2 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcb1 cb1 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcb2 cb2 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
