@@ -7,7 +7,7 @@ input-referred offset of sample_swap, preamplifier and StrongARM from a slow ram
 vdd vdd 0 {vdd}
 
 * BIAS
-* env_det holds the reference diode of the preamplifier tail. Its inputs sit at a fixed level.
+* env_det holds the tail mirror of the preamplifier. Its inputs sit at a fixed level.
 xbias ib_bal_i ib_bal_q ib_vm ib_vga ib_buf ib_det vdd 0 bias
 .include mirror_input.spice
 xload_bal_i ib_bal_i 0 mirror_input
@@ -16,7 +16,7 @@ xload_vm ib_vm 0 mirror_input
 xload_vga ib_vga 0 mirror_input
 xload_buf ib_buf 0 mirror_input
 vin_dc det_in 0 {vdd - 0.3}
-xdet det_in det_in det_out hold_a hold_b cmp_swap cmp_clk ib_det vdd 0 env_det
+xdet det_in det_in det_out hold_a hold_b cmp_swap cmp_clk ib_det ib_tail vdd 0 env_det
 
 * HELD DIFFERENCE
 * The 1.5 kohm source stands for the detector's output resistance.
@@ -38,7 +38,7 @@ rck ck_src cmp_clk 100
 
 * DEVICES UNDER TEST
 xss vdet hold_a hold_b cmp_swap cmp_clk pre_p pre_n pre_short vdd 0 sample_swap
-xpre pre_p pre_n cmp_p cmp_n pre_short ib_det vdd 0 cmp_preamp
+xpre pre_p pre_n cmp_p cmp_n pre_short ib_tail vdd 0 cmp_preamp
 xcmp cmp_p cmp_n cmp_clk cmp_out vdd 0 strongarm
 
 .control

@@ -53,9 +53,9 @@ xvga vinp vinn outp outn ctl cal ib_vga vdd 0 vga
 xbuf outp outn rfout ib_buf vdd 0 out_buffer
 cpad rfout 0 150f
 rload rfout 0 50
-xdet outp outn vdet hold_a hold_b cmp_swap cmp_clk ib_det vdd_det 0 env_det
+xdet outp outn vdet hold_a hold_b cmp_swap cmp_clk ib_det ib_tail vdd_det 0 env_det
 xss vdet hold_a hold_b cmp_swap cmp_clk pre_p pre_n pre_short vdd 0 sample_swap
-xpre pre_p pre_n cmp_p cmp_n pre_short ib_det vdd_pre 0 cmp_preamp
+xpre pre_p pre_n cmp_p cmp_n pre_short ib_tail vdd_pre 0 cmp_preamp
 xcmp cmp_p cmp_n cmp_clk cmp_out vdd 0 strongarm
 
 .control

@@ -1,6 +1,15 @@
-.subckt env_det inp inn vdet hold_a hold_b cmp_swap cmp_clk ibias vdd vss
+.subckt env_det inp inn vdet hold_a hold_b cmp_swap cmp_clk ibias itail vdd vss
 * BIAS
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.6 $ 50 uA, weak inversion
+
+* TAIL MIRROR
+* Every tail, the follower sinks and the preamplifier take their bias from itail, so ibias carries only
+* the square-law gate bias. The drain swing of the large tails kicked ibias at every control edge, and at
+* ff_cold with 3 dB more tone the two square-law pairs answered those kicks unequally.
+xmn1 pm ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.6
+xmp1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=11.6 ps=17.4
+xmp2 itail pm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=11.6 ps=17.4
+xmn2 itail itail vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.6
 
 xrdv1 vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kohm, cascode gate at vdd/2
 xrdv2 vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=54
@@ -63,9 +72,9 @@ xrsqr vdd sqr vss sky130_fd_pr__res_high_po w=0.35 l=40.5
 * They charge the coupling caps quickly and leave sq unloaded. Each body is tied to its source in an
 * isolated p-well, so sq can fall to 0.7 V at ff_cold with 3 dB more tone.
 xsf vdd sq fs fs sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
-xsk fs ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.6 $ 50 uA
+xsk fs itail vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.6 $ 50 uA
 xsfr vdd sqr fsr fsr sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
-xskr fsr ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.6
+xskr fsr itail vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=9.28 ps=29.6
 
 * AUTO-ZERO
 * Both first-stage gates sit at vb until the freeze and then float. The stages amplify only the change
@@ -83,8 +92,8 @@ xzbp vb freeze gb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * About nine times in differential.
 xpa o1a ga s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
 xpb o1b gb s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
-xt1a s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=37.1 as=37.1 pd=9.28 ps=25.3 $ 40 uA
-xt1b s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=37.1 as=37.1 pd=9.28 ps=25.3
+xt1a s1 itail vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=37.1 as=37.1 pd=9.28 ps=25.3 $ 40 uA
+xt1b s1 itail vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=37.1 as=37.1 pd=9.28 ps=25.3
 xr1a vdd o1a vss sky130_fd_pr__res_high_po w=1.41 l=68.4 $ 16 kohm
 xr1b vdd o1b vss sky130_fd_pr__res_high_po w=1.41 l=68.4
 
@@ -94,8 +103,8 @@ xr1b vdd o1b vss sky130_fd_pr__res_high_po w=1.41 l=68.4
 * on the 16 kohm first-stage nodes small.
 xga vdet o1b sg vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=23.2 ps=30.2
 xgb db o1a sg vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=23.2 ps=30.2
-xta sg ibias vss vss sky130_fd_pr__nfet_01v8 w=576 l=0.25 nf=48 ad=167 as=167 pd=18.6 ps=39.2 $ 180 uA
-xtb sg ibias vss vss sky130_fd_pr__nfet_01v8 w=576 l=0.25 nf=48 ad=167 as=167 pd=18.6 ps=39.2
+xta sg itail vss vss sky130_fd_pr__nfet_01v8 w=576 l=0.25 nf=48 ad=167 as=167 pd=18.6 ps=39.2 $ 180 uA
+xtb sg itail vss vss sky130_fd_pr__nfet_01v8 w=576 l=0.25 nf=48 ad=167 as=167 pd=18.6 ps=39.2
 xrla vdd vdet vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kohm, vdet near vdd - 0.27 V
 xrlb vdd db vss sky130_fd_pr__res_high_po w=1.41 l=5.3
 

@@ -35,8 +35,8 @@ cw_vga_n vga_n vss 15f $ wire load estimate
 xbuffer vga_p vga_n rfout ib_buf vdd vss out_buffer
 
 * CALIBRATION PATH
-xdet vga_p vga_n vdet hold_a hold_b cmp_swap cmp_clk ib_det vdd vss env_det
+xdet vga_p vga_n vdet hold_a hold_b cmp_swap cmp_clk ib_det ib_tail vdd vss env_det
 xswap vdet hold_a hold_b cmp_swap cmp_clk pre_p pre_n pre_short vdd vss sample_swap
-xpre pre_p pre_n cmp_p cmp_n pre_short ib_det vdd vss cmp_preamp
+xpre pre_p pre_n cmp_p cmp_n pre_short ib_tail vdd vss cmp_preamp
 xcmp cmp_p cmp_n cmp_clk cmp_out vdd vss strongarm
 .ends
