@@ -146,7 +146,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - A DC stage with more gain against a reference matched at one tone level saturates at ss_hot and
        ss_cold, and a fixed bench level hides it.
      - The detector's gain stages are auto-zeroed once a decision and frozen from the order-1 edge;
-       the preamplifier (gain about 9) takes the gain after the hold.
+       the preamplifier (gain 6.8 to 7.8, with offset storage) takes the gain after the hold.
      - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). In CI the step is resolved at every corner and on the five samples at tt, but the held step is 4.6 mV at ss_hot and order 1's offset sigma 1.50 mV against 1.2 mV. Mismatch samples run at ff_cold by ``signoff sim`` (outside CI's rows) misread the second decision in one to four of five samples. All three stand in ``signoff/pending``.
    * - S3
      - medium

@@ -236,12 +236,12 @@ core says so.
   park needs a low-impedance node that takes the charge of the lines turning off, which was not built.
 - **Held step short at ss_hot.** The extracted core lowers the chain's level at ss_hot (36.5 mV at the
   VM output for -20 dBm), so 3 dB below it the held step is 4.6 mV against the 6 mV design value
-  (det_cmp, CI run). Not fixed. The row stands in the pending list.
+  (det_cmp, CI run). Fixed by the faster detector of the third pass below.
 - **Misread second decision on mismatch samples at ff_cold.** `signoff sim signoff/kaibeam.toml det_cmp
   --corner ff_cold` misread one to four of the five samples, with the second decision's held difference
   of the wrong sign or several times too large (for example +226 mV where about -37 mV is expected).
-  CI's mismatch rows run at tt, where all five resolve. The cause is not found. It stands in the pending
-  list.
+  CI's mismatch rows run at tt, where all five resolve. The kicks of the shared bias on the
+  square-law gates, found in the third pass below, were the likely cause.
 - **Every chain operating point needs true gmin stepping.** In chain_ac, sparams and calibration each
   AC point's operating point fails direct Newton and dynamic gmin stepping at every corner and
   converges only by true gmin stepping, 800 to 1800 iterations (about 9 s at tt and 25 s at ff_cold
@@ -255,3 +255,65 @@ core says so.
   whole chain, and KLU made some points fall through to source stepping. Not fixed, so the CI wall
   time stays above its 30-minute aim. The skew pass of the calibration bench now uses a binary
   search (about 10 AC points instead of 16).
+
+## Calibration detection path, third pass
+
+- **Detector settled to about 72 % in one cycle.** A current step of 13.7 nA injected into sq of a
+  scratch copy of env_det (det_cmp timing, ss_hot) showed three poles of about 4 ns each: sq
+  (41 kohm against its 25 fF filter cap, the 8 kohm and 25 fF second pole and the cascode drain), the
+  16 kohm first-stage nodes (Cgs and Miller capacitance of the w=120 second-stage pair) and vdet
+  (1.5 kohm and the switches against two 1.15 pF hold caps). We removed both filter caps, halved the
+  cascode, made the second-stage pair w=80 l=0.15, and cut the hold caps to 0.5 pF, which the small
+  preamplifier pair of the offset storage below allows (hold transfer 0.875). The held step at ss_hot,
+  3 dB below the chain level, went from 4.64 to 8.04 mV (final design) and is now the same up and down
+  (`signoff sim signoff/kaibeam.toml det_cmp --corner ss_hot --samples 0`).
+- **Shared bias kicked the square-law gates at ff_cold.** Each release and freeze of the auto-zero and
+  each preamplifier switching edge kicked ib_det by up to 5 mV, and the square-law gates follow ib_det
+  through their 10 kohm bias resistors. A common shift of 1 uV on those gates moves sq by about 2 % of
+  the 0.15 dB step, so at ff_cold sq swung by 20 mV against a 2 mV step, vdet railed at vdd, and the
+  down step read -49.7 mV against +15.3 mV up, with the -3 dB level reading more than the chain level
+  (scratch det_cmp at ff_cold, 61 mV chain level). This is the likely cause of the ff_cold mismatch
+  misreads. The reference side of the first stage is now driven by a replica square-law pair and
+  follower without the tone, so the kicks reach both gates alike.
+- **Held difference 1 to 3 mV low with no step.** Running det_cmp with a step of 1 (no step) gave
+  -1.0 mV at ss_hot and -1.4 mV at tt on the held A - B, and cmp_offset with zero drive gave -2.7 to
+  -3.5 mV with 0.5 pF caps (scratch, five seeds). The A track switches opened on the same edge on which
+  the B switches closed, so the A caps stored their injection while vdet was being pulled by the B
+  caps. This was the order-dependent offset of about 1.4 mV that cmp_offset reported, since it is a
+  held error and not a comparator offset. The track enables now interlock, the B switches close after
+  the A nfet gate has fallen and the other way round. The error is within 0.4 mV on five seeds.
+- **cmp_offset read a clipped trip point.** With the -3 mV held error above, several seeds tripped
+  outside the ramp of -4.5 to +4.65 mV and printed 4.575 mV, the end of the ramp, which looked like a
+  large offset (scratch cmp_offset, seeds 1 to 5). A trip at either end of the ramp is not a measured
+  offset.
+- **Preamplifier offset storage.** The preamplifier offset is now stored on 0.3 pF coupling caps while
+  sample_swap shorts its inputs, and the comparator inputs are held at vr. Its pair shrank from 60 to
+  10 um2, which took the preamplifier input from about 0.5 pF to under 0.1 pF and made the small hold
+  caps possible.
+- **Comparator offset not met, and five samples are a lottery.** With the design of the second commit,
+  cmp_offset gave 0.46 mV (order 1) and 0.43 mV (order 2) on the five CI samples, but 1.04 mV over ten
+  seeds (scratch cmp_offset at tt). Adding the four devices of the tail mirror shifts every later
+  mismatch draw, and the same circuit then gives 1.85 and 1.65 mV on the five CI samples and 1.65 and
+  1.45 mV over ten seeds (`signoff sim signoff/kaibeam.toml cmp_offset --corner tt`, the same ten in
+  scratch). Moving the preamplifier's tail back to ib_det changed nothing. A StrongARM input pair of
+  48 instead of 12 um2, a latch of 8 instead of 2 um2, or a wider tail with a shorter pair changed the
+  ten-seed sigma by under 0.1 mV, while removing the preamplifier's mismatch halved it. In seed 6 with
+  1.5 mV held, the kickback at the clock edge pulled both comparator inputs down by 0.45 V and took the
+  7.6 mV difference to about zero within 0.2 ns, while the latch needed 1.1 ns to regenerate, so the
+  decision was set by mismatch. Grounded 0.3 pF caps on the comparator inputs with 1 pF coupling caps
+  put one of ten seeds outside the ramp. A lower source impedance at the comparator inputs or a faster
+  latch is the next thing to try. Not fixed.
+- **Settling still short of the plan's 0.1 % in 15 ns.** A current step injected into sq, with the A caps
+  tracking for 40 ns, leaves an error at vdet of 3.1 % at 15 ns and 0.73 % at 20 ns at ss_hot, and 1.1 %
+  and 0.17 % at tt (scratch, schematic, design of the second commit). Before this pass the error at
+  20 ns was about 28 % at ss_hot. The remaining time constant of about 3.5 ns at ss_hot comes from the
+  16 kohm first-stage nodes against the w=80 second-stage pair and from vdet against the hold caps.
+  Not fixed.
+- **Compression at ff_cold, 3 dB above the chain level.** With the replica alone, mismatch sample 5 at
+  ff_cold held 391 mV on the up step and only 29 mV on the down step (`signoff sim
+  signoff/kaibeam.toml det_cmp --corner ff_cold`), and the nominal run 321 and -188 mV. The tone pulled
+  the tone-side sq to about 0.93 V while the replica sat at 1.54 V, so the two pairs answered the ibias
+  kicks of the large stage tails unequally, and ga - gb swung by up to 50 mV. The tails, follower sinks
+  and preamplifier now take a mirror node of their own (itail, 0.1 mA more), so ibias carries only the
+  square-law gate bias. The same run now gives 177 to 315 mV up and -178 to -317 mV down on the five
+  samples, within 1 % of each other.
