@@ -40,10 +40,11 @@ The drawn core, `vm_core`, holds both slice arrays, both tail DAC unit arrays wi
 feed pfets, cm_dac and the load. Its parent `vector_modulator` (input coupling, gm bias replica,
 iq_trim, sign drivers and the DAC steering switches) stays schematic. Each DAC's row places its 31
 slices and 9 bit diodes common-centroid for bits 1 to 4, with two dummy legs at each end, and the
-Q row mirrors the I row about the output tracks. layout/vm_core.tcl draws it with the kit's device
-generators and straight wires.
+Q row mirrors the I row about the output tracks. cm_dac places its pair slots about a middle
+diode column, common-centroid for bits 1 to 3, with a dummy column at each end. layout/vm_core.tcl
+draws it with the kit's device generators and straight wires.
 
-![Drawn vm_core, 404 by 123 um](doc/vm_core.png)
+![Drawn vm_core, 419 by 123 um](doc/vm_core.png)
 
 ## Results
 
