@@ -40,17 +40,17 @@ and this file is written by that script. A row that is missed here is listed in 
 
 | Crossing | Rows | Figures |
 |---|---|---|
-| ss_cold_rc_low | no row | gain_db_code31=-0.042825, phase_deg_code31=113.8, phase_sign0_deg_code31=113.79, phase_sign1_deg_code31=-66.188, sign_flip_deg_code31=-179.98, gain_db_code22=-2.9507, phase_deg_code22=113.94, phase_sign0_deg_code22=113.93, phase_sign1_deg_code22=-66.052, sign_flip_deg_code22=-179.98, gain_db_code3=-20.113, phase_deg_code3=114.37, phase_sign0_deg_code3=114.32, phase_sign1_deg_code3=-65.585, sign_flip_deg_code3=-179.91, gain_db_code1=-29.645, phase_deg_code1=114.46, phase_sign0_deg_code1=114.33, phase_sign1_deg_code1=-65.405, sign_flip_deg_code1=-179.74, gain_vs31_db_code22=-2.9078, phase_vs31_deg_code22=0.13661, gain_vs31_db_code3=-20.07, phase_vs31_deg_code3=0.56864, gain_vs31_db_code1=-29.602, phase_vs31_deg_code1=0.6638, gain31_db_qsign0=-0.043845, feedthrough_db_qsign0=-82.951, gain31_db_qsign1=-0.04291, feedthrough_db_qsign1=-86.615 and 4 more |
-| ff_hot_low_supply | no row | gain_db_code31=1.0645, phase_deg_code31=111.4, phase_sign0_deg_code31=111.39, phase_sign1_deg_code31=-68.594, sign_flip_deg_code31=-179.99, gain_db_code22=-1.7601, phase_deg_code22=111.74, phase_sign0_deg_code22=111.73, phase_sign1_deg_code22=-68.248, sign_flip_deg_code22=-179.98, gain_db_code3=-18.831, phase_deg_code3=112.29, phase_sign0_deg_code3=112.23, phase_sign1_deg_code3=-67.661, sign_flip_deg_code3=-179.89, gain_db_code1=-28.356, phase_deg_code1=112.44, phase_sign0_deg_code1=112.28, phase_sign1_deg_code1=-67.411, sign_flip_deg_code1=-179.69, gain_vs31_db_code22=-2.8246, phase_vs31_deg_code22=0.34094, gain_vs31_db_code3=-19.895, phase_vs31_deg_code3=0.88541, gain_vs31_db_code1=-29.421, phase_vs31_deg_code1=1.0354, gain31_db_qsign0=1.0657, feedthrough_db_qsign0=-77.266, gain31_db_qsign1=1.062, feedthrough_db_qsign1=-79.181 and 4 more |
-| ff_cold_rc_high | no row | gain_db_code31=1.5815, phase_deg_code31=109.31, phase_sign0_deg_code31=109.3, phase_sign1_deg_code31=-70.683, sign_flip_deg_code31=-179.98, gain_db_code22=-1.2885, phase_deg_code22=109.47, phase_sign0_deg_code22=109.45, phase_sign1_deg_code22=-70.525, sign_flip_deg_code22=-179.98, gain_db_code3=-18.38, phase_deg_code3=109.96, phase_sign0_deg_code3=109.92, phase_sign1_deg_code3=-69.997, sign_flip_deg_code3=-179.91, gain_db_code1=-27.906, phase_deg_code1=110.08, phase_sign0_deg_code1=109.96, phase_sign1_deg_code1=-69.798, sign_flip_deg_code1=-179.75, gain_vs31_db_code22=-2.87, phase_vs31_deg_code22=0.15916, gain_vs31_db_code3=-19.962, phase_vs31_deg_code3=0.65435, gain_vs31_db_code1=-29.487, phase_vs31_deg_code1=0.77307, gain31_db_qsign0=1.5805, feedthrough_db_qsign0=-81.273, gain31_db_qsign1=1.5818, feedthrough_db_qsign1=-82.583 and 4 more |
+| ss_cold_rc_low | no row | gain_db_code31=-0.066037, phase_deg_code31=113.66, phase_sign0_deg_code31=113.64, phase_sign1_deg_code31=-66.334, sign_flip_deg_code31=-179.98, gain_db_code22=-2.9754, phase_deg_code22=113.8, phase_sign0_deg_code22=113.79, phase_sign1_deg_code22=-66.19, sign_flip_deg_code22=-179.98, gain_db_code3=-20.138, phase_deg_code3=114.23, phase_sign0_deg_code3=114.18, phase_sign1_deg_code3=-65.724, sign_flip_deg_code3=-179.91, gain_db_code1=-29.669, phase_deg_code1=114.32, phase_sign0_deg_code1=114.19, phase_sign1_deg_code1=-65.541, sign_flip_deg_code1=-179.73, gain_vs31_db_code22=-2.9093, phase_vs31_deg_code22=0.14534, gain_vs31_db_code3=-20.072, phase_vs31_deg_code3=0.5735, gain_vs31_db_code1=-29.604, phase_vs31_deg_code1=0.66798, gain31_db_qsign0=-0.067088, feedthrough_db_qsign0=-82.682, gain31_db_qsign1=-0.066161, feedthrough_db_qsign1=-87.436 and 4 more |
+| ff_hot_low_supply | no row | gain_db_code31=1.0368, phase_deg_code31=111.25, phase_sign0_deg_code31=111.25, phase_sign1_deg_code31=-68.741, sign_flip_deg_code31=-179.99, gain_db_code22=-1.7888, phase_deg_code22=111.6, phase_sign0_deg_code22=111.59, phase_sign1_deg_code22=-68.387, sign_flip_deg_code22=-179.98, gain_db_code3=-18.86, phase_deg_code3=112.14, phase_sign0_deg_code3=112.09, phase_sign1_deg_code3=-67.803, sign_flip_deg_code3=-179.89, gain_db_code1=-28.386, phase_deg_code1=112.29, phase_sign0_deg_code1=112.13, phase_sign1_deg_code1=-67.55, sign_flip_deg_code1=-179.68, gain_vs31_db_code22=-2.8256, phase_vs31_deg_code22=0.34907, gain_vs31_db_code3=-19.897, phase_vs31_deg_code3=0.88821, gain_vs31_db_code1=-29.422, phase_vs31_deg_code1=1.0377, gain31_db_qsign0=1.038, feedthrough_db_qsign0=-77.121, gain31_db_qsign1=1.0347, feedthrough_db_qsign1=-79.541 and 4 more |
+| ff_cold_rc_high | no row | gain_db_code31=1.5521, phase_deg_code31=109.16, phase_sign0_deg_code31=109.15, phase_sign1_deg_code31=-70.829, sign_flip_deg_code31=-179.98, gain_db_code22=-1.32, phase_deg_code22=109.32, phase_sign0_deg_code22=109.31, phase_sign1_deg_code22=-70.669, sign_flip_deg_code22=-179.98, gain_db_code3=-18.413, phase_deg_code3=109.81, phase_sign0_deg_code3=109.77, phase_sign1_deg_code3=-70.144, sign_flip_deg_code3=-179.91, gain_db_code1=-27.938, phase_deg_code1=109.93, phase_sign0_deg_code1=109.8, phase_sign1_deg_code1=-69.941, sign_flip_deg_code1=-179.74, gain_vs31_db_code22=-2.8721, phase_vs31_deg_code22=0.16193, gain_vs31_db_code3=-19.965, phase_vs31_deg_code3=0.65183, gain_vs31_db_code1=-29.49, phase_vs31_deg_code1=0.7697, gain31_db_qsign0=1.5511, feedthrough_db_qsign0=-81.275, gain31_db_qsign1=1.5524, feedthrough_db_qsign1=-83.121 and 4 more |
 
 ## tail_dac_step
 
 | Crossing | Rows | Figures |
 |---|---|---|
-| ss_cold_rc_low | dac_settling: missed on the schematic: 3.576322 ns (at most 3) at ss_cold_rc_low | full=2.9853, zero=1.3294, i15=2.1307, i16=2.1893, last_up=5.5763e-09, last_down=1.4915e-08, last_mid=3.8637e-08, unit_ua=58.58, settle_ns_0_31=3.5763, settle_ns_31_0=2.9152, settle_ns_15_16=6.6368 |
-| ff_hot_low_supply | dac_settling: missed on the schematic: 5.558819 ns (at most 3) at ff_hot_low_supply | full=4.0017, zero=1.7952, i15=2.871, i16=2.9537, last_up=7.5588e-09, last_down=1.4795e-08, last_mid=3.6396e-08, unit_ua=82.661, settle_ns_0_31=5.5588, settle_ns_31_0=2.7953, settle_ns_15_16=4.3957 |
-| ff_cold_rc_high | dac_settling: missed on the schematic: 5.725431 ns (at most 3) at ff_cold_rc_high | full=2.7628, zero=1.2308, i15=1.9772, i16=2.0339, last_up=7.7254e-09, last_down=1.4446e-08, last_mid=3.5988e-08, unit_ua=56.664, settle_ns_0_31=5.7254, settle_ns_31_0=2.4463, settle_ns_15_16=3.9876 |
+| ss_cold_rc_low | dac_settling: met on the schematic: 2.340756 ns (at most 3) at ss_cold_rc_low<br>dac_unit_step: met on the schematic: 0.9917805 LSB (at least 0.5, at most 1.5) at ss_cold_rc_low | full=3.0005, zero=1.3195, i15=2.1283, i16=2.182, last_up=4.3408e-09, last_down=1.3476e-08, last_mid=3.4417e-08, unit_ua=53.78, unit_step_lsb=0.99178, settle_ns_0_31=2.3408, settle_ns_31_0=1.4765, settle_ns_15_16=2.4167 |
+| ff_hot_low_supply | dac_settling: met on the schematic: 2.044735 ns (at most 3) at ff_hot_low_supply<br>dac_unit_step: met on the schematic: 1.004355 LSB (at least 0.5, at most 1.5) at ff_hot_low_supply | full=4.0453, zero=1.7761, i15=2.8705, i16=2.944, last_up=4.0447e-09, last_down=1.3305e-08, last_mid=3.4404e-08, unit_ua=73.518, unit_step_lsb=1.0044, settle_ns_0_31=2.0447, settle_ns_31_0=1.305, settle_ns_15_16=2.4036 |
+| ff_cold_rc_high | dac_settling: met on the schematic: 2.101934 ns (at most 3) at ff_cold_rc_high<br>dac_unit_step: met on the schematic: 0.991162 LSB (at least 0.5, at most 1.5) at ff_cold_rc_high | full=2.7952, zero=1.2184, i15=1.9777, i16=2.0281, last_up=4.1019e-09, last_down=1.3273e-08, last_mid=3.4681e-08, unit_ua=50.416, unit_step_lsb=0.99116, settle_ns_0_31=2.1019, settle_ns_31_0=1.2731, settle_ns_15_16=2.6812 |
 
 ## vga_ac
 
@@ -64,6 +64,6 @@ and this file is written by that script. A row that is missed here is listed in 
 
 | Crossing | Rows | Figures |
 |---|---|---|
-| ss_cold_rc_low | step_resolved: met on the schematic: 1 (at least 1) at ss_cold_rc_low<br>order_balance: met on the schematic: 0.0045 (at most 0.1) at ss_cold_rc_low<br>held_step: missed on the schematic: 5.124 mV (at least 6) at ss_cold_rc_low | chain_level_mv=38.706, low_resolved=1, low_vin_peak_mv=27.35, low_held_up_mv=5.124, low_held_down_mv=-8.743, low_first_order1_mv=3.785, low_first_order2_mv=3.786, low_second_order1_mv=-6.409, low_second_order2_mv=-6.391, low_order_ratio_up=1.0003, low_order_ratio_down=0.9971, low_vdet_v=1.3535, low_gain_vds_v=0.9137, low_preamp_tail_vds_v=0.5648, low_preamp_gain=7.891, mid_resolved=1, mid_vin_peak_mv=38.63, mid_held_up_mv=9.359, mid_held_down_mv=-16.56, mid_first_order1_mv=6.918, mid_first_order2_mv=6.921, mid_second_order1_mv=-12.116, mid_second_order2_mv=-12.076, mid_order_ratio_up=1.0003, mid_order_ratio_down=0.9966, mid_vdet_v=1.3543, mid_gain_vds_v=0.9145, mid_preamp_tail_vds_v=0.5642, mid_preamp_gain=7.878, high_resolved=1 and 23 more |
-| ff_hot_low_supply | step_resolved: met on the schematic: 1 (at least 1) at ff_hot_low_supply<br>order_balance: met on the schematic: 0.0016 (at most 0.1) at ff_hot_low_supply<br>held_step: met on the schematic: 12.166 mV (at least 6) at ff_hot_low_supply | chain_level_mv=46.261, low_resolved=1, low_vin_peak_mv=32.68, low_held_up_mv=12.166, low_held_down_mv=-14.882, low_first_order1_mv=9.197, low_first_order2_mv=9.194, low_second_order1_mv=-11.246, low_second_order2_mv=-11.243, low_order_ratio_up=0.9996, low_order_ratio_down=0.9997, low_vdet_v=1.3772, low_gain_vds_v=1.0988, low_preamp_tail_vds_v=0.655, low_preamp_gain=8.949, mid_resolved=1, mid_vin_peak_mv=46.16, mid_held_up_mv=25.221, mid_held_down_mv=-29.801, mid_first_order1_mv=18.998, mid_first_order2_mv=18.988, mid_second_order1_mv=-22.425, mid_second_order2_mv=-22.42, mid_order_ratio_up=0.9995, mid_order_ratio_down=0.9998, mid_vdet_v=1.3922, mid_gain_vds_v=1.1133, mid_preamp_tail_vds_v=0.6617, mid_preamp_gain=8.911, high_resolved=1 and 23 more |
-| ff_cold_rc_high | step_resolved: missed on the schematic: 0 (at least 1) at ff_cold_rc_high<br>order_balance: met on the schematic: 0.0209 (at most 0.1) at ff_cold_rc_high<br>held_step: missed on the schematic: 5.964 mV (at least 6) at ff_cold_rc_high | chain_level_mv=48.407, low_resolved=1, low_vin_peak_mv=34.18, low_held_up_mv=11.673, low_held_down_mv=-26.441, low_first_order1_mv=9.105, low_first_order2_mv=9.103, low_second_order1_mv=-20.042, low_second_order2_mv=-19.751, low_order_ratio_up=0.9997, low_order_ratio_down=0.9855, low_vdet_v=1.5857, low_gain_vds_v=0.8815, low_preamp_tail_vds_v=0.7974, low_preamp_gain=10.19, mid_resolved=1, mid_vin_peak_mv=48.27, mid_held_up_mv=16.522, mid_held_down_mv=-27.058, mid_first_order1_mv=12.889, mid_first_order2_mv=12.884, mid_second_order1_mv=-20.372, mid_second_order2_mv=-19.947, mid_order_ratio_up=0.9996, mid_order_ratio_down=0.9791, mid_vdet_v=1.5854, mid_gain_vds_v=0.8804, mid_preamp_tail_vds_v=0.7959, mid_preamp_gain=10.142, high_resolved=0 and 23 more |
+| ss_cold_rc_low | step_resolved: met on the schematic: 1 (at least 1) at ss_cold_rc_low<br>order_balance: met on the schematic: 0.0002 (at most 0.1) at ss_cold_rc_low<br>held_step: missed on the schematic: 5.454 mV (at least 6) at ss_cold_rc_low | chain_level_mv=38.599, low_resolved=1, low_vin_peak_mv=27.27, low_held_up_mv=5.454, low_held_down_mv=-5.989, low_first_order1_mv=4.563, low_first_order2_mv=4.562, low_second_order1_mv=-5.084, low_second_order2_mv=-5.084, low_order_ratio_up=0.9998, low_order_ratio_down=0.9999, low_vdet_v=1.4767, low_gain_vds_v=0.9694, low_preamp_tail_vds_v=0.6265, low_preamp_gain=5.74, mid_resolved=1, mid_vin_peak_mv=38.52, mid_held_up_mv=11.21, mid_held_down_mv=-11.128, mid_first_order1_mv=9.414, mid_first_order2_mv=9.413, mid_second_order1_mv=-9.416, mid_second_order2_mv=-9.415, mid_order_ratio_up=0.9999, mid_order_ratio_down=0.9999, mid_vdet_v=1.4825, mid_gain_vds_v=0.9751, mid_preamp_tail_vds_v=0.6291, mid_preamp_gain=5.743, high_resolved=1 and 23 more |
+| ff_hot_low_supply | step_resolved: met on the schematic: 1 (at least 1) at ff_hot_low_supply<br>order_balance: met on the schematic: 0.0006 (at most 0.1) at ff_hot_low_supply<br>held_step: met on the schematic: 14.796 mV (at least 6) at ff_hot_low_supply | chain_level_mv=46.119, low_resolved=1, low_vin_peak_mv=32.58, low_held_up_mv=14.837, low_held_down_mv=-14.796, low_first_order1_mv=12.695, low_first_order2_mv=12.689, low_second_order1_mv=-12.663, low_second_order2_mv=-12.656, low_order_ratio_up=0.9995, low_order_ratio_down=0.9995, low_vdet_v=1.3681, low_gain_vds_v=1.0177, low_preamp_tail_vds_v=0.6134, low_preamp_gain=6.673, mid_resolved=1, mid_vin_peak_mv=46.01, mid_held_up_mv=29.866, mid_held_down_mv=-29.851, mid_first_order1_mv=25.527, mid_first_order2_mv=25.515, mid_second_order1_mv=-25.517, mid_second_order2_mv=-25.506, mid_order_ratio_up=0.9995, mid_order_ratio_down=0.9995, mid_vdet_v=1.3827, mid_gain_vds_v=1.0317, mid_preamp_tail_vds_v=0.6196, mid_preamp_gain=6.643, high_resolved=1 and 23 more |
+| ff_cold_rc_high | step_resolved: met on the schematic: 1 (at least 1) at ff_cold_rc_high<br>order_balance: met on the schematic: 0.0009 (at most 0.1) at ff_cold_rc_high<br>held_step: met on the schematic: 48.607 mV (at least 6) at ff_cold_rc_high | chain_level_mv=48.257, low_resolved=1, low_vin_peak_mv=34.07, low_held_up_mv=48.607, low_held_down_mv=-48.772, low_first_order1_mv=42.072, low_first_order2_mv=42.049, low_second_order1_mv=-42.214, low_second_order2_mv=-42.191, low_order_ratio_up=0.9994, low_order_ratio_down=0.9995, low_vdet_v=1.8004, low_gain_vds_v=1.0412, low_preamp_tail_vds_v=0.9228, low_preamp_gain=8.678, mid_resolved=1, mid_vin_peak_mv=48.12, mid_held_up_mv=98.407, mid_held_down_mv=-98.926, mid_first_order1_mv=84.352, mid_first_order2_mv=84.285, mid_second_order1_mv=-84.766, mid_second_order2_mv=-84.72, mid_order_ratio_up=0.9992, mid_order_ratio_down=0.9995, mid_vdet_v=1.8492, mid_gain_vds_v=1.0859, mid_preamp_tail_vds_v=0.9481, mid_preamp_gain=7.633, high_resolved=1 and 23 more |
