@@ -29,7 +29,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - Gate-switched tail legs on one bias line: a large code step loads the line and it recovers
        too slowly for a 10 ns state window at ss_cold.
      - A low-impedance driver on the DAC bias line.
-     - ``tail_dac_step`` now drives the I cell through the real bias, iq_trim and gm replica of the vector modulator and prints the 1 % settling time (row dac_settling). With the drawn core extracted: 2.3 ns at tt and 5.3 ns at ff_cold (3.0 ns at ff_cold on the schematic), so the row is missed at ff_cold and stands in ``signoff/pending``; the larger feed pfets chosen for bit matching are the suspected cause, not yet traced.
+     - ``tail_dac_step`` now drives the I cell through the real bias, iq_trim and gm replica of the vector modulator and prints the 1 % settling time (row dac_settling). With the drawn core extracted it settles in 1.62 ns at tt and 2.73 ns at ss_cold, the worst corner (signoff sim at each corner), once each switch dumps its feed into a copy of the bit's diodes, so the feed no longer kicks the reference line through the feed pfets, and the holder and steering drivers are sized with the bits. The row dac_unit_step holds the 15 to 16 step at one LSB within half an LSB.
    * - R3
      - high
      - A calibration started before the bias has settled, with no tone or at low gain, sees equal
@@ -140,14 +140,14 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        sees about half of order 1's held difference, and the two trip searches part.
      - Each state is sampled onto two caps; order 1 presents the first pair, order 2 the second pair
        crossed; the preamplifier inputs are shorted before each connection.
-     - ``det_cmp`` prints the preamplifier's input difference before each edge in both orders (rows order_balance and order_balance_mismatch, order 2 within 10 % of order 1). Run at every corner and on five samples: order 2 within 0.1 to 7.7 % of order 1 (det_cmp, signoff sim on the schematic with the extracted core). The hold transfer is 0.64 to 0.76 against the 0.75 planned.
+     - ``det_cmp`` prints the preamplifier's input difference before each edge in both orders (rows order_balance and order_balance_mismatch, order 2 within 10 % of order 1). Run at every corner and on five samples: order 2 within 0.01 to 1.4 % of order 1 (det_cmp, signoff sim on the schematic with the extracted core). With 0.5 pF hold caps and the preamplifier's 10 um2 pair the hold transfer is 0.81 to 0.875.
    * - S2
      - high
      - A DC stage with more gain against a reference matched at one tone level saturates at ss_hot and
        ss_cold, and a fixed bench level hides it.
      - The detector's gain stages are auto-zeroed once a decision and frozen from the order-1 edge;
        the preamplifier (gain 6.8 to 7.8, with offset storage) takes the gain after the hold.
-     - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). In CI the step is resolved at every corner and on the five samples at tt, but the held step is 4.6 mV at ss_hot and order 1's offset sigma 1.50 mV against 1.2 mV. Mismatch samples run at ff_cold by ``signoff sim`` (outside CI's rows) misread the second decision in one to four of five samples. All three stand in ``signoff/pending``.
+     - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). The faster detector holds at least 8.0 mV (ss_hot, 3 dB below the chain's level) and resolves the step at every corner, on the five samples at tt and on five samples at ff_cold (signoff sim). The offset sigma is 1.85 mV in order 1 and 1.65 mV in order 2 against 1.2 mV (cmp_offset at tt), set by the StrongARM kickback, so both offset rows stand in ``signoff/pending``.
    * - S3
      - medium
      - With the offset far below a skew step both trip searches return one code, so the residual is up
