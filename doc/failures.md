@@ -245,16 +245,13 @@ core says so.
 - **Every chain operating point needs true gmin stepping.** In chain_ac, sparams and calibration each
   AC point's operating point fails direct Newton and dynamic gmin stepping at every corner and
   converges only by true gmin stepping, 800 to 1800 iterations (about 9 s at tt and 25 s at ff_cold
-  with the extracted core). The calibration bench at ff_cold ran 50 minutes of the CI run's 52. Scratch
-  runs of the chain deck at tt traced part of it. Nodesets from a converged point on every node except
-  the detector's converge in 8 iterations, while leaving the detector's second stage (vdet, db, sg)
-  free fails. Each block alone converges directly (front end, VGA with buffer, vector modulator, the
-  detection path in det_cmp). The extracted core alone needs dynamic gmin stepping with the I DAC's
-  MSB and cm_dac bit 3 on (114 direct iterations with itl1 = 400), where the schematic core converges
-  in 45. A 10 Mohm shunt on every node, KLU and a raised itl1 do not give direct convergence of the
-  whole chain, and KLU made some points fall through to source stepping. Not fixed, so the CI wall
-  time stays above its 30-minute aim. The skew pass of the calibration bench now uses a binary
-  search (about 10 AC points instead of 16).
+  with the extracted core). The calibration bench at ff_cold ran 50 minutes of the CI run's 52.
+  Nodesets from a converged point of the same state converge in 7 iterations, but nodesets from
+  another state do not help, and neither do KLU (which sent some points on to source stepping), a
+  raised itl1, other gminfactor values or a 10 Mohm shunt on every node. The skew pass of the
+  calibration bench now uses a binary search (about 10 AC points instead of 16), which saves little.
+  The diagnosis in the last section is not fixed yet, so the CI wall time stays above its 30-minute
+  aim.
 
 ## Calibration detection path, third pass
 
@@ -317,3 +314,40 @@ core says so.
   and preamplifier now take a mirror node of their own (itail, 0.1 mA more), so ibias carries only the
   square-law gate bias. The same run now gives 177 to 315 mV up and -178 to -317 mV down on the five
   samples, within 1 % of each other.
+
+## Operating point of the chain (diagnosis, not yet fixed)
+
+- **The chain's operating point needs gmin stepping because several DC-independent blocks each fail
+  direct Newton.** Every block hangs on its own bias line and is AC-coupled to its neighbours, so the
+  chain is a set of independent DC problems that must all converge in the same iterations. A failing
+  block forces dynamic gmin stepping for all of them, and two failing blocks together push ngspice on
+  to true gmin stepping. Op-only scratch decks made from the chain_ac run deck (tt, state 0) showed
+  the pieces. With ideal 55 uA bias currents the chain still needed true gmin stepping (867
+  iterations), so the constant-gm bias core is not the cause. Without the detection path the RF chain
+  needed dynamic gmin stepping (379 iterations with the extracted core, 374 with the schematic core).
+  The detection path alone needed true gmin stepping (852 iterations), and env_det alone needed
+  dynamic gmin stepping (478 iterations). Not fixed yet.
+- **env_det, freeze logic.** Consider env_det alone with its tail mirror replaced by an ideal 55 uA
+  source. It converged directly in 8 iterations once the auto-zero pfet gates were taken off the
+  freeze NAND (gates tied low, or on 10 kohm to vss), and in 9 iterations with .nodeset on han, hbn,
+  swn, ckn, freeze and fz1 to fz3. With the freeze logic in place it needed 480 iterations. Tolerances
+  (reltol 1e-2, vntol 1e-4), itl1 = 5000 and rshunt = 1e8 did not help, so the Newton iteration is
+  oscillating and is not merely slow. The control logic starts at wrong levels in the first iterations
+  and opens the switches, so ga and gb float. After that the first gain stage does not come back
+  (removing xpa, xpb, xt1a and xt1b alone gives 9 iterations).
+- **env_det, tail mirror.** With the freeze logic removed, the real xmn1, xmp1 and xmp2 mirror still
+  needed 254 iterations, where an ideal itail current needed 8. The mirror alone converged in 7
+  iterations. Nodesets on pm, itail and ibias did not help.
+- **Vector modulator.** The modulator alone with ideal bias failed direct Newton whenever I bit 0 or
+  bit 4 was on (181 and 395 iterations, schematic core). It converged in 57 iterations with all codes
+  0 and in 51 with bit 3 alone. At ff_cold the RF chain without the detection path already needed
+  true gmin stepping (1341 iterations, 12.5 s extracted), so this is the main cost at ff_cold.
+- **Not the cause.** The bias core, the dac_switch dump path (removing xpdump, xdump or xnoff left the
+  modulator failing), sample_swap loading vdet (vdet replaced by a source, 930 iterations) and the
+  StrongARM latch (a 100 kohm bleed on q, 904 iterations) were ruled out. Note that the op lands the
+  latch at its metastable point (q = qb = 0.90 V, cmp_out = 0.65 V at tt), so the power bench sees the
+  output inverters' crowbar current.
+- **Simulator options tried.** noopiter, gminsteps = 1, gmin = 1e-10, KLU and looser tolerances gave
+  no useful gain. Source stepping first (noopiter, gminsteps = 0) cut the schematic-core chain from
+  905 to 381 iterations but raised the extracted one from 904 to 1251 (11.7 s against 7.5 s), so it
+  is not used.
