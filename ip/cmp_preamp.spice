@@ -26,21 +26,27 @@ xrlp vdd ap vss sky130_fd_pr__res_high_po w=1.41 l=52 $ 12 kohm
 xrln vdd an vss sky130_fd_pr__res_high_po w=1.41 l=52
 
 * OFFSET STORAGE
-* While sample_swap shorts the inputs, the comparator inputs are held at vr, so the coupling caps store
+* While sample_swap shorts the inputs, the follower gates are held at vdd, so the coupling caps store
 * the amplified offset of the pair and loads. They are released with the short, before the crossbar closes.
-xcsp ap outp sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF
-xcsn an outn sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xzpn outp z vr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xzpp outp zn vr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xznn outn z vr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xznp outn zn vr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrv1 vdd vr vss sky130_fd_pr__res_high_po w=0.35 l=21.3 $ 20 kohm
-xrv2 vr vss vss sky130_fd_pr__res_high_po w=0.35 l=53.5 $ 50 kohm, vr near 0.71 vdd
-xcv vr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, takes the comparator's kickback at each reset
+xcsp ap gp sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF
+xcsn an gn sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xzp gp zn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzn gn zn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FOLLOWERS
+* The followers give the comparator a low source impedance. Driven straight from the coupling caps, its
+* kickback at the clock edge wiped the amplified difference before the latch regenerated. Bodies are
+* tied to the sources, as for the cascodes.
+xfp vdd gp outp outp sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
+xfn vdd gn outn outn sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=5.8 ps=9.2
+xsp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=37.1 as=37.1 pd=12.4 ps=24.8 $ 40 uA at tt
+xsn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=37.1 as=37.1 pd=12.4 ps=24.8
 
 * WIRE LOADS
 cw_outp outp vss 5f $ wire load estimate
 cw_outn outn vss 5f $ wire load estimate
+cw_gp gp vss 5f $ wire load estimate
+cw_gn gn vss 5f $ wire load estimate
 cw_ap ap vss 5f $ wire load estimate
 cw_an an vss 5f $ wire load estimate
 .ends
