@@ -1,9 +1,7 @@
 .subckt cmp_preamp inp inn outp outn short nbias vdd vss
-* CONTROL BUFFERS
+* CONTROL BUFFER
 xiz1 zn short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xiz2 zn short vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xiz3 z zn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xiz4 z zn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * TAIL
 * A mirror of the detector reference and a resistor share the tail. The bias current halves at ss_cold,
