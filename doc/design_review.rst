@@ -147,7 +147,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        ss_cold, and a fixed bench level hides it.
      - The detector's gain stages are auto-zeroed once a decision and frozen from the order-1 edge;
        the preamplifier (gain 6.8 to 7.8, with offset storage) takes the gain after the hold.
-     - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). The faster detector holds at least 8.0 mV (ss_hot, 3 dB below the chain's level) and resolves the step at every corner, on the five samples at tt and on five samples at ff_cold (signoff sim). The offset sigma is 1.85 mV in order 1 and 1.65 mV in order 2 against 1.2 mV (cmp_offset at tt), set by the StrongARM kickback, so both offset rows stand in ``signoff/pending``.
+     - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). The faster detector holds at least 7.95 mV (ss_hot, 3 dB below the chain's level) and resolves the step at every corner, on the five samples at tt and on five samples at ff_cold (signoff sim). With source followers between the preamplifier's coupling caps and the StrongARM, the offset sigma is 0.80 mV in order 1 and 0.68 mV in order 2 on the five samples (0.62 and 0.54 mV over ten scratch seeds, cmp_offset at tt), so the worst held step (7.95 mV at ss_hot, det_cmp) is about ten sigma.
    * - S3
      - medium
      - With the offset far below a skew step both trip searches return one code, so the residual is up

@@ -250,7 +250,7 @@ core says so.
   another state do not help, and neither do KLU (which sent some points on to source stepping), a
   raised itl1, other gminfactor values or a 10 Mohm shunt on every node. The skew pass of the
   calibration bench now uses a binary search (about 10 AC points instead of 16), which saves little.
-  The diagnosis in the last section is not fixed yet, so the CI wall time stays above its 30-minute
+  The diagnosis in the section on the chain's operating point is not fixed yet, so the CI wall time stays above its 30-minute
   aim.
 
 ## Calibration detection path, third pass
@@ -284,7 +284,8 @@ core says so.
   large offset (scratch cmp_offset, seeds 1 to 5). A trip at either end of the ramp is not a measured
   offset.
 - **Preamplifier offset storage.** The preamplifier offset is now stored on 0.3 pF coupling caps while
-  sample_swap shorts its inputs, and the comparator inputs are held at vr. Its pair shrank from 60 to
+  sample_swap shorts its inputs (the comparator inputs were then held at vr, which the fourth pass
+  below replaced). Its pair shrank from 60 to
   10 um2, which took the preamplifier input from about 0.5 pF to under 0.1 pF and made the small hold
   caps possible.
 - **Comparator offset not met, and five samples are a lottery.** With the design of the second commit,
@@ -314,6 +315,27 @@ core says so.
   and preamplifier now take a mirror node of their own (itail, 0.1 mA more), so ibias carries only the
   square-law gate bias. The same run now gives 177 to 315 mV up and -178 to -317 mV down on the five
   samples, within 1 % of each other.
+
+## Comparator offset, fourth pass
+
+- **Kickback wiped the amplified difference on the coupling caps.** The StrongARM inputs were the
+  floating plates of the 0.3 pF coupling caps, so at the clock edge the pair's Cgs and Cgd pulled both
+  inputs down by about 0.45 V and the drain that fell first pulled its own gate down most, which took
+  the amplified difference to about zero before the latch had regenerated. The comparator's own
+  mismatch then set the decision, and cmp_offset gave 1.85 and 1.65 mV on the five CI samples (1.65 and
+  1.45 mV over ten seeds). The coupling caps now drive the gates of two nfet source followers (w=20
+  l=0.5, bodies tied to the sources, 40 uA sinks on the preamplifier's bias), and the followers drive
+  the comparator. The follower gates are reset to vdd by a pfet while the preamplifier inputs are
+  shorted, which replaces the vr divider and its 1 pF cap. The comparator inputs now sit near
+  vdd - 0.65 V at tt. Over ten seeds the offset sigma fell to 0.50 mV (order 1) and 0.48 mV (order 2),
+  and to 0.38 and 0.36 mV on the five CI samples (scratch cmp_offset at tt, seeds 1 to 10, and
+  `signoff sim signoff/kaibeam.toml cmp_offset --corner tt`).
+- **Removing two unused inverters moved the CI figure from 0.38 to 0.80 mV.** The nfet reset switches
+  went away with the vr divider, so the buffer that drove their gates was removed as well. That shifts
+  every later mismatch draw, and the same circuit then gave 0.62 and 0.54 mV over ten seeds and 0.80
+  and 0.68 mV on the five CI samples (scratch cmp_offset at tt, seeds 1 to 10, and `signoff sim
+  signoff/kaibeam.toml cmp_offset --corner tt`). Both draw sets stay well below 1.2 mV, which is the
+  margin to rely on, not either set of five.
 
 ## Operating point of the chain (diagnosis, not yet fixed)
 
