@@ -114,7 +114,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - medium
      - The calibration bench and fault reruns were under-counted in the CI time.
      - Ten minutes booked for calibration; faults aim at short benches.
-     - CI wall time in each closing note. This revision's CI runs the chain benches on the extracted core, whose AC points take about three times as long, so calibration, chain_tran and sparams carry longer run limits.
+     - CI wall time in each closing note. This revision's CI runs the chain benches on the extracted core, whose AC points take about twice as long, so calibration, chain_tran and sparams carry longer run limits. The circuit fault now aims at tail_dac_step (faults took 120 s against 609 s on chain_ac), and the skew pass of the calibration is a binary search. The clean-clone CI took 2460 s, against the 30-minute aim, because every AC operating point of the chain needs true gmin stepping (doc/failures.md); the calibration at ff_cold alone ran 1921 s.
    * - C1
      - high
      - The pfet that forces maximum gain in calibration fights a user driver holding vga_ctrl at
@@ -159,7 +159,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - medium
      - The CPU table left out the block benches and the model fault.
      - A short model bench of its own; CI wall time and CPU time recorded each landing.
-     - Open for the model bench, which waits for the model. CI wall time in each closing note.
+     - Open for the model bench, which waits for the model. CI wall time and CPU time in each closing note (this revision: 2460 s wall, 16809 s user and 314 s system CPU on 8 cores).
    * - S5
      - medium
      - The drawn core fails LVS whatever is drawn while its children carry ideal wire-load capacitors, and

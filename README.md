@@ -60,23 +60,24 @@ exist yet, so no figure comes from it.
 |---|---|---|---|---|
 | 64 states in order (AC, unwrapped), extracted core | 64 | 64 | tt only | chain_ac |
 | Four-state transient, windows correct, extracted core | 4 | 4 | 4 at every corner | chain_tran |
-| RMS phase error after calibration, extracted core | 4 deg | 0.51 deg | 0.77 deg (ss_cold), 0.72 deg (mismatch) | calibration |
-| RMS gain error after calibration, extracted core | 0.8 dB | 0.078 dB | 0.107 dB (ss_cold), 0.108 dB (mismatch) | calibration |
-| I/Q imbalance after calibration, extracted core | 0.3 dB | 0.001 dB | 0.026 dB (ss_hot), 0.063 dB (mismatch) | calibration |
-| I/Q imbalance before trim, extracted core | printed | 0.001 dB | 0.48 dB over the corners | calibration |
-| Calibrated steps, smallest and largest, extracted core | 2.81 to 8.44 deg | 4.0 to 6.7 deg | 3.12 deg (mismatch), 7.08 deg (ss_cold) | calibration |
-| Skew margin to the nearer end of the range, extracted core | 1 code | 3.19 | 1.27 (ff_cold), 2.97 (mismatch) | calibration |
-| S21 at maximum gain, 2.45 GHz, extracted core | -6 dB min | +0.7 dB | -5.44 dB (ss_hot) | sparams |
+| RMS phase error after calibration, extracted core | 4 deg | 0.51 deg | 0.74 deg (ss_cold), 0.67 deg (mismatch) | calibration |
+| RMS gain error after calibration, extracted core | 0.8 dB | 0.078 dB | 0.106 dB (ss_cold), 0.092 dB (mismatch) | calibration |
+| I/Q imbalance after calibration, extracted core | 0.3 dB | 0.001 dB | 0.025 dB (ss_hot), 0.067 dB (mismatch) | calibration |
+| I/Q imbalance before trim, extracted core | printed | 0.001 dB | 0.48 dB (ff_cold) | calibration |
+| Calibrated steps, smallest and largest, extracted core | 2.81 to 8.44 deg | 3.97 to 6.71 deg | 3.30 and 6.97 deg (mismatch) | calibration |
+| Skew margin to the nearer end of the range, extracted core | 1 code | 3.22 | 1.25 (ff_cold), 3.05 (mismatch) | calibration |
+| S21 at maximum gain, 2.45 GHz, extracted core | -6 dB min | +0.7 dB | -5.46 dB (ss_hot) | sparams |
 | S11, 2.3 to 2.5 GHz, all skew codes, extracted core | -10 dB max | -18.1 dB | -12.8 dB (ss_cold) | sparams |
 | VGA control range, extracted core | 7 dB min | 10.7 dB | 9.1 dB (ss_hot) | sparams |
-| Phase drift over the VGA range (stretch), extracted core | 5 deg | 2.1 deg | 3.9 deg (ss_hot) | sparams |
+| Phase drift over the VGA range (stretch), extracted core | 5 deg | 2.2 deg | 3.9 deg (ss_hot) | sparams |
 | 0.15 dB step resolved, offset cancelled | 1 | 1 | 1 at every corner and on the five samples | det_cmp |
-| Held step at the chain's level and 3 dB either side | 6 mV (design value) | 16.6 mV | 4.6 mV (ss_hot), missed | det_cmp |
-| Offset sigma of sample_swap, preamplifier and StrongARM | 1.2 mV | 1.50 mV (order 1), 1.11 mV (order 2), missed in order 1 | tt only | cmp_offset |
-| DAC code step 0 to 31, 1 % settling, extracted core | 3 ns | 2.3 ns | 5.3 ns (ff_cold), missed | tail_dac_step |
-| Supply power | 60 mW | 56.9 mW | tt only | power |
+| Held step at the chain's level and 3 dB either side | 6 mV (design value) | 38.6 mV | 7.95 mV (ss_hot) | det_cmp |
+| Offset sigma of sample_swap, preamplifier and StrongARM | 1.2 mV | 0.80 mV (order 1), 0.68 mV (order 2) | tt only | cmp_offset |
+| DAC code step 0 to 31, 1 % settling, extracted core | 3 ns | 1.62 ns | 2.73 ns (ss_cold) | tail_dac_step |
+| DAC step 15 to 16 in LSB of the full step, extracted core | 0.5 to 1.5 | 0.998 | 0.989 (ff_cold) | tail_dac_step |
+| Supply power | 60 mW | 57.4 mW | tt only | power |
 | Input P1dB at maximum gain (stretch) | -15 dBm min | -9.6 dBm | tt only | p1db |
-| Bias start-up after the supply ramp | 5 us | 0.98 us | 0.98 us (ss_hot) | startup |
+| Bias start-up after the supply ramp | 5 us | 0.96 us | 0.98 us (ss_hot) | startup |
 
 Figures in the "Worst" column are the worst over the four corners, and "mismatch" marks the worst of
 the five samples at tt. The drawn core alone is judged by `signoff run signoff/vm_core.toml` (DRC in
