@@ -146,8 +146,8 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - A DC stage with more gain against a reference matched at one tone level saturates at ss_hot and
        ss_cold, and a fixed bench level hides it.
      - The detector's gain stages are auto-zeroed once a decision and frozen from the order-1 edge;
-       the preamplifier (gain 6.8 to 7.8, with offset storage) takes the gain after the hold.
-     - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). The faster detector holds at least 7.95 mV (ss_hot, 3 dB below the chain's level) and resolves the step at every corner, on the five samples at tt and on five samples at ff_cold (signoff sim). With source followers between the preamplifier's coupling caps and the StrongARM, the offset sigma is 0.80 mV in order 1 and 0.68 mV in order 2 on the five samples (0.62 and 0.54 mV over ten scratch seeds, cmp_offset at tt), so the worst held step (7.95 mV at ss_hot, det_cmp) is about ten sigma.
+       the preamplifier (gain 6.8 to 7.8 in det_cmp, schematic, with offset storage) takes the gain after the hold.
+     - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). The faster detector holds at least 7.95 mV (ss_hot, 3 dB below the chain's level) and resolves the step at every corner, on the five samples at tt and on five samples at ff_cold (det_cmp in the clean-clone CI run and signoff sim at ff_cold, schematic detection path with the extracted core). With source followers between the preamplifier's coupling caps and the StrongARM, the offset sigma is 0.80 mV in order 1 and 0.68 mV in order 2 on the five samples (cmp_offset at tt in the clean-clone CI run, schematic; 0.62 and 0.54 mV over ten scratch seeds), so the worst held step (7.95 mV at ss_hot, det_cmp) is about ten sigma.
    * - S3
      - medium
      - With the offset far below a skew step both trip searches return one code, so the residual is up
