@@ -32,8 +32,8 @@ are the analog half of the calibration. The detector's gain stages are auto-zero
 so they amplify only the change of the tone. Each state is held on two capacitors, and the two
 orders of a decision present the two pairs crossed, so the comparator offset cancels and both
 orders see the same held difference. The preamplifier (gain 6.8 to 7.8 in det_cmp over the
-corners, schematic) stores its own offset on
-coupling capacitors while its inputs are shorted and drives the StrongARM through source followers,
+corners, schematic) stores its own offset on coupling capacitors while its inputs are shorted and
+drives the StrongARM through source followers,
 so the StrongARM's kickback neither reaches the hold capacitors nor wipes the amplified difference. A tone-free replica of the square-law pair drives the reference
 side of the detector, so the kicks of the control edges on the shared bias reach both sides alike.
 
