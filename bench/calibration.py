@@ -1,110 +1,173 @@
-"""Calibration trims from transistor searches, and the 64 states at the chosen codes.
+"""Calibration of the chain: the model fitted from transistor runs, the FSM on the model, the 64 states on transistors.
 
 Every ngspice run here simulates the same netlist in the same order, so each device keeps its
 mismatch draw from run to run.
 """
 
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
 import measure
+import model_fit
 import spice_run
 
 ROOT = Path(__file__).resolve().parents[1]
 CENTRE = "ac lin 1 2.45e9 2.45e9"
-NOMINAL_TRIM, NOMINAL_SKEW = 16, 3
-TRIM_CODES, SKEW_CODES = 32, 8
-REFINE_SPAN = 4
+NOMINAL_SKEW = 3
+REFINE_SKEWS = (0, 7)
+PROBES = {"out": "v(rfout)", "bal_i": "v(xdut.bal_ip) - v(xdut.bal_in)",
+          "bal_q": "v(xdut.bal_qn) - v(xdut.bal_qp)", "vm": "v(xdut.vm_p) - v(xdut.vm_n)"}
+ORDER = ("out", "bal_i", "bal_q", "vm")
+
+# -20 dBm into 50 ohm, as the incident wave's amplitude
+TONE_V = 0.0316
+
+# Detector and comparator figures are not fitted from the transistors yet. The gain is the one
+# that gives det_cmp's held step at tt for a 0.15 dB step at this tone, and the offset is zero.
+DETECTOR_GAIN, DETECTOR_OFFSET, COMPARATOR_OFFSET = 770.0, 1.2, 0.0
+
+CAL_RUN = ("tb/cal_run_tb.sv", "rtl/kaibeam_ctrl.sv", "rtl/kaibeam_cal_fsm.sv", "rtl/kaibeam_decoder.sv",
+           "model/kaibeam_model.sv")
 
 
-def control(points):
-    """Control lines that run one AC point for each (state, trim, skew) and append its S21 to gains.txt."""
-    lines = [".control", "set appendwrite", "set wr_singlescale", "set wr_vecnames"]
-    for state, trim, skew in points:
-        lines += [f"alter vstate_select dc = {state}", f"alter vtrim_select dc = {trim}", f"alter vskew_select dc = {skew}",
-                  CENTRE, "let s21 = v(rfout)", "wrdata gains.txt s21", "destroy all"]
-    return "\n".join(lines + [".endc"])
+def settings(state, trim, skew):
+    return [f"alter vstate_select dc = {state}", f"alter vtrim_select dc = {trim}", f"alter vskew_select dc = {skew}"]
 
 
-def simulate(folder, name, points):
-    """S21 at 2.45 GHz for each point, from one ngspice run in its own folder."""
+def deck_body():
+    return spice_run.body_of(ROOT / "bench/calibration_chain.sp")
+
+
+def operating_points(folder, states):
+    """The DC solution of each state at the nominal codes, written to op_STATE.txt in one ngspice run."""
+    work = folder / "operating_points"
+    work.mkdir(exist_ok=True)
+    lines = [".control", "set width=400"]
+    for state in states:
+        lines += settings(state, model_fit.NOMINAL_TRIM, NOMINAL_SKEW) + ["op", f"print all > op_{state}.txt", "destroy all"]
+    spice_run.run(work, "operating_points", deck_body() + "\n" + "\n".join(lines + [".endc"]))
+    return {state: work / f"op_{state}.txt" for state in states}
+
+
+def nodesets(path):
+    """.nodeset lines for every node inside the chain, from a printed DC solution.
+
+    Only the chain's own nodes are set, because the bench's code lines are driven by sources and
+    change with the state and trims.
+    """
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*(xdut\.[^\s#=]+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            lines.append(f".nodeset v({match[1]})={float(match[2]):.6g}")
+    if not lines:
+        raise measure.MeasureError(f"{path}: no node voltages of the chain")
+    return "\n".join(lines)
+
+
+def simulate(folder, name, points, start=None):
+    """The probes at 2.45 GHz for each (state, trim, skew) point, from one ngspice run in its own folder.
+
+    With `start`, every operating point begins at that DC solution. Its nodesets only shorten the
+    Newton iterations of points near it (the same state at other trims and skews); the solution
+    reached is the same.
+    """
     work = folder / name
     work.mkdir(exist_ok=True)
     (work / "gains.txt").unlink(missing_ok=True)
-    spice_run.run(work, name, spice_run.body_of(ROOT / "bench/calibration_chain.sp") + "\n" + control(points))
-    blocks = measure.read_wrdata(work / "gains.txt", 3, blocks=len(points))
-    return np.array([measure.complex_columns(block)[1][0][0] for block in blocks])
+    lines = [".control", "set appendwrite", "set wr_singlescale", "set wr_vecnames"]
+    for state, trim, skew in points:
+        lines += settings(state, trim, skew) + [CENTRE]
+        lines += [f"let {probe} = {PROBES[probe]}" for probe in ORDER]
+        lines += [f"wrdata gains.txt {' '.join(ORDER)}", "destroy all"]
+    prefix = (nodesets(start) + "\n") if start else ""
+    spice_run.run(work, name, prefix + deck_body() + "\n" + "\n".join(lines + [".endc"]))
+    blocks = measure.read_wrdata(work / "gains.txt", 1 + 2 * len(ORDER), blocks=len(points))
+    found = []
+    for point, block in zip(points, blocks):
+        columns = measure.complex_columns(block)[1]
+        found.append(model_fit.Point(*point, {probe: column[0] for probe, column in zip(ORDER, columns)}))
+    return found
 
 
-def compared_db(gains):
-    """Amplitude of the first state over the second, in dB, for each pair: what the comparator judges."""
-    return [measure.db(first) - measure.db(second) for first, second in gains]
-
-
-def trim_sweep(folder, name, trims, skew):
-    """States 0 and 16, which the amplitude pass compares, at each trim code."""
-    points = [(state, trim, skew) for trim in trims for state in (0, 16)]
-    return simulate(folder, name, points).reshape(len(trims), 2)
-
-
-def imbalance(folder, name, trim, skew, known):
-    """I/Q imbalance from states 0, 16, 32 and 48, given the first two."""
-    rest = simulate(folder, name, [(32, trim, skew), (48, trim, skew)])
-    return measure.iq_imbalance_db([*known, *rest])
-
-
-def trim_search(folder, name, low, high, skew, found):
-    """Binary search of the amplitude trim, one ngspice run a step; found collects the gains of states 0 and 16."""
-    runs = []
-
-    def compare(codes):
-        runs.append(codes)
-        gains = trim_sweep(folder, f"{name}{len(runs)}", codes, skew)
-        found.update(zip(codes, gains))
-        return compared_db(gains)
-
-    code, asked = measure.binary_balance(compare, low, high)
-    return code, asked
+def run_fsm(folder, parameters_file):
+    """The calibration FSM on the model in Icarus: its figures, and the model's 64 states at its codes."""
+    sources = [ROOT / source for source in CAL_RUN if (ROOT / source).is_file()]
+    image = folder / "cal_run.vvp"
+    commands = [["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+                ["vvp", "-n", str(image), f"+params={parameters_file}"]]
+    for command in commands:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+        (folder / "cal_run.log").open("a").write(done.stdout + done.stderr)
+        if done.returncode:
+            raise measure.MeasureError(f"{command[0]} failed: {(done.stderr or done.stdout).strip()[:300]}")
+    figures, states = {}, {}
+    for line in done.stdout.splitlines():
+        if match := re.match(r"\s*model_state\s+(\d+)\s+(\S+)\s+(\S+)\s*$", line):
+            states[int(match[1])] = complex(float(match[2]), float(match[3]))
+        elif match := re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line):
+            figures[match[1]] = float(match[2])
+    if sorted(states) != list(range(measure.STATES)):
+        raise measure.MeasureError("the FSM run did not print the model's 64 states")
+    for name in ("cal_cycles", "cal_done", "cal_fail", "trim_after_amplitude", "skew_after_skew",
+                 "trim_after_refinement", "gain_trim", "skew_trim"):
+        if name not in figures:
+            raise measure.MeasureError(f"the FSM run did not print {name}")
+    return figures, np.array([states[state] for state in range(measure.STATES)])
 
 
 def main(folder):
-    # PASS 1: I/Q AMPLITUDE, STATE 0 AGAINST 16
-    found = {}
-    before = trim_sweep(folder, "nominal", [NOMINAL_TRIM], NOMINAL_SKEW)[0]
-    print(f"iq_imbalance_before_db = {imbalance(folder, 'before', NOMINAL_TRIM, NOMINAL_SKEW, before):.4f}")
-    trim, asked = trim_search(folder, "amplitude", 0, TRIM_CODES - 1, NOMINAL_SKEW, found)
-    print(f"trim_after_amplitude = {trim}")
-    print(f"trim_codes_asked = {asked}")
-    print(f"iq_imbalance_after_amplitude_db = {imbalance(folder, 'after_amplitude', trim, NOMINAL_SKEW, found[trim]):.4f}")
+    # BLOCK RUNS FOR THE MODEL
+    groups = model_fit.fit_points(NOMINAL_SKEW, REFINE_SKEWS)
+    starts = operating_points(folder, list(groups))
+    points = []
+    for state, group in groups.items():
+        points += simulate(folder, f"fit_{state}", group, start=starts[state])
+    parameters = model_fit.fit(points, TONE_V, DETECTOR_GAIN, DETECTOR_OFFSET, COMPARATOR_OFFSET)
+    parameters_file = folder / "model_parameters.txt"
+    model_fit.write(parameters, parameters_file, "fitted by bench/calibration.py from this run's transistor points")
+    print(f"model_fit_residual = {parameters['fit_residual']:.5f}")
 
-    # PASS 2: QUADRATURE SKEW, 45 AGAINST 135 DEGREES
-    skew_runs = []
+    nominal = {point.state: point["out"] for point in points
+               if point.trim == model_fit.NOMINAL_TRIM and point.skew == NOMINAL_SKEW}
+    print(f"iq_imbalance_before_db = {measure.iq_imbalance_db([nominal[state] for state in (0, 16, 32, 48)]):.4f}")
 
-    def skew_compare(codes):
-        skew_runs.append(codes)
-        points = [(state, trim, code) for code in codes for state in (8, 24)]
-        return compared_db(simulate(folder, f"skew{len(skew_runs)}", points).reshape(len(codes), 2))
-
-    below, above, skew_found = measure.binary_bracket(skew_compare, 0, SKEW_CODES - 1)
-    skew = min((below, above), key=lambda code: (abs(skew_found[code]), code))
-    balance = measure.bracket_balance(below, above, skew_found)
-    print(f"skew_after_skew = {skew}")
-    print(f"skew_difference_db = {skew_found[skew]:.4f}")
+    # SKEW BALANCE ON THE TRANSISTORS
+    by_skew = {(point.state, point.skew): point["out"] for point in points if point.trim == model_fit.NOMINAL_TRIM}
+    compared = [measure.db(by_skew[8, skew]) - measure.db(by_skew[24, skew]) for skew in range(model_fit.SKEW_CODES)]
+    balance = measure.balance_code(compared)
     print(f"skew_balance_code = {balance:.3f}")
-    print(f"skew_margin_codes = {measure.margin_codes(balance, SKEW_CODES):.3f}")
-    print(f"skew_codes_asked = {len(skew_found)}")
+    print(f"skew_margin_codes = {measure.margin_codes(balance, model_fit.SKEW_CODES):.3f}")
 
-    # PASS 3: AMPLITUDE REFINEMENT
-    trim, _ = trim_search(folder, "refine", max(trim - REFINE_SPAN, 0), min(trim + REFINE_SPAN, TRIM_CODES - 1), skew, {})
-    print(f"trim_after_refinement = {trim}")
+    # FSM ON THE MODEL
+    figures, model_states = run_fsm(folder, parameters_file)
+    if figures["cal_done"] != 1 or figures["cal_fail"] != 0:
+        raise measure.MeasureError("the FSM ended without cal_done on the fitted model")
+    trim, skew = int(figures["gain_trim"]), int(figures["skew_trim"])
+    print(f"cal_cycles = {figures['cal_cycles']:.0f}")
+    for name in ("trim_after_amplitude", "skew_after_skew", "trim_after_refinement"):
+        print(f"{name} = {figures[name]:.0f}")
+    table = model_fit.FITTED_STATES
+    for name, pass_trim, pass_skew in (("amplitude", figures["trim_after_amplitude"], NOMINAL_SKEW),
+                                       ("skew", figures["trim_after_amplitude"], figures["skew_after_skew"])):
+        gains = [model_fit.model_gain(parameters, table[state], int(pass_trim), int(pass_skew)) for state in (0, 16, 32, 48)]
+        print(f"iq_imbalance_after_{name}_db = {measure.iq_imbalance_db(gains):.4f}")
 
-    # 64 STATES AT THE CHOSEN CODES
-    gains = simulate(folder, "states", [(state, trim, skew) for state in range(measure.STATES)])
+    # 64 STATES AT THE FSM'S CODES
+    states = simulate(folder, "states", [(state, trim, skew) for state in range(measure.STATES)])
+    gains = np.array([point["out"] for point in states])
     phases = np.degrees(np.angle(gains))
+    transistor_error = measure.rms_phase_error(phases)
+    model_error = measure.rms_phase_error(np.degrees(np.angle(model_states)))
     print(f"iq_imbalance_db = {measure.iq_imbalance_db(gains[[0, 16, 32, 48]]):.4f}")
-    print(f"rms_phase_error_deg = {measure.rms_phase_error(phases):.4f}")
+    print(f"rms_phase_error_deg = {transistor_error:.4f}")
     print(f"rms_gain_error_db = {measure.rms_gain_error(20 * np.log10(abs(gains))):.4f}")
+    print(f"model_rms_phase_error_deg = {model_error:.4f}")
+    print(f"model_rms_gain_error_db = {measure.rms_gain_error(20 * np.log10(abs(model_states))):.4f}")
+    print(f"model_error_deg = {abs(model_error - transistor_error):.4f}")
     print(f"states_in_order_calibrated = {measure.states_in_order(phases)}")
     smallest, largest = measure.step_extremes(phases)
     print(f"step_min_deg = {smallest:.3f}")

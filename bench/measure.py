@@ -135,7 +135,7 @@ def iq_imbalance_db(gain):
     return abs(20 * math.log10(g_i / g_q))
 
 
-# TRIM SEARCHES
+# TRIM BALANCE
 
 def balance_code(compared_db):
     """Fractional trim code at which the compared amplitude difference crosses zero.
@@ -162,53 +162,6 @@ def balance_code(compared_db):
     if slope == 0:
         raise MeasureError("the compared difference does not move with the code")
     return float(first - values[first] / slope)
-
-
-def binary_bracket(compare, low, high):
-    """Two neighbouring codes in [low, high] whose differences straddle zero, by a binary search on its sign.
-
-    `compare` maps a list of codes to their differences in dB and is called once for the two ends
-    and the middle, then once a step. The difference must be monotonic in the code, either way.
-    Where it never changes sign, the two codes at the nearer end come back. Returns both codes and
-    every difference asked, by code.
-    """
-    found = {}
-
-    def ask(codes):
-        codes = [code for code in codes if code not in found]
-        if codes:
-            values = np.asarray(compare(codes), dtype=float)
-            if values.shape != (len(codes),) or not np.all(np.isfinite(values)):
-                raise MeasureError("a trim search needs one finite difference for each code asked")
-            found.update(zip(codes, values))
-
-    ask([low, (low + high) // 2, high])
-    rising = found[high] >= found[low]
-    below, above = low, high
-    while above - below > 1:
-        middle = (below + above) // 2
-        ask([middle])
-        if (found[middle] >= 0) == rising:
-            above = middle
-        else:
-            below = middle
-    return below, above, found
-
-
-def binary_balance(compare, low, high):
-    """Code in [low, high] whose difference lies nearest zero, and the number of codes asked."""
-    below, above, found = binary_bracket(compare, low, high)
-    return min((below, above), key=lambda code: (abs(found[code]), code)), len(found)
-
-
-def bracket_balance(below, above, found):
-    """Fractional code at which the difference crosses zero, on the line through two neighbouring codes."""
-    if above != below + 1 or below not in found or above not in found:
-        raise MeasureError("a bracketed balance needs the differences at two neighbouring codes")
-    slope = found[above] - found[below]
-    if slope == 0:
-        raise MeasureError("the compared difference does not move with the code")
-    return float(below - found[below] / slope)
 
 
 def margin_codes(code, codes):

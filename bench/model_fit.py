@@ -1,0 +1,194 @@
+"""Parameters of the real-number model from AC points probed inside the full chain."""
+
+import cmath
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+
+TRIM_CODES, SKEW_CODES, CELL_CODES = 32, 8, 32
+NOMINAL_TRIM = 16
+PROBES = ("out", "bal_i", "bal_q", "vm")
+
+# The trim DAC is binary weighted, so each bit's weight is measured by toggling it about code 16.
+TRIM_TOGGLES = tuple(NOMINAL_TRIM ^ (1 << bit) for bit in range(5))
+
+# Each fitted state, with the signs and codes that the decoder gives it: (i_sign, i_code, q_sign, q_code).
+FITTED_STATES = {
+    0: (0, 31, 0, 0),
+    16: (1, 0, 0, 31),
+    32: (1, 31, 1, 0),
+    48: (0, 0, 1, 31),
+    8: (0, 22, 0, 22),
+    24: (1, 22, 0, 22),
+    40: (1, 22, 1, 22),
+}
+FITTED_CODES = (0, 22, 31)
+
+
+class Point:
+    """One AC point at 2.45 GHz: its settings and the complex probes."""
+
+    def __init__(self, state, trim, skew, values):
+        missing = [name for name in PROBES if name not in values]
+        if missing:
+            raise MeasureError(f"point at state {state} lacks the probes {', '.join(missing)}")
+        if not all(np.isfinite(complex(values[name])) for name in PROBES):
+            raise MeasureError(f"point at state {state} has a probe that is not finite")
+        self.state, self.trim, self.skew = state, trim, skew
+        self.values = {name: complex(values[name]) for name in PROBES}
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+
+def path_gains(points):
+    """VM gains of the I and Q paths, from the VM output against both balun outputs at two or more skews.
+
+    The skew bank moves the two balun outputs apart, so a least-squares fit over the skew codes
+    separates the two paths of one state. Returns both gains and the largest relative residual.
+    """
+    if len({point.skew for point in points}) < 2:
+        raise MeasureError("separating the I and Q paths needs points at two or more skew codes")
+    drives = np.array([[point["bal_i"], point["bal_q"]] for point in points])
+    outputs = np.array([point["vm"] for point in points])
+    solution, _, rank, _ = np.linalg.lstsq(drives, outputs, rcond=None)
+    if rank < 2:
+        raise MeasureError("the balun outputs do not move apart over the skew codes")
+    residual = np.max(np.abs(drives @ solution - outputs) / np.abs(outputs))
+    return complex(solution[0]), complex(solution[1]), float(residual)
+
+
+def bit(value, index):
+    return (value >> index) & 1
+
+
+def trim_factors(toggled):
+    """Trim factor for every code from its value at the five toggled codes, as a sum of bit weights in log."""
+    weights = []
+    for index, code in enumerate(TRIM_TOGGLES):
+        if code not in toggled or toggled[code] == 0:
+            raise MeasureError(f"the trim factor at code {code} is missing")
+        logarithm = cmath.log(toggled[code])
+        weights.append(logarithm if bit(code, index) else -logarithm)
+    return [cmath.exp(sum((bit(code, index) - bit(NOMINAL_TRIM, index)) * weight
+                          for index, weight in enumerate(weights)))
+            for code in range(TRIM_CODES)]
+
+
+def cell_curve(known):
+    """Cell gain at every code, from a quadratic through its gains at codes 0, 22 and 31."""
+    if sorted(known) != sorted(FITTED_CODES):
+        raise MeasureError(f"a cell curve needs its gains at codes {FITTED_CODES}")
+    codes = np.array(FITTED_CODES, dtype=float)
+    values = np.array([known[code] for code in FITTED_CODES])
+    coefficients = np.polyfit(codes, values, 2)
+    return [complex(np.polyval(coefficients, code)) for code in range(CELL_CODES)]
+
+
+def fit(points, tone, detector_gain, detector_offset, comparator_offset):
+    """Model parameters from the probed points; see fit_points for the points needed."""
+    by_state = {}
+    for point in points:
+        by_state.setdefault(point.state, []).append(point)
+    missing = [state for state in FITTED_STATES if state not in by_state]
+    if missing:
+        raise MeasureError(f"no points at states {missing}")
+
+    # PATHS OF EACH FITTED STATE, AT THE NOMINAL TRIM
+    gains, residual = {}, 0.0
+    for state in FITTED_STATES:
+        nominal = [point for point in by_state[state] if point.trim == NOMINAL_TRIM]
+        gain_i, gain_q, misfit = path_gains(nominal)
+        gains[state] = (gain_i, gain_q)
+        residual = max(residual, misfit)
+
+    # CELLS
+    cells = {"i": {0: {}, 1: {}}, "q": {0: {}, 1: {}}}
+    for state, (i_sign, i_code, q_sign, q_code) in FITTED_STATES.items():
+        gain_i, gain_q = gains[state]
+        cells["i"][i_sign].setdefault(i_code, []).append(gain_i)
+        cells["q"][q_sign].setdefault(q_code, []).append(gain_q)
+    curves = {}
+    for path in cells:
+        for sign in (0, 1):
+            known = {code: np.mean(values) for code, values in cells[path][sign].items()}
+            curves[path, sign] = cell_curve(known)
+
+    # TRIM, AS THE I PATH'S GAIN OVER THE Q PATH'S
+    # iq_trim moves a unit from one reference to the other, so the Q path falls as the I path rises.
+    # Only their ratio decides the comparisons and the errors, so the model carries it on the I path.
+    toggled = {}
+    feed_q, main_i = gains[0][1], gains[0][0]
+    feed_i, main_q = gains[16][0], gains[16][1]
+    for code in TRIM_TOGGLES:
+        at_i = [point for point in by_state[0] if point.trim == code]
+        at_q = [point for point in by_state[16] if point.trim == code]
+        if len(at_i) != 1 or len(at_q) != 1:
+            raise MeasureError(f"trim code {code} needs one point at state 0 and one at state 16")
+        ratio_i = (at_i[0]["vm"] - feed_q * at_i[0]["bal_q"]) / (main_i * at_i[0]["bal_i"])
+        ratio_q = (at_q[0]["vm"] - feed_i * at_q[0]["bal_i"]) / (main_q * at_q[0]["bal_q"])
+        toggled[code] = ratio_i / ratio_q
+
+    # HYBRID AND BALUNS PER SKEW CODE, VGA AND BUFFER
+    hybrid = {}
+    for skew in range(SKEW_CODES):
+        at_skew = [point for point in points if point.skew == skew and point.trim == NOMINAL_TRIM]
+        if not at_skew:
+            raise MeasureError(f"no point at skew code {skew}")
+        hybrid[skew] = (np.mean([point["bal_i"] for point in at_skew]), np.mean([point["bal_q"] for point in at_skew]))
+    vga = np.mean([point["out"] / point["vm"] for point in points])
+
+    return {
+        "tone": tone,
+        "vga": complex(vga),
+        "hybrid_i": [complex(hybrid[skew][0]) for skew in range(SKEW_CODES)],
+        "hybrid_q": [complex(hybrid[skew][1]) for skew in range(SKEW_CODES)],
+        "cell_i": [curves["i", 0], curves["i", 1]],
+        "cell_q": [curves["q", 0], curves["q", 1]],
+        "trim": trim_factors(toggled),
+        "detector_gain": detector_gain,
+        "detector_offset": detector_offset,
+        "comparator_offset": comparator_offset,
+        "fit_residual": residual,
+    }
+
+
+def fit_points(nominal_skew, refine_skews):
+    """The (state, trim, skew) points that fit() needs, grouped by state."""
+    groups = {}
+    for state in FITTED_STATES:
+        skews = range(SKEW_CODES) if state in (0, 16, 8, 24) else refine_skews
+        groups[state] = [(state, NOMINAL_TRIM, skew) for skew in skews]
+    for state in (0, 16):
+        groups[state] += [(state, code, nominal_skew) for code in TRIM_TOGGLES]
+    return groups
+
+
+def model_gain(parameters, codes, trim, skew):
+    """The model's equation for one set of codes, for figures that the Icarus run does not print."""
+    i_sign, i_code, q_sign, q_code = codes
+    return parameters["vga"] * (parameters["trim"][trim] * parameters["cell_i"][i_sign][i_code] * parameters["hybrid_i"][skew]
+                                + parameters["cell_q"][q_sign][q_code] * parameters["hybrid_q"][skew])
+
+
+def write(parameters, path, heading):
+    """The parameter file that model/kaibeam_model.sv reads."""
+    def pair(value):
+        return f"{value.real:.9e} {value.imag:.9e}"
+
+    lines = [f"# {heading}", f"tone {parameters['tone']:.6g}", f"vga {pair(parameters['vga'])}"]
+    for skew in range(SKEW_CODES):
+        lines.append(f"hybrid_i {skew} {pair(parameters['hybrid_i'][skew])}")
+    for skew in range(SKEW_CODES):
+        lines.append(f"hybrid_q {skew} {pair(parameters['hybrid_q'][skew])}")
+    for cell in ("cell_i", "cell_q"):
+        for sign in (0, 1):
+            for code in range(CELL_CODES):
+                lines.append(f"{cell} {sign} {code} {pair(parameters[cell][sign][code])}")
+    for code in range(TRIM_CODES):
+        lines.append(f"trim {code} {pair(parameters['trim'][code])}")
+    for name in ("detector_gain", "detector_offset", "comparator_offset"):
+        lines.append(f"{name} {parameters[name]:.9e}")
+    Path(path).write_text("\n".join(lines) + "\n")

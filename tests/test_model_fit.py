@@ -1,0 +1,99 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+
+import model_fit  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VGA = 2.0 - 0.5j
+WEIGHTS = [0.011 + 0.001j, 0.023 - 0.002j, 0.045 + 0.003j, 0.094 - 0.004j, 0.180 + 0.010j]
+
+
+def true_trim(code):
+    return np.exp(sum((model_fit.bit(code, index) - model_fit.bit(16, index)) * weight
+                      for index, weight in enumerate(WEIGHTS)))
+
+
+def path_trims(code):
+    """The I path rises and the Q path falls with the trim; the model carries their ratio."""
+    return true_trim(code) ** 0.6, true_trim(code) ** -0.4
+
+
+def true_cell(path, sign, code):
+    scale = (1.0 if path == "i" else 0.9) * (1 if sign == 0 else -1.05)
+    feed = (0.02j if path == "i" else -0.015j) * (1 if sign == 0 else -0.8)
+    return feed + scale * (0.03 * code - 0.0002 * code ** 2) * np.exp(0.1j * (path == "q"))
+
+
+def baluns(skew):
+    return 0.5 * np.exp(0.02j * skew), 0.5j * np.exp(-0.03j * skew) * (1 + 0.004 * skew)
+
+
+def synthetic_points(drop=None):
+    points = []
+    for state, group in model_fit.fit_points(3, (0, 7)).items():
+        i_sign, i_code, q_sign, q_code = model_fit.FITTED_STATES[state]
+        for point in group:
+            if point == drop:
+                continue
+            _, trim, skew = point
+            bal_i, bal_q = baluns(skew)
+            trim_i, trim_q = path_trims(trim) if trim != 16 else (1, 1)
+            cell_i = true_cell("i", i_sign, i_code) * (trim_i if i_code else 1)
+            cell_q = true_cell("q", q_sign, q_code) * (trim_q if q_code else 1)
+            vm = cell_i * bal_i + cell_q * bal_q
+            points.append(model_fit.Point(state, trim, skew, {"out": VGA * vm, "bal_i": bal_i, "bal_q": bal_q, "vm": vm}))
+    return points
+
+
+def test_fit_recovers_known_parameters():
+    fitted = model_fit.fit(synthetic_points(), 0.03, 700.0, 1.2, 0.001)
+    assert fitted["vga"] == pytest.approx(VGA)
+    assert fitted["fit_residual"] < 1e-9
+    for code in (0, 5, 16, 17, 24, 31):
+        assert fitted["trim"][code] == pytest.approx(true_trim(code), rel=1e-9)
+    for path in ("i", "q"):
+        for sign in (0, 1):
+            for code in (0, 3, 15, 22, 31):
+                assert fitted[f"cell_{path}"][sign][code] == pytest.approx(true_cell(path, sign, code), abs=1e-9)
+    for skew in range(8):
+        assert fitted["hybrid_i"][skew] == pytest.approx(baluns(skew)[0])
+        assert fitted["hybrid_q"][skew] == pytest.approx(baluns(skew)[1])
+
+
+def test_model_gain_follows_the_equation():
+    fitted = model_fit.fit(synthetic_points(), 0.03, 700.0, 1.2, 0.0)
+    bal_i, bal_q = baluns(5)
+    expected = VGA * (true_trim(20) * true_cell("i", 1, 22) * bal_i + true_cell("q", 0, 22) * bal_q)
+    assert model_fit.model_gain(fitted, (1, 22, 0, 22), 20, 5) == pytest.approx(expected)
+
+
+def test_paths_need_two_skews():
+    points = [point for point in synthetic_points() if point.state == 32 and point.skew == 0]
+    with pytest.raises(MeasureError):
+        model_fit.path_gains(points)
+
+
+def test_missing_trim_point_fails():
+    with pytest.raises(MeasureError):
+        model_fit.fit(synthetic_points(drop=(0, 20, 3)), 0.03, 700.0, 1.2, 0.0)
+
+
+def test_garbled_probe_fails():
+    with pytest.raises(MeasureError):
+        model_fit.Point(0, 16, 3, {"out": float("nan"), "bal_i": 1, "bal_q": 1j, "vm": 1})
+    with pytest.raises(MeasureError):
+        model_fit.Point(0, 16, 3, {"out": 1, "bal_i": 1, "vm": 1})
+
+
+def test_parameter_file_holds_every_item(tmp_path):
+    fitted = model_fit.fit(synthetic_points(), 0.03, 700.0, 1.2, 0.0)
+    model_fit.write(fitted, tmp_path / "model.txt", "test")
+    words = [line.split()[0] for line in (tmp_path / "model.txt").read_text().splitlines() if not line.startswith("#")]
+    assert words.count("cell_i") == 64 and words.count("cell_q") == 64
+    assert words.count("hybrid_i") == 8 and words.count("trim") == 32
+    assert {"tone", "vga", "detector_gain", "detector_offset", "comparator_offset"} <= set(words)
