@@ -10,7 +10,7 @@ NOMINAL_TRIM = 16
 
 PRESETS = {
     "tt": dict(gain_balance=16.3, skew_balance=3.2, skew_step_deg=2.1, vga=2.2, detector_gain=15.0),
-    "ss_hot": dict(gain_balance=13.6, skew_balance=1.4, skew_step_deg=2.5, vga=1.15, detector_gain=12.0),
+    "ss_hot": dict(gain_balance=13.6, skew_balance=1.4, skew_step_deg=2.5, vga=1.15, detector_gain=40.0),
     "ff_cold": dict(gain_balance=18.7, skew_balance=5.8, skew_step_deg=1.6, vga=2.9, detector_gain=17.0),
 }
 
