@@ -8,6 +8,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CTRL_RTL := rtl/kaibeam_decoder.sv rtl/kaibeam_cal_fsm.sv rtl/kaibeam_ctrl.sv
+ICARUS_BENCHES := $(GEN)/cal_run_tb.vvp $(GEN)/logic_tb.vvp $(GEN)/reset_tb.vvp
 TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac
 
 .PHONY: all build layout test check signoff characterise plots crossings clean $(addprefix typical-,$(TYPICAL))
@@ -22,7 +24,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # GENERATED FROM THE RTL
-build: $(VENV)/.installed $(GEN)/state_table.spice $(GEN)/state_table.csv $(GEN)/decoder_cosim.vvp
+build: $(VENV)/.installed $(GEN)/state_table.spice $(GEN)/state_table.csv $(GEN)/decoder_cosim.vvp $(ICARUS_BENCHES)
 
 $(GEN)/state_table.csv: rtl/kaibeam_decoder.sv tb/state_table_dump.sv
 	mkdir -p $(GEN)
@@ -33,6 +35,19 @@ $(GEN)/state_table.spice: $(GEN)/state_table.csv bench/state_table.py $(VENV)/.i
 	$(PYTHON) bench/state_table.py $< $@
 
 $(GEN)/decoder_cosim.vvp: rtl/kaibeam_decoder.sv bench/decoder_cosim.sv
+	mkdir -p $(GEN)
+	iverilog -g2012 -Wall -o $@ $^
+
+# CTRL AND MODEL BENCHES
+$(GEN)/cal_run_tb.vvp: $(CTRL_RTL) model/kaibeam_model.sv tb/cal_run_tb.sv
+	mkdir -p $(GEN)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(GEN)/logic_tb.vvp: $(CTRL_RTL) model/kaibeam_model.sv tb/logic_tb.sv
+	mkdir -p $(GEN)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(GEN)/reset_tb.vvp: $(CTRL_RTL) tb/reset_tb.sv
 	mkdir -p $(GEN)
 	iverilog -g2012 -Wall -o $@ $^
 

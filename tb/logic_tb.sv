@@ -302,8 +302,12 @@ module logic_tb;
   endtask
 
   initial begin
-    string cases;
-    integer normal_cases = 0, fail_cases = 0;
+    string  cases;
+    integer normal_cases;
+    integer fail_cases;
+
+    normal_cases = 0;
+    fail_cases = 0;
 
     if (!$value$plusargs("cases=%s", cases)) $fatal(1, "logic_tb: no +cases=FILE");
     cases_file = $fopen(cases, "r");
