@@ -143,9 +143,11 @@ module kaibeam_cal_fsm (
   end
 
   // MIDPOINT AND FAILURE
-  // Each search puts its balance between window + sar and the code above, so the balance estimate is
-  // window + (sar_first + sar_second + 1) / 2. A half code is rounded down, which gives
-  // window + sar when both searches agree. The sum treats d1 and d2 alike.
+  // The trip code of d1 is the lowest code where d1 reads 1, that of d2 the lowest where d2 reads 0,
+  // and each search ends with sar = trip - window - 1. The result is the mean of the two trip codes
+  // less one half, rounded down, so two searches that agree on trip t give t - 1, the last code where
+  // A reads below B. The sum treats d1 and d2 alike. A search whose decisions all read the same has
+  // its trip at or beyond the last code tried, which counts as a rail.
   logic [5:0] sar_sum;
   logic [4:0] midpoint;
   logic       search_failed;
