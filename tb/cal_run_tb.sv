@@ -73,7 +73,7 @@ module cal_run_tb;
       #2;
       $display("model_state %0d %.9e %.9e", k, model.gain_re, model.gain_im);
     end
-    $finish;
+    $finish(0);
   end
 
 endmodule

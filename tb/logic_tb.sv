@@ -180,7 +180,6 @@ module logic_tb;
   // CASES
   integer cases_file;
   string  kind, file, line;
-  real    sweep_offset_codes;
   integer fields;
 
   integer sweep_runs = 0;
@@ -344,7 +343,7 @@ module logic_tb;
       $display("skew_residual_rms_deg = %.3f", $sqrt(residual_sum_deg / sweep_runs));
     end
     $display("failures = %0d", failures);
-    $finish;
+    $finish(0);
   end
 
 endmodule

@@ -99,7 +99,7 @@ module reset_tb;
 
     $display("early_strobes = %0d", early_strobes);
     $display("reset_unknown_outputs = %0d", unknown_outputs + early_strobes);
-    $finish;
+    $finish(0);
   end
 
 endmodule
