@@ -198,6 +198,7 @@ module kaibeam_cal_fsm (
     end else begin
 
       // stored start request
+      // A rising cal_start while cal_busy is high is dropped, so a run always completes.
       if (start_rise && !cal_busy) start_pending <= 1'b1;
 
       // start
@@ -286,6 +287,7 @@ module kaibeam_cal_fsm (
         tie_first  <= 1'b1;
         tie_second <= 1'b1;
 
+        // A failed run returns the trims to nominal, because a railed midpoint looks like a valid code.
         if (search_failed) begin
           cal_busy  <= 1'b0;
           cal_fail  <= 1'b1;
