@@ -17,7 +17,7 @@ import spice_run
 ROOT = Path(__file__).resolve().parents[1]
 CENTRE = "ac lin 1 2.45e9 2.45e9"
 NOMINAL_SKEW = 3
-REFINE_SKEWS = (0, 7)
+REFINE_SKEWS = (0, NOMINAL_SKEW, 7)
 PROBES = {"out": "v(rfout)", "bal_i": "v(xdut.bal_ip) - v(xdut.bal_in)",
           "bal_q": "v(xdut.bal_qn) - v(xdut.bal_qp)", "vm": "v(xdut.vm_p) - v(xdut.vm_n)"}
 ORDER = ("out", "bal_i", "bal_q", "vm")
@@ -95,7 +95,7 @@ def simulate(folder, name, points, start=None):
 
 def run_fsm(folder, parameters_file):
     """The calibration FSM on the model in Icarus: its figures, and the model's 64 states at its codes."""
-    sources = [ROOT / source for source in CAL_RUN if (ROOT / source).is_file()]
+    sources = [ROOT / source for source in CAL_RUN]
     image = folder / "cal_run.vvp"
     commands = [["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
                 ["vvp", "-n", str(image), f"+params={parameters_file}"]]
