@@ -10,7 +10,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac
 
-.PHONY: all build layout test check signoff characterise plots crossings clean $(addprefix typical-,$(TYPICAL))
+.PHONY: all build layout flow test check signoff characterise plots crossings clean $(addprefix typical-,$(TYPICAL))
 
 all: characterise plots
 
@@ -46,6 +46,10 @@ build/layout/vm_core.gds: layout/vm_core.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vm_core.tcl > magic.log 2>&1
 	test -s $@
+
+# STOCK FLOW OF THE LOGIC
+flow:
+	python3 flow/run_flow.py
 
 # TESTS AND SIGN-OFF
 test: build

@@ -1,0 +1,33 @@
+current_design kaibeam_ctrl
+
+# CLOCK
+set clk_period 20.0
+create_clock -name clk_ref -period $clk_period [get_ports clk_ref]
+set_clock_uncertainty 0.1 [get_clocks clk_ref]
+
+# PORTS
+set code_ports [get_ports {i_sign i_code[*] q_sign q_code[*] cm_code[*]}]
+set inputs [all_inputs -no_clocks]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_load 0.01 [all_outputs]
+
+set_input_delay [expr {0.2 * $clk_period}] -clock clk_ref $inputs
+set_output_delay [expr {0.2 * $clk_period}] -clock clk_ref [all_outputs]
+
+# COMPARATOR DECISION
+# cmp_clk rises half a cycle in, so cmp_out settles up to 4 ns after the falling edge. It changes
+# no sooner than the rising edge that captures it, and the zero minimum leaves the hold margin to the flow.
+set_input_delay -max [expr {0.5 * $clk_period + 4.0}] -clock clk_ref [get_ports cmp_out]
+set_input_delay -min 0 -clock clk_ref [get_ports cmp_out]
+
+# STATE TO CODE
+# The upstream register launches state at the clock source and the DAC switches take the codes
+# straight away, so the port delays are zero and the whole 5 ns budget is the decoder's.
+set_input_delay 0 -clock clk_ref [get_ports {state[*]}]
+set_output_delay 0 -clock clk_ref $code_ports
+set_max_delay 5.0 -from [get_ports {state[*]}] -to $code_ports
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
