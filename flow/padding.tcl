@@ -1,0 +1,3 @@
+# A conb_1 beside some cells breaks npc.2 in the GDS, and the padding is not kept in the database,
+# so it is set again before every legalisation.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
