@@ -12,7 +12,7 @@ CTRL_RTL := rtl/kaibeam_decoder.sv rtl/kaibeam_cal_fsm.sv rtl/kaibeam_ctrl.sv
 ICARUS_BENCHES := $(GEN)/cal_run_tb.vvp $(GEN)/logic_tb.vvp $(GEN)/reset_tb.vvp
 TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac
 
-.PHONY: all build layout test check signoff characterise plots crossings clean $(addprefix typical-,$(TYPICAL))
+.PHONY: all build layout flow test check signoff characterise plots crossings clean $(addprefix typical-,$(TYPICAL))
 
 all: characterise plots
 
@@ -61,6 +61,10 @@ build/layout/vm_core.gds: layout/vm_core.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vm_core.tcl > magic.log 2>&1
 	test -s $@
+
+# STOCK FLOW OF THE LOGIC
+flow:
+	python3 flow/run_flow.py
 
 # TESTS AND SIGN-OFF
 test: build
