@@ -192,3 +192,23 @@ def write(parameters, path, heading):
     for name in ("detector_gain", "detector_offset", "comparator_offset"):
         lines.append(f"{name} {parameters[name]:.9e}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def quadrature_deg(hybrid_i, hybrid_q):
+    """The model's hybrid term as the Q port's phase against the I port's, unwrapped over the skew codes."""
+    ratio = np.asarray(hybrid_q, dtype=complex) / np.asarray(hybrid_i, dtype=complex)
+    if ratio.ndim != 1 or ratio.size < 2 or not np.all(np.isfinite(ratio)):
+        raise MeasureError("the quadrature needs finite balun outputs at two or more skew codes")
+    return np.degrees(np.unwrap(np.angle(ratio)))
+
+
+def skew_steps_deg(hybrid_i, hybrid_q):
+    """Each code's step of the quadrature, signed so that the range from the first code to the last is positive.
+
+    A step against the range (a bank unit that never switches, or a bit's units swapped) reads negative.
+    """
+    quadrature = quadrature_deg(hybrid_i, hybrid_q)
+    span = quadrature[-1] - quadrature[0]
+    if span == 0:
+        raise MeasureError("the skew codes do not move the quadrature")
+    return np.diff(quadrature) * np.sign(span)

@@ -97,3 +97,33 @@ def test_parameter_file_holds_every_item(tmp_path):
     assert words.count("cell_i") == 64 and words.count("cell_q") == 64
     assert words.count("hybrid_i") == 8 and words.count("trim") == 32
     assert {"tone", "vga", "detector_gain", "detector_offset", "comparator_offset"} <= set(words)
+
+
+def test_skew_steps_in_both_senses():
+    hybrid_i = [1.0] * 8
+    rising = [np.exp(1j * np.radians(85 + 2 * code)) for code in range(8)]
+    falling = rising[::-1]
+    assert model_fit.skew_steps_deg(hybrid_i, rising) == pytest.approx([2.0] * 7)
+    assert model_fit.skew_steps_deg(hybrid_i, falling) == pytest.approx([2.0] * 7)
+
+
+def test_skew_step_against_the_range_reads_negative():
+    # bit 2 never switches: codes 4 to 7 repeat codes 0 to 3
+    stuck = [np.exp(1j * np.radians(85 + 2 * (code % 4))) for code in range(8)]
+    steps = model_fit.skew_steps_deg([1.0] * 8, stuck)
+    assert steps.min() == pytest.approx(-6.0)
+    assert steps.max() == pytest.approx(2.0)
+
+
+def test_quadrature_unwraps_across_the_branch_cut():
+    hybrid_q = [np.exp(1j * np.radians(176 + 2 * code)) for code in range(8)]
+    assert model_fit.quadrature_deg([1.0] * 8, hybrid_q)[-1] == pytest.approx(190.0)
+
+
+def test_quadrature_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        model_fit.quadrature_deg([1.0], [1j])
+    with pytest.raises(MeasureError):
+        model_fit.quadrature_deg([1.0, 0.0], [1j, 1j])
+    with pytest.raises(MeasureError):
+        model_fit.skew_steps_deg([1.0, 1.0], [1j, 1j])
