@@ -15,7 +15,7 @@ hybrid (an inductance in series with its Q = 10 loss) and labelled wire-load est
                                  │  iq_trim, steering switches      │
                                  └──────────────────────────────────┘
  bias: constant-gm with start-up, 50 uA to every block
- state[5:0] ─ kaibeam_decoder (SystemVerilog) ─ signs, 5-bit codes, cm_code
+ state[5:0], cal_start, cmp_out ─ kaibeam_ctrl (SystemVerilog): decoder, trim registers, calibration FSM
 ```
 
 The hybrid splits the input into I and Q. Two CS/CG active baluns make them differential and
@@ -54,8 +54,10 @@ signoff/kaibeam.toml`), at the four corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 
 high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and cap low),
 and on five fixed-seed mismatch samples at tt where the row asks for them. Every chain bench
 simulates the drawn vm_core as Magic extracted it (capacitance only), with the other blocks on the
-schematic, so the rows marked "extracted core" hold the drawn layout. The real-number model does not
-exist yet, so no figure comes from it.
+schematic, so the rows marked "extracted core" hold the drawn layout. The calibration FSM searches on the
+real-number model, whose parameters the calibration bench fits from transistor runs of the same
+corner and sample, and the 64 states are then simulated on the transistors at the FSM's codes.
+Rows marked "model" come from the model.
 
 | Row | Limit | tt | Worst of the corners | Bench |
 |---|---|---|---|---|
@@ -83,9 +85,7 @@ exist yet, so no figure comes from it.
 Figures in the "Worst" column are the worst over the four corners, and "mismatch" marks the worst of
 the five samples at tt. The drawn core alone is judged by `signoff run signoff/vm_core.toml` (DRC in
 KLayout and Magic, LVS, extraction and the I cell's code 1 against code 31), which is run beside the
-chain's configuration. The calibration figures use trim codes from binary searches on transistor runs
-that follow the passes of the calibration. The search on the real-number model, its cycle count and
-the model's agreement with the transistors are not built yet. Every row that is not met stands in
+chain's configuration. Every row that is not met stands in
 `signoff/pending` with its reason. `make crossings` runs the block benches at the crossings of the
 ranges and writes doc/crossings.md.
 
@@ -109,10 +109,29 @@ this revision (`make plots` redraws them).
 | cmp_out | out | comparator decision, 1 when the first input is higher |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The calibration logic that will drive these strobes is not built yet. Its cal_start input must be
-remembered when it rises during the 256-cycle wait after reset, so that the calibration starts
-when the wait ends instead of being lost. The first decision after power-up starts from floating
-hold levels, so the sequencer must run one unjudged decision before the first search.
+These are the analog top's ports. The logic top `kaibeam_ctrl` drives its codes and strobes from
+the ports below, on a 50 MHz reference.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_ref | in | 50 MHz reference |
+| rst_n | in | asynchronous reset, active low, released through a two-flop synchroniser |
+| cal_start | in | a rising edge starts the calibration; one seen during the 256-cycle wait after reset is stored and served when the wait ends |
+| state[5:0] | in | phase state, registered upstream; reaches the codes through the decoder, combinationally, within 5 ns |
+| cmp_out | in | comparator decision |
+| gain_trim[4:0], skew_trim[2:0] | out | trim registers, 16 and 3 after reset and after a failed calibration |
+| cal_busy, cal_done, cal_fail | out | calibration running, trims set, no balance found inside a trim range |
+
+## Calibration
+
+A decision takes four reference cycles: state A is applied and held, then state B, then the
+comparator decides in order 1 and, with the hold capacitors crossed, in order 2. The first
+decision of every run is unjudged, to bring the hold capacitors to their working levels. The FSM
+runs a binary search on the trip code of each order and takes their midpoint, so the comparator
+offset cancels. The passes are the I/Q amplitude balance (state 0 against 16, 5 bits), the
+quadrature skew (state 8 against 24, 3 bits) and an amplitude refinement within four codes of the
+first result. A search that ends on a rail, or whose decisions are all ties, raises cal_fail. The
+whole calibration takes 95 cycles from the first hold to cal_done (1.9 us), against 128 allowed.
 
 ## Where things are
 
@@ -120,16 +139,19 @@ hold levels, so the sequencer must run one unjudged decision before the first se
 |---|---|
 | ip/ | one SPICE subcircuit a file; kaibeam_rotator.spice is the analog top, vm_core.spice the drawn leaf and vector_modulator.spice its schematic parent |
 | layout/ | vm_core.tcl, the Magic script of the drawn core |
-| rtl/ | kaibeam_decoder.sv, the combinational state decoder |
-| bench/ | ngspice decks, their post-processing and the command benches (chain_tran, calibration) |
-| tb/ | the decoder's table dump, which the build turns into the AC benches' code table |
+| rtl/ | kaibeam_ctrl.sv (the logic top), kaibeam_cal_fsm.sv and kaibeam_decoder.sv |
+| model/ | kaibeam_model.sv, the real-number model, and the generator of its synthetic test sets |
+| bench/ | ngspice decks, their post-processing and the command benches (chain_tran, calibration, logic) |
+| tb/ | the logic's self-checking bench on the model, the reset test, the calibration run on the fitted model, and the decoder's table dump |
+| flow/ | the stock ORFS flow of kaibeam_ctrl (config.mk, constraint.sdc) and its one script |
 | signoff/ | kaibeam.toml (kind models, the whole chain), vm_core.toml (kind analog, DRC, LVS and extraction of the core), the copied limits, the benches and cells in parts/, and the pending list |
-| tests/ | pytest for the measurement code, and the planted faults in faults/ |
+| tests/ | pytest for the measurement code, the model's parameter sets in cases/, and the planted faults in faults/ |
 | doc/ | design review, failure notes, crossings, plots and the picture of the core with its script |
 
 ## Running it
 
-The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with numpy, scikit-rf, matplotlib and pytest
+The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with the
+ORFS flow under FLOW_HOME, Python 3 with numpy, scikit-rf, matplotlib and pytest
 (see requirements.txt), the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this
 workplace. `signoff` simulates every bench at the corners of the specification and holds each
 figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -140,7 +162,8 @@ means that everything that failed stands in `signoff/pending`.
 | `make -j8` | builds the code table from the RTL, runs every bench at tt (`signoff sim ... --corner tt`), the block benches that print the design review's figures included, and draws the plots in doc/ |
 | `make layout` | draws the core into build/layout/vm_core.gds (a build product, never committed) |
 | `make check` | what CI runs: installs the Python packages into build/venv, builds, draws the core, runs pytest, then `signoff run` on each configuration in signoff/, and prints the pending list |
+| `make flow` | runs the stock ORFS flow on kaibeam_ctrl under build/flow and times it at the slow and fast corners |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md |
-| `.ci/run` | installs make if it is missing, checks for ngspice, Icarus, Magic, Netgen, KLayout and signoff, and runs `make check` |
+| `.ci/run` | installs make if it is missing, checks for ngspice, Icarus, Magic, Netgen, KLayout, OpenROAD, Yosys, the flow and signoff, and runs `make check` |
 
 One bench at one corner while working: `signoff sim signoff/kaibeam.toml chain_ac --corner tt`. While drawing, `signoff extract signoff/vm_core.toml` gives the match and the extracted netlist in seconds.

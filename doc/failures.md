@@ -373,3 +373,55 @@ core says so.
   no useful gain. Source stepping first (noopiter, gminsteps = 0) cut the schematic-core chain from
   905 to 381 iterations but raised the extracted one from 904 to 1251 (11.7 s against 7.5 s), so it
   is not used.
+
+## Calibration logic and model
+
+- **Every search railed on a good parameter set.** The first cal_run_tb run on model_tt.txt ended in
+  cal_fail after 45 cycles, with G = 0 for every state. Icarus 13 returned 1 from `$isunknown` on a
+  concatenation of known ports, so the model took its codes as unknown and held G at zero, and
+  every decision read (0, 0). We test the codes with a reduction XOR against 1'bx instead.
+- **A `case` on a string variable picked the wrong item in Icarus.** The model's parser stopped on
+  the vga line of a good set as a garbled tone line. The item dispatch is now an if/else chain of
+  string compares, and pytest (tests/test_logic.py) loads a good set and six bad ones.
+- **Outputs unknown "during reset" in logic_tb.** With rst_n initialised low at time 0 no negedge
+  reached the asynchronous resets, so every flop stayed X until the first clk_ref edge (three
+  failures in the first bench/logic.py run). The benches now start with rst_n high and pull it low.
+  In silicon the reset is level-sensitive, so this is a testbench matter only.
+- **Skew search railed with a modest offset at the ss_hot balance.** A synthetic ss_hot set with a
+  -8 mV comparator offset (about 0.45 skew codes there) ended in cal_fail at the skew pass (70
+  cycles). With the balance at code 1.4, an offset above about 0.4 skew codes moves one of the two
+  trip codes to code 1, which the FSM reads as a rail. We kept offset cases only at tt and ff_cold
+  (model_tt_offset, model_ff_cold_offset). The measured offset (below 1 mV) is far from this, but the
+  ss_hot balance leaves little room at the bottom of the skew range.
+- **The refinement pass rails when the offset exceeds three amplitude codes.** In the residual
+  sweep (ss_hot step, balance 3.0 to 4.0) an offset of two skew codes is about 7.5 amplitude codes,
+  beyond the +-4 code refinement window, and 22 of the 33 sweep runs end in cal_fail after the skew
+  pass (bench/logic.py, sweep_refine_fails). The skew residual is taken after the skew pass.
+
+## Stock ORFS flow of the calibration logic
+
+- **Clock period read from the SDC text.** ORFS takes ABC_CLOCK_PERIOD_IN_PS from the SDC with a regular expression that matches only `set clk_period N` or a literal `-period N`. With `set period 20.0` and `-period $period`, `make print-ABC_CLOCK_PERIOD_IN_PS` gave the string `$period`, which went to ABC as the clock target. The value it finds is in ns anyway, while ABC reads ps. We name the variable clk_period in flow/constraint.sdc and set ABC_CLOCK_PERIOD_IN_PS = 20000 in flow/config.mk. Seen on the first development run in the scratch folder.
+- **Slang hides its diagnostic.** The flow's synthesis stopped with "Design elaboration failed; see full log for details", and the Yosys log held nothing more. Running `yosys -p "read_slang ... --top kaibeam_ctrl FILES"` by hand shows the message. Here the cause was the next item.
+- **A relative path through a linked folder.** With the flow folder reached through a symbolic link, `$(FLOW_DIR)/../rtl` in make resolved `..` against the link's target, so only the decoder was read and the top was missing. flow/config.mk now builds the path with `$(abspath ...)`, which works on the text.
+- **No corner option on report_worst_slack.** The OpenSTA in this OpenROAD uses scenes. `report_worst_slack -corner` fails with STA-0562 and `sta::worst_slack_corner` does not exist. In a two-corner session, use `report_checks -scenes slow -path_delay max -format slack_only`. flow/run_flow.py avoids the question by loading one corner's Liberty in each session.
+- **Pin access dominates the run time.** On one core the pin access of 132 unique instances takes 58 s, once in global routing and again in detailed routing, which is about 2 of the 3.5 minutes of the whole flow (build/flow/logs/.../5_1_grt.log, 5_2_route.log).
+- **RSZ-0062 at positive slack.** repair_timing after global routing warns "Unable to repair all setup violations" while the state-to-code path has 0.10 ns of slack, because SETUP_SLACK_MARGIN is 0.2 ns. It is no failure, and the routed slack at the slow corner is 0.218 ns.
+
+## Calibration bench on the model
+
+- **The transistor searches cost as much as the states they chose.** The calibration bench asked
+  about 36 AC points of the whole chain for its binary searches before it simulated the 64 states,
+  and every point's operating point needs true gmin stepping (about 7 s at tt). The searches now run
+  on the model, and its parameters come from 51 probed points. Seven fresh operating points (one for
+  each fitted state) are printed, and each state's points then start from its own solution as
+  .nodeset lines, so that the same state at another trim or skew code converges in about ten Newton
+  iterations. The AC values are the same as from a fresh operating point to seven digits (trim codes
+  0 and 31 of state 0 at tt against the last clean-clone CI run). Nodesets from another state do
+  not help, because the modulator's DC solution changes with the codes. The bench took 704 s at tt
+  (`signoff sim signoff/kaibeam.toml calibration --corner tt --samples 0`), against 1075 s with the
+  transistor searches.
+- **The FSM sits one trim code below the transistor search at tt.** When both trip searches agree,
+  the FSM takes the last code where A reads below B, so the amplitude residual is up to one code on
+  one side, as the design review books it. At tt the FSM chose code 15 where the transistor search
+  had chosen 16, and the calibrated imbalance is 0.117 dB instead of 0.001 dB, against the 0.3 dB
+  limit.
