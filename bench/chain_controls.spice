@@ -12,6 +12,10 @@ vgain_select gain_select 0 {gain_control}
 bvga_ctrl vga_ctrl 0 v = {vdd}*v(gain_select)
 vcal_busy cal_busy 0 0
 
+* Newton's first iteration reads the trim and skew selects before their sources set them, and a trim
+* bit that then turned on trapped the modulator's op, so both selects start at their defaults.
+.nodeset v(trim_select)={trim} v(skew_select)={skew}
+
 * TRIMS
 bgain_trim0 gain_trim0 0 v = {vdd}*bit(v(trim_select), 0)
 bgain_trim1 gain_trim1 0 v = {vdd}*bit(v(trim_select), 1)

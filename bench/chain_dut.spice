@@ -11,3 +11,7 @@ xdut rfin rfout vga_ctrl cal_busy
 + gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4
 + skew0 skew1 skew2 hold_a hold_b cmp_swap cmp_clk cmp_out vdd 0 kaibeam_rotator
 
+* The detector's second stage starts from all nodes at 0 V and then oscillates in Newton, so one side
+* of it is given its tt level.
+.nodeset v(xdut.xdet.o1a)=1.12 v(xdut.xdet.db)=1.52
+
