@@ -36,8 +36,10 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        held voltages, and ends with plausible but wrong trims.
      - A 256-cycle wait after reset, cal_fail on a railed or all-tie search, and maximum gain
        forced during calibration.
-     - Open: the calibration FSM and its logic bench are not built yet. The forced gain is in the
-       VGA (see C1).
+     - ``logic`` runs the FSM on the model with no tone and with a balance beyond the trim range, and
+       expects cal_fail (row logic_bench); ``reset_tb`` checks that no hold strobe comes before the
+       wait ends (row logic_reset). Both met by ``signoff sim signoff/kaibeam.toml logic``. The forced
+       gain is in the VGA (see C1).
    * - R4
      - high
      - Cgd feedthrough of the idle cell reads as a false I/Q imbalance of 0.4 to 0.7 dB in the
@@ -83,12 +85,17 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - medium
      - The phase error terms are fixed per-state patterns, so an RSS understates their sum.
      - Budget the RMS of the per-state sum, from the model.
-     - Open: the model is not built yet.
+     - The calibration bench prints the model's RMS phase error over the 64 states at the FSM's codes
+       beside the transistors' (row model_agreement). At tt, ss_cold and ss_hot they agree within
+       0.04 to 0.06 degrees (``signoff sim`` of calibration, extracted core). The error with each model
+       term removed in turn is not printed yet.
    * - R12
      - medium
      - A binary search leaves up to one code of residual.
      - Skew step near 1.5 degrees at tt, residual booked at one step.
-     - Open: needs the FSM on the model.
+     - ``logic`` sweeps the true skew balance over one code in tenths at the ss_hot step, with
+       comparator offsets of 0 and about two codes either way: largest residual 0.94 code (2.5
+       degrees), RMS 0.51 code (1.34 degrees).
    * - R13
      - medium
      - The skew step shrinks at ff_cold, so the range may not cover the quadrature spread there.
@@ -98,7 +105,9 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - medium
      - The skew bank also lowers its port's amplitude, which the first amplitude pass cannot see.
      - An amplitude refinement pass after the skew pass.
-     - ``calibration`` prints the imbalance after each pass. Binary trim searches on transistor runs give the codes (the FSM on the model is not built yet).
+     - ``calibration`` prints the imbalance after each pass, from the model after the first two and
+       from the transistors at the end. At ss_hot the skew pass raised the model's imbalance from
+       0.024 to 0.204 dB, and the refinement brought it to 0.094 dB on the transistors.
    * - R15
      - medium
      - Gain follows the reference current as about I^0.6, so a current-specified trim falls short.
@@ -133,7 +142,8 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - A cal_start raised during the 256-cycle wait is lost, and neither cal_done nor cal_fail
        ever rises.
      - The FSM stores a rising cal_start seen during the wait and starts when the wait ends.
-     - Open: the FSM is not built yet; its logic bench must raise cal_start early.
+     - ``logic`` raises cal_start during the wait and expects the calibration to start when it
+       ends (row logic_bench, met).
    * - S1
      - high
      - At the swap each hold cap meets a comparator gate that still holds the other state, so order 2
@@ -154,12 +164,14 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        to a full step.
      - One full step booked at each corner's step; the smallest step that leaves a spare code at
        ff_cold.
-     - The skew step is 2.0 to 2.9 degrees over the corners (frontend_ac), larger than the 2.1 degrees planned, so the booked residual grows. The logic bench that sweeps the true balance over one code is open, since the FSM is not built yet.
+     - The skew step is 2.0 to 2.9 degrees over the corners (frontend_ac), larger than the 2.1 degrees planned, so the booked residual grows. ``logic`` sweeps the true balance over one code at the ss_hot step (see R12).
    * - S4
      - medium
      - The CPU table left out the block benches and the model fault.
      - A short model bench of its own; CI wall time and CPU time recorded each landing.
-     - Open for the model bench, which waits for the model. CI wall time and CPU time in each closing note (this revision: 2460 s wall, 16809 s user and 314 s system CPU on 8 cores).
+     - ``model_hybrid`` fits the model's hybrid term from eight AC points of the front end and
+       prints its smallest skew step (row model_skew_step); the circuit fault skew_unit_left_off
+       aims at it. CI wall time and CPU time in each closing note (this revision: 2460 s wall, 16809 s user and 314 s system CPU on 8 cores).
    * - S5
      - medium
      - The drawn core fails LVS whatever is drawn while its children carry ideal wire-load capacitors, and

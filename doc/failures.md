@@ -425,3 +425,43 @@ core says so.
   one side, as the design review books it. At tt the FSM chose code 15 where the transistor search
   had chosen 16, and the calibrated imbalance is 0.117 dB instead of 0.001 dB, against the 0.3 dB
   limit.
+
+## Operating point of the chain, second pass (tt fixed)
+
+- **The decoder's first Newton iteration trapped the modulator.** The code B sources read
+  state_select, and in the first iteration of every op that node still holds 0 V (or the previous
+  solution), so the modulator is first linearised with the codes of another state and the trim code
+  0. A code bit that is off in that iteration and on afterwards leaves the op oscillating for good
+  (itl1 = 500 still failed). The modulator alone (extracted core, ideal 50 uA) shows it. With codes
+  from plain V sources it converged directly at state 16 (72 iterations), and with the bench's
+  decoder it needed dynamic gmin (232 iterations, 334 at state 0 because of the trim bits). Turning
+  one Q bit on after the first iteration (bit 0, 1, 2 or 4) reproduced the trap (255 to 316
+  iterations), while turning a bit off, a sign flip or a cm bit did not (35 to 48). In that
+  single-bit case the trap went away when the dump pfet's n-well was tied to vdd instead of the feed,
+  or the dump path was removed, but neither cured the full decoder case (205 to 424 iterations), so
+  the circuit is left as it is. Fix in bench/chain_codes.spice: a nodeset puts state_select at -1,
+  and the code sources decode a negative select as every bit on, so in the first iteration every bit
+  is on and the real state only turns bits off. The final solution is unchanged. Scratch decks
+  vm_s*.sp, vmon_s*.sp and f_*/ (tt).
+- **env_det's second stage oscillates from a cold start.** In the chain with the select fixed and
+  nodesets on every other block, env_det alone cold still needed true gmin stepping (915
+  iterations). Bisecting the nodesets pointed at the second gain stage. A nodeset on o1a and db
+  alone gave 45 iterations (o1b and vdet gave 73). The earlier findings (tail mirror, freeze logic)
+  are the same oscillation seen from other nodes, because either of those nodesets cures it. Fix in
+  bench/chain_dut.spice: .nodeset on xdut.xdet.o1a = 1.12 V and xdut.xdet.db = 1.52 V.
+- **Result at tt.** Op-only copies of the chain_ac deck (extracted core) went from 905 and 903
+  iterations (about 7 s) at states 0 and 16 to 59, 59, 90 and 59 iterations (about 1 s) at states
+  0, 16, 5 and 40, all by direct Newton. A loop deck over six states kept 59 to 90 iterations an op.
+  The signoff run still needed true gmin stepping at 57 of 66 points (508 s), because in the AC
+  loop the trim select also starts at 0 and a trim bit then turns on. A nodeset of trim_select and
+  skew_select on their defaults (bench/chain_controls.spice) fixed the by-hand loop (59, 59 and 90
+  iterations at states 0, 16 and 5). With it chain_ac at tt (extracted core, --samples 0) took 244 s
+  against about 650 s, with every figure unchanged, but 15 of its 66 points still went to gmin
+  stepping. Not investigated for lack of time. Benches that alter trim or skew (sparams,
+  calibration) only get the default as a start value.
+- **ff_cold not fixed.** With the same fix the ff_cold op still needs true gmin stepping (1462 to
+  1593 iterations against 1714 to 1716, about 12 s against 15 s). With nodesets on every other node,
+  leaving env_det, the hybrid, sample_swap, the modulator or the preamplifier cold each failed
+  (1642 to 1858 iterations), while the bias, baluns, VGA, buffer and comparator cold converged (8 to
+  29). The env_det nodeset holds tt levels (o1a is 1.38 V and db 1.72 V at ff_cold), which may be
+  part of it. Not investigated further.
