@@ -95,43 +95,10 @@ this revision (`make plots` redraws them).
 ![Phase error and gain of the 64 states at tt, first cut](doc/chain_ac_tt.png)
 ![S11 and S21 at tt, first cut](doc/sparams_tt.png)
 
-## Ports
+## Ports and calibration
 
-| Port | Direction | Description |
-|---|---|---|
-| rfin, rfout | in, out | RF, 50 ohm, 2.3 to 2.5 GHz, 150 fF pads in every bench |
-| vga_ctrl | in | gain control, 0 to vdd, maximum gain at vdd; isolated by a transmission gate while cal_busy is high |
-| cal_busy | in | high during calibration: forces maximum gain whatever vga_ctrl is |
-| i_sign, i_code[4:0], q_sign, q_code[4:0], cm_code[3:0] | in | vector-modulator codes from the decoder |
-| gain_trim[4:0] | in | I/Q gain trim, 16 is nominal, about 0.1 dB of I/Q gain ratio a step |
-| skew[2:0] | in | quadrature skew trim, about 2.3 degrees a step at tt; the typical balance lies near code 3 |
-| hold_a, hold_b, cmp_swap, cmp_clk | in | calibration strobes: sample both A caps, sample both B caps, present the second pair crossed (order 2), compare on the rising edge; the preamplifier's input short and the detector's auto-zero are derived from them |
-| cmp_out | out | comparator decision, 1 when the first input is higher |
-| vdd, vss | supply | 1.62 to 1.98 V |
-
-These are the analog top's ports. The logic top `kaibeam_ctrl` drives its codes and strobes from
-the ports below, on a 50 MHz reference.
-
-| Port | Direction | Description |
-|---|---|---|
-| clk_ref | in | 50 MHz reference |
-| rst_n | in | asynchronous reset, active low, released through a two-flop synchroniser |
-| cal_start | in | a rising edge starts the calibration; one seen during the 256-cycle wait after reset is stored and served when the wait ends |
-| state[5:0] | in | phase state, registered upstream; reaches the codes through the decoder, combinationally, within 5 ns |
-| cmp_out | in | comparator decision |
-| gain_trim[4:0], skew_trim[2:0] | out | trim registers, 16 and 3 after reset and after a failed calibration |
-| cal_busy, cal_done, cal_fail | out | calibration running, trims set, no balance found inside a trim range |
-
-## Calibration
-
-A decision takes four reference cycles: state A is applied and held, then state B, then the
-comparator decides in order 1 and, with the hold capacitors crossed, in order 2. The first
-decision of every run is unjudged, to bring the hold capacitors to their working levels. The FSM
-runs a binary search on the trip code of each order and takes their midpoint, so the comparator
-offset cancels. The passes are the I/Q amplitude balance (state 0 against 16, 5 bits), the
-quadrature skew (state 8 against 24, 3 bits) and an amplitude refinement within four codes of the
-first result. A search that ends on a rail, or whose decisions are all ties, raises cal_fail. The
-whole calibration takes 95 cycles from the first hold to cal_done (1.9 us), against 128 allowed.
+The datasheet (doc/datasheet.md) gives the ports of the analog top and of the logic top, the
+operating conditions, the calibration sequence and its timing, and the figures at every corner.
 
 ## Where things are
 
