@@ -41,40 +41,8 @@ def deck_body():
     return spice_run.body_of(ROOT / "bench/calibration_chain.sp")
 
 
-def operating_points(folder, states):
-    """The DC solution of each state at the nominal codes, written to op_STATE.txt in one ngspice run."""
-    work = folder / "operating_points"
-    work.mkdir(exist_ok=True)
-    lines = [".control", "set width=400"]
-    for state in states:
-        lines += settings(state, model_fit.NOMINAL_TRIM, NOMINAL_SKEW) + ["op", f"print all > op_{state}.txt", "destroy all"]
-    spice_run.run(work, "operating_points", deck_body() + "\n" + "\n".join(lines + [".endc"]))
-    return {state: work / f"op_{state}.txt" for state in states}
-
-
-def nodesets(path):
-    """.nodeset lines for every node inside the chain, from a printed DC solution.
-
-    Only the chain's own nodes are set, because the bench's code lines are driven by sources and
-    change with the state and trims.
-    """
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*(xdut\.[^\s#=]+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            lines.append(f".nodeset v({match[1]})={float(match[2]):.6g}")
-    if not lines:
-        raise measure.MeasureError(f"{path}: no node voltages of the chain")
-    return "\n".join(lines)
-
-
-def simulate(folder, name, points, start=None):
-    """The probes at 2.45 GHz for each (state, trim, skew) point, from one ngspice run in its own folder.
-
-    With `start`, every operating point begins at that DC solution. Its nodesets only shorten the
-    Newton iterations of points near it (the same state at other trims and skews); the solution
-    reached is the same.
-    """
+def simulate(folder, name, points):
+    """The probes at 2.45 GHz for each (state, trim, skew) point, from one ngspice run in its own folder."""
     work = folder / name
     work.mkdir(exist_ok=True)
     (work / "gains.txt").unlink(missing_ok=True)
@@ -83,8 +51,7 @@ def simulate(folder, name, points, start=None):
         lines += settings(state, trim, skew) + [CENTRE]
         lines += [f"let {probe} = {PROBES[probe]}" for probe in ORDER]
         lines += [f"wrdata gains.txt {' '.join(ORDER)}", "destroy all"]
-    prefix = (nodesets(start) + "\n") if start else ""
-    spice_run.run(work, name, prefix + deck_body() + "\n" + "\n".join(lines + [".endc"]))
+    spice_run.run(work, name, deck_body() + "\n" + "\n".join(lines + [".endc"]))
     blocks = measure.read_wrdata(work / "gains.txt", 1 + 2 * len(ORDER), blocks=len(points))
     found = []
     for point, block in zip(points, blocks):
@@ -121,11 +88,7 @@ def run_fsm(folder, parameters_file):
 
 def main(folder):
     # BLOCK RUNS FOR THE MODEL
-    groups = model_fit.fit_points(NOMINAL_SKEW, REFINE_SKEWS)
-    starts = operating_points(folder, list(groups))
-    points = []
-    for state, group in groups.items():
-        points += simulate(folder, f"fit_{state}", group, start=starts[state])
+    points = simulate(folder, "fit", model_fit.fit_points(NOMINAL_SKEW, REFINE_SKEWS))
     parameters = model_fit.fit(points, TONE_V, DETECTOR_GAIN, DETECTOR_OFFSET, COMPARATOR_OFFSET)
     parameters_file = folder / "model_parameters.txt"
     model_fit.write(parameters, parameters_file, "fitted by bench/calibration.py from this run's transistor points")

@@ -156,14 +156,18 @@ def fit(points, tone, detector_gain, detector_offset, comparator_offset):
 
 
 def fit_points(nominal_skew, refine_skews):
-    """The (state, trim, skew) points that fit() needs, grouped by state."""
-    groups = {}
+    """The (state, trim, skew) points that fit() needs.
+
+    The skew pass compares states 8 and 24, so they are taken at every skew code, which also gives
+    the hybrid term of each code. The other states need only enough skew codes to separate their paths.
+    """
+    points = []
     for state in FITTED_STATES:
-        skews = range(SKEW_CODES) if state in (0, 16, 8, 24) else refine_skews
-        groups[state] = [(state, NOMINAL_TRIM, skew) for skew in skews]
+        skews = range(SKEW_CODES) if state in (8, 24) else refine_skews
+        points += [(state, NOMINAL_TRIM, skew) for skew in skews]
     for state in (0, 16):
-        groups[state] += [(state, code, nominal_skew) for code in TRIM_TOGGLES]
-    return groups
+        points += [(state, code, nominal_skew) for code in TRIM_TOGGLES]
+    return points
 
 
 def model_gain(parameters, codes, trim, skew):

@@ -35,18 +35,17 @@ def baluns(skew):
 
 def synthetic_points(drop=None):
     points = []
-    for state, group in model_fit.fit_points(3, (0, 7)).items():
+    for point in model_fit.fit_points(3, (0, 7)):
+        if point == drop:
+            continue
+        state, trim, skew = point
         i_sign, i_code, q_sign, q_code = model_fit.FITTED_STATES[state]
-        for point in group:
-            if point == drop:
-                continue
-            _, trim, skew = point
-            bal_i, bal_q = baluns(skew)
-            trim_i, trim_q = path_trims(trim) if trim != 16 else (1, 1)
-            cell_i = true_cell("i", i_sign, i_code) * (trim_i if i_code else 1)
-            cell_q = true_cell("q", q_sign, q_code) * (trim_q if q_code else 1)
-            vm = cell_i * bal_i + cell_q * bal_q
-            points.append(model_fit.Point(state, trim, skew, {"out": VGA * vm, "bal_i": bal_i, "bal_q": bal_q, "vm": vm}))
+        bal_i, bal_q = baluns(skew)
+        trim_i, trim_q = path_trims(trim) if trim != 16 else (1, 1)
+        cell_i = true_cell("i", i_sign, i_code) * (trim_i if i_code else 1)
+        cell_q = true_cell("q", q_sign, q_code) * (trim_q if q_code else 1)
+        vm = cell_i * bal_i + cell_q * bal_q
+        points.append(model_fit.Point(state, trim, skew, {"out": VGA * vm, "bal_i": bal_i, "bal_q": bal_q, "vm": vm}))
     return points
 
 

@@ -411,15 +411,16 @@ core says so.
 
 - **The transistor searches cost as much as the states they chose.** The calibration bench asked
   about 36 AC points of the whole chain for its binary searches before it simulated the 64 states,
-  and every point's operating point needs true gmin stepping (about 7 s at tt). The searches now run
-  on the model, and its parameters come from 51 probed points. Seven fresh operating points (one for
-  each fitted state) are printed, and each state's points then start from its own solution as
-  .nodeset lines, so that the same state at another trim or skew code converges in about ten Newton
-  iterations. The AC values are the same as from a fresh operating point to seven digits (trim codes
-  0 and 31 of state 0 at tt against the last clean-clone CI run). Nodesets from another state do
-  not help, because the modulator's DC solution changes with the codes. The bench took 704 s at tt
-  (`signoff sim signoff/kaibeam.toml calibration --corner tt --samples 0`), against 1075 s with the
-  transistor searches.
+  and every point's operating point needed true gmin stepping (about 7 s at tt). The searches now
+  run on the model, fitted from 41 probed points. A first version started each fitted state's
+  points from that state's own printed DC solution as .nodeset lines, so that the same state at
+  another trim or skew code converged in about ten Newton iterations at tt, with AC values equal to
+  a fresh operating point's to seven digits. It took 704 s at tt against 1075 s (`signoff sim
+  signoff/kaibeam.toml calibration --corner tt --samples 0`). At ff_cold most of those points still
+  fell back to true gmin stepping, and once the code start of the chain benches was fixed (next
+  section) a fresh point at tt costs about 1 s, less than a run of its own with nodesets. The fit is
+  now one ngspice run of fresh points. Nodesets from another state do not help, because the
+  modulator's DC solution changes with the codes.
 - **The FSM sits one trim code below the transistor search at tt.** When both trip searches agree,
   the FSM takes the last code where A reads below B, so the amplitude residual is up to one code on
   one side, as the design review books it. At tt the FSM chose code 15 where the transistor search
