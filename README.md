@@ -49,7 +49,7 @@ draws it with the kit's device generators and straight wires.
 
 ## Results
 
-The figures below come from one `.ci/run` of this revision on a clean clone (its `signoff run
+The figures below come from the clean-clone `.ci/run` of revision 1258c98, before the calibration moved onto the model, except the RMS phase error row, which is from the clean-clone run of 7a4d6cc (SIGNOFF PASS); the other calibration rows of that run are not copied here yet. Both runs were made (its `signoff run
 signoff/kaibeam.toml`), at the four corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
 high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and cap low),
 and on five fixed-seed mismatch samples at tt where the row asks for them. Every chain bench
@@ -63,7 +63,7 @@ Rows marked "model" come from the model.
 |---|---|---|---|---|
 | 64 states in order (AC, unwrapped), extracted core | 64 | 64 | tt only | chain_ac |
 | Four-state transient, windows correct, extracted core | 4 | 4 | 4 at every corner | chain_tran |
-| RMS phase error after calibration, extracted core | 4 deg | 0.51 deg | 0.74 deg (ss_cold), 0.67 deg (mismatch) | calibration |
+| RMS phase error after calibration, extracted core | 4 deg | 0.64 deg | 0.92 deg (ss_cold) | calibration |
 | RMS gain error after calibration, extracted core | 0.8 dB | 0.078 dB | 0.106 dB (ss_cold), 0.092 dB (mismatch) | calibration |
 | I/Q imbalance after calibration, extracted core | 0.3 dB | 0.001 dB | 0.025 dB (ss_hot), 0.067 dB (mismatch) | calibration |
 | I/Q imbalance before trim, extracted core | printed | 0.001 dB | 0.48 dB (ff_cold) | calibration |
