@@ -49,8 +49,8 @@ draws it with the kit's device generators and straight wires.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of revision 1258c98, before the calibration moved onto the model, except the RMS phase error row, which is from the clean-clone run of 7a4d6cc (SIGNOFF PASS); the other calibration rows of that run are not copied here yet. Both runs were made (its `signoff run
-signoff/kaibeam.toml`), at the four corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
+The figures below come from the clean-clone `.ci/run` of revision 1258c98, before the calibration moved onto the model, except the RMS phase error row, which is from the clean-clone run of 7a4d6cc (SIGNOFF PASS); the other calibration rows of that run are not copied here yet. Both ran `signoff run
+signoff/kaibeam.toml` at the four corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
 high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and cap low),
 and on five fixed-seed mismatch samples at tt where the row asks for them. Every chain bench
 simulates the drawn vm_core as Magic extracted it (capacitance only), with the other blocks on the
