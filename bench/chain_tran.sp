@@ -51,7 +51,7 @@ set wr_vecnames
 save v(src) v(rfout) v(i_sign) v(i_code0) v(i_code1) v(i_code2) v(i_code3) v(i_code4) v(q_sign) v(q_code0) v(q_code1) v(q_code2) v(q_code3) v(q_code4) v(xdut.xvga.sp)
 * A maximum step that does not divide 10 ns: with steps that land on the digital events exactly,
 * the run died near its end with a time step of 1e-23 s.
-tran 4p 40.5n 0 4.7p
+tran 8p 40.5n 0 9.7p
 linearize
 wrdata chain_tran_wave.txt v(src) v(rfout) v(i_sign) v(i_code0) v(i_code1) v(i_code2) v(i_code3) v(i_code4) v(q_sign) v(q_code0) v(q_code1) v(q_code2) v(q_code3) v(q_code4) v(xdut.xvga.sp)
 .endc

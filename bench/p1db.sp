@@ -20,7 +20,7 @@ rsrc src rfin 50
 set wr_singlescale
 set wr_vecnames
 save v(src) v(rfout)
-tran 2p 48n 0 5p
+tran 4p 48n 0 10p
 linearize v(src) v(rfout)
 wrdata p1db_wave.txt v(src) v(rfout)
 .endc

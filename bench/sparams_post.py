@@ -1,48 +1,57 @@
 """S11, S21, gain range and phase drift from the sparams run, printed as name = value."""
 
-import numpy as np
-
 import measure
 
 SKEW_CODES = 8
-STATES = 8
+NOMINAL_SKEW = 3
+STATE_SKEWS = (0, NOMINAL_SKEW, 7)
+STATES = (0, 8, 16, 24, 32, 40, 48, 56)
 
 
-def sweeps(path, count):
+def sweeps(path, count, columns=5):
+    """Frequency and complex vectors of each block: s11 and s21 first, then any probes."""
     found = []
-    for block in measure.read_wrdata(path, 5, blocks=count):
-        frequency, (s11, s21) = measure.complex_columns(block)
-        found.append((frequency, s11, s21))
+    for block in measure.read_wrdata(path, columns, blocks=count):
+        frequency, vectors = measure.complex_columns(block)
+        found.append((frequency, *vectors))
     return found
 
 
 def main(folder):
-    maximum = sweeps(folder / "sparams_max.txt", SKEW_CODES * STATES)
-    minimum = sweeps(folder / "sparams_min.txt", STATES)
+    skews = sweeps(folder / "sparams_skew.txt", SKEW_CODES, columns=13)
+    others = sweeps(folder / "sparams_states.txt", len(STATE_SKEWS) * (len(STATES) - 1))
+    minimum = sweeps(folder / "sparams_min.txt", len(STATES))
+
+    # State 0 over every skew code, the other states at the ends of the range and the nominal code
+    maximum = [sweep[:3] for sweep in skews] + others
+    nominal_block = STATE_SKEWS.index(NOMINAL_SKEW) * (len(STATES) - 1)
+    at_nominal = [skews[NOMINAL_SKEW][:3]] + others[nominal_block:nominal_block + len(STATES) - 1]
 
     s11_worst = max(measure.worst_in_band_db(frequency, s11) for frequency, s11, _ in maximum)
     s11_low = max(measure.db(measure.at_frequency(frequency, s11, 2.3e9)) for frequency, s11, _ in maximum)
     s11_high = max(measure.db(measure.at_frequency(frequency, s11, 2.5e9)) for frequency, s11, _ in maximum)
-    s21_max = [measure.at_frequency(frequency, s21) for frequency, _, s21 in maximum]
+    s21_max = [measure.db(measure.at_frequency(frequency, s21)) for frequency, _, s21 in maximum]
     print(f"s11_db = {s11_worst:.3f}")
     print(f"s11_2g3_db = {s11_low:.3f}")
     print(f"s11_2g5_db = {s11_high:.3f}")
-    print(f"s21_db = {min(map(measure.db, s21_max)):.3f}")
-    print(f"s21_best_db = {max(map(measure.db, s21_max)):.3f}")
+    print(f"s21_db = {min(s21_max):.3f}")
+    print(f"s21_best_db = {max(s21_max):.3f}")
+    print(f"s21_nominal_skew_db = {min(measure.db(measure.at_frequency(frequency, s21)) for frequency, _, s21 in at_nominal):.3f}")
 
-    mid = s21_max[4 * STATES:5 * STATES]
-    s21_min = [measure.at_frequency(frequency, s21) for frequency, _, s21 in minimum]
-    ranges = [measure.db(high) - measure.db(low) for high, low in zip(mid, s21_min)]
-    drifts = [abs(measure.wrap_deg(measure.phase_deg(high) - measure.phase_deg(low))) for high, low in zip(mid, s21_min)]
+    high = [measure.at_frequency(frequency, s21) for frequency, _, s21 in at_nominal]
+    low = [measure.at_frequency(frequency, s21) for frequency, _, s21 in minimum]
+    ranges = [measure.db(gain_high) - measure.db(gain_low) for gain_high, gain_low in zip(high, low)]
+    drifts = [abs(measure.wrap_deg(measure.phase_deg(gain_high) - measure.phase_deg(gain_low)))
+              for gain_high, gain_low in zip(high, low)]
     print(f"vga_range_db = {min(ranges):.3f}")
     print(f"vga_phase_drift_deg = {max(drifts):.3f}")
-    print(f"s21_min_gain_db = {max(map(measure.db, s21_min)):.3f}")
+    print(f"s21_min_gain_db = {max(map(measure.db, low)):.3f}")
 
-    (block,) = measure.read_wrdata(folder / "sparams_stages.txt", 11, blocks=1)
-    _, (hybrid, balun, vm, vga, out) = measure.complex_columns(block)
+    frequency, _, out, hybrid, balun, vm, vga = skews[NOMINAL_SKEW]
+    stages = [measure.at_frequency(frequency, probe) for probe in (hybrid, balun, vm, vga, out)]
     incident = 1.0
-    for name, gain in (("hybrid", hybrid[0] / incident), ("balun", balun[0] / hybrid[0]), ("vm", vm[0] / balun[0]),
-                       ("vga", vga[0] / vm[0]), ("buffer", out[0] / vga[0])):
+    for name, gain in (("hybrid", stages[0] / incident), ("balun", stages[1] / stages[0]), ("vm", stages[2] / stages[1]),
+                       ("vga", stages[3] / stages[2]), ("buffer", stages[4] / stages[3])):
         print(f"stage_{name}_db = {measure.db(gain):.3f}")
 
 

@@ -135,8 +135,12 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - medium
      - S11 measured at the reset skew code hides a worse match at the code that calibration
        selects.
-     - ``sparams`` takes S11 and S21 as the worst over all eight skew codes.
-     - ``sparams``. Run at every corner (rows s11 and s21_max_gain).
+     - ``sparams`` takes S11 as the worst over all eight skew codes, and S21 as the worst over the
+       eight states at both ends of the skew range and at the nominal code.
+     - ``sparams``. Run at every corner (rows s11 and s21_max_gain). S11 moves by under 0.02 dB with
+       the state and the S21 of each state moves one way over the skew range, so the bench takes 37
+       operating points instead of 73. At tt the reduced set gives the same worst S21 as the full
+       set (0.691 dB, state 24 at skew code 7, scratch run of the full set, extracted core).
    * - C3
      - medium
      - A cal_start raised during the 256-cycle wait is lost, and neither cal_done nor cal_fail

@@ -131,6 +131,6 @@ means that everything that failed stands in `signoff/pending`.
 | `make check` | what CI runs: installs the Python packages into build/venv, builds, draws the core, runs pytest, then `signoff run` on each configuration in signoff/, and prints the pending list |
 | `make flow` | runs the stock ORFS flow on kaibeam_ctrl under build/flow and times it at the slow and fast corners |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md |
-| `.ci/run` | installs make if it is missing, checks for ngspice, Icarus, Magic, Netgen, KLayout, OpenROAD, Yosys, the flow and signoff, and runs `make check` |
+| `.ci/run` | installs make if it is missing, checks for ngspice, Icarus, Magic, Netgen, KLayout, OpenROAD, Yosys, the flow and signoff, runs `make check`, and prints its wall time and its CPU time, which must stay within 150 CPU-minutes so that a machine of two cores ends it within CI's 120 minutes |
 
 One bench at one corner while working: `signoff sim signoff/kaibeam.toml chain_ac --corner tt`. While drawing, `signoff extract signoff/vm_core.toml` gives the match and the extracted netlist in seconds.

@@ -466,3 +466,57 @@ core says so.
   (1642 to 1858 iterations), while the bias, baluns, VGA, buffer and comparator cold converged (8 to
   29). The env_det nodeset holds tt levels (o1a is 1.38 V and db 1.72 V at ff_cold), which may be
   part of it. Not investigated further.
+
+## CI time on two cores
+
+- **sparams simulated 73 operating points of the whole chain a corner.** It took every state at every
+  skew code, although S11 moves by under 0.02 dB with the state and the S21 of each state moves one
+  way over the skew range (at tt the 45 degree states spread 1.4 dB between codes 0 and 7, the
+  single-path states 0.4 dB). A scratch run of all 64 points at tt (extracted core) put the worst S21
+  at 0.691 dB, state 24 at code 7. The bench now sweeps S11 over the skew codes in state 0 and takes
+  the other states at codes 0, 3 and 7, which is 37 points, and gives the same 0.691 dB
+  (`signoff sim signoff/kaibeam.toml sparams --corner tt --samples 0`, 175 s of CPU for the bench).
+- **VGA range compared two skew codes.** sparams took the maximum-gain states at skew code 4 and the
+  minimum-gain states at code 3, so the gain range and the phase drift held a skew step of gain and
+  phase. Both ends are now taken at code 3. At tt the range goes from 10.664 to 10.758 dB and the
+  drift from 2.164 to 1.838 degrees (the scratch run above against the new bench's minimum-gain
+  points), so the drift that the README gave for tt held about 0.3 degrees of skew step.
+- **The whole-chain transients took a step every 4.7 to 5 ps.** chain_tran (40.5 ns) and p1db (48 ns)
+  ran 444 s and 472 s at tt, with about 85 time steps per period of the 2.45 GHz tone. At a
+  9.7 ps and 10 ps maximum step (about 41 a period) they take 286 s and 304 s, and every figure
+  moves by under 0.02 dB of gain and 0.12 degrees of phase (chain_tran windows, p1db gains) and
+  input P1dB by 0.01 dB (`signoff sim signoff/kaibeam.toml chain_tran --corner tt --samples 0` and
+  the same for p1db, before and after, extracted core). chain_tran's maximum step still does not
+  divide the 10 ns windows.
+- **Every op off tt needed gmin stepping, and so did tt at every trim code but 16.** Op-only copies of
+  the chain deck (extracted core) took 571 iterations (dynamic gmin) at ss_cold and 845 to 939 (true
+  gmin) at ss_hot, and at tt with trim 15 or 17 most states took 915 to 1014 (true gmin), against
+  59 to 90 at trim 16. Bisection with nodesets from converged solutions found one block a case that
+  fails on its own start: env_det's square-law pair and followers (tt, trim 15), the preamplifier's
+  inputs and tail (ss_hot, whose inputs float on hold caps that only off switches hold, at 0.81 V at
+  ss_cold and 1.40 V at ss_hot), and the DAC feeds outside the core (ss_cold). No single block was
+  enough, because ngspice releases every nodeset in the same iteration, once no device anywhere is
+  limiting, and the blocks share no DC path, so the modulator's codes decide when the detector and
+  the preamplifier are let go. Fix in bench/chain_controls.spice: nodesets on sq, sqr, fs and fsr of
+  the detector and ap and an of the preamplifier at their tt levels scaled with vdd, and on the ten
+  DAC feeds at their tt levels (every corner holds them within 0.11 V). None of them follows a code.
+  Every point tried (tt at trims 15, 16, 17 and 19, ss_hot and ss_cold at skew codes 0, 3 and 7, states
+  0, 5, 16 and 40) now converges by direct Newton in 40 to 94 iterations, and the sum over those
+  40 points fell from 278 to 104 s. The solutions agree with the gmin-stepped ones within 63 uV at
+  tt and 0.45 mV at nodes that only off devices hold (hold caps, the comparator tail), which is the
+  decks' reltol of 1e-3. A point at trim 16 costs about 0.7 s more, because every nodeset is held
+  until the release (scratch decks under the op-only copies, tt, ss_hot and ss_cold).
+- **ff_cold still needs true gmin stepping (about 1460 to 1590 iterations, 20 s an op).** A single
+  nfet_01v8 of l = 0.15 and w = 1 to 5 um with its gate at 1.98 V and a drain that only its own
+  channel holds (so Vds = 0) fails direct Newton at ff and at tt at -40 C, but converges at 0 C and
+  above, at ss -40 C, with l = 0.18 or more, with w = 0.42 or with a nodeset of the drain at 0 V.
+  Its I-V is smooth and monotonic about Vds = 0, and itl1 = 2000, looser tolerances, rshunt and a
+  bleed resistor do not help, so it is an oscillation of Newton in the kit's model at that bin and
+  temperature. In the chain these are the low logic nodes held by on nfets: bank0, bank1, skew0_bar,
+  skew1_bar and gate2 of the hybrid, freeze (with dsq and dsqr) of env_det, 13 low nodes of
+  sample_swap, and 32 logic nodes of the modulator outside the core (the sign lines, on and off
+  lines, gate lines and the switches' own inverters) with the 14 feeds, and the preamplifier's tail
+  and gates. Nodesets on all of them gave 7 to 44 iterations a block, but the modulator's logic
+  nodes follow the state, which the benches sweep with alter, and nodesets taken from the
+  parse-time state broke tt (919 iterations, true gmin). KLU converged ff_cold by dynamic gmin in
+  698 iterations but sent tt to source stepping (4953), so it is not used. Not fixed.
