@@ -49,30 +49,31 @@ draws it with the kit's device generators and straight wires.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of revision 1258c98, before the calibration moved onto the model, except the RMS phase error row, which is from the clean-clone run of 7a4d6cc (SIGNOFF PASS); the other calibration rows of that run are not copied here yet. Both ran `signoff run
-signoff/kaibeam.toml` at the four corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
-high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and ff_cold (ff, 1.98 V, -40 C, res and cap low),
-and on five fixed-seed mismatch samples at tt where the row asks for them. Every chain bench
-simulates the drawn vm_core as Magic extracted it (capacitance only), with the other blocks on the
-schematic, so the rows marked "extracted core" hold the drawn layout. The calibration FSM searches on the
-real-number model, whose parameters the calibration bench fits from transistor runs of the same
-corner and sample, and the 64 states are then simulated on the transistors at the FSM's codes.
-Rows marked "model" come from the model.
+The figures below come from the clean-clone `.ci/run` of revision b8bd7cb (SIGNOFF PASS on both
+configurations), which ran `signoff run signoff/kaibeam.toml` at the four corners tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and
+ff_cold (ff, 1.98 V, -40 C, res and cap low), and on five fixed-seed mismatch samples at tt where
+the row asks for them. Every chain bench simulates the drawn vm_core as Magic extracted it
+(capacitance only), with the other blocks on the schematic, so the rows marked "extracted core" hold
+the drawn layout. The calibration FSM searches on the real-number model, whose parameters the
+calibration bench fits from transistor runs of the same corner and sample, and the 64 states are
+then simulated on the transistors at the FSM's codes.
 
 | Row | Limit | tt | Worst of the corners | Bench |
 |---|---|---|---|---|
 | 64 states in order (AC, unwrapped), extracted core | 64 | 64 | tt only | chain_ac |
 | Four-state transient, windows correct, extracted core | 4 | 4 | 4 at every corner | chain_tran |
-| RMS phase error after calibration, extracted core | 4 deg | 0.64 deg | 0.92 deg (ss_cold) | calibration |
-| RMS gain error after calibration, extracted core | 0.8 dB | 0.078 dB | 0.106 dB (ss_cold), 0.092 dB (mismatch) | calibration |
-| I/Q imbalance after calibration, extracted core | 0.3 dB | 0.001 dB | 0.025 dB (ss_hot), 0.067 dB (mismatch) | calibration |
-| I/Q imbalance before trim, extracted core | printed | 0.001 dB | 0.48 dB (ff_cold) | calibration |
-| Calibrated steps, smallest and largest, extracted core | 2.81 to 8.44 deg | 3.97 to 6.71 deg | 3.30 and 6.97 deg (mismatch) | calibration |
-| Skew margin to the nearer end of the range, extracted core | 1 code | 3.22 | 1.25 (ff_cold), 3.05 (mismatch) | calibration |
-| S21 at maximum gain, 2.45 GHz, extracted core | -6 dB min | +0.7 dB | -5.46 dB (ss_hot) | sparams |
+| RMS phase error after calibration, extracted core | 4 deg | 0.64 deg | 0.92 deg (ss_cold), 0.73 deg (mismatch) | calibration |
+| RMS gain error after calibration, extracted core | 0.8 dB | 0.094 dB | 0.132 dB (ss_cold), 0.106 dB (mismatch) | calibration |
+| I/Q imbalance after calibration, extracted core | 0.3 dB | 0.118 dB | 0.156 dB (ss_cold), 0.126 dB (mismatch) | calibration |
+| I/Q imbalance before trim, extracted core | printed | 0.0004 dB | 0.48 dB (ff_cold) | calibration |
+| Calibrated steps, smallest and largest, extracted core | 2.81 to 8.44 deg | 3.94 to 6.72 deg | 3.40 and 7.05 deg (mismatch) | calibration |
+| Skew margin to the nearer end of the range, extracted core | 1 code | 3.22 | 1.59 (ss_hot), 3.15 (mismatch) | calibration |
+| Model against transistors, RMS phase error, extracted core | 1.5 deg | 0.033 deg | 0.078 deg (ss_cold) | calibration |
+| S21 at maximum gain, 2.45 GHz, extracted core | -6 dB min | +0.69 dB | -5.46 dB (ss_hot) | sparams |
 | S11, 2.3 to 2.5 GHz, all skew codes, extracted core | -10 dB max | -18.1 dB | -12.8 dB (ss_cold) | sparams |
-| VGA control range, extracted core | 7 dB min | 10.7 dB | 9.1 dB (ss_hot) | sparams |
-| Phase drift over the VGA range (stretch), extracted core | 5 deg | 2.2 deg | 3.9 deg (ss_hot) | sparams |
+| VGA control range, extracted core | 7 dB min | 10.8 dB | 9.3 dB (ss_hot) | sparams |
+| Phase drift over the VGA range (stretch), extracted core | 5 deg | 1.8 deg | 3.9 deg (ss_hot) | sparams |
 | 0.15 dB step resolved, offset cancelled | 1 | 1 | 1 at every corner and on the five samples | det_cmp |
 | Held step at the chain's level and 3 dB either side | 6 mV (design value) | 38.6 mV | 7.95 mV (ss_hot) | det_cmp |
 | Offset sigma of sample_swap, preamplifier and StrongARM | 1.2 mV | 0.80 mV (order 1), 0.68 mV (order 2) | tt only | cmp_offset |

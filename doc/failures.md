@@ -520,3 +520,13 @@ core says so.
   nodes follow the state, which the benches sweep with alter, and nodesets taken from the
   parse-time state broke tt (919 iterations, true gmin). KLU converged ff_cold by dynamic gmin in
   698 iterations but sent tt to source stepping (4953), so it is not used. Not fixed.
+- **CI of b8bd7cb: 2990 s and 271 CPU-minutes on 8 cores** (7a4d6cc: 2982 s and 338 CPU-minutes).
+  The calibration bench is still most of it. From its run folders (wall time under CI's load), the
+  ff_cold run took 44 minutes, since every one of its 105 ops needed true gmin stepping, and the
+  five mismatch samples at tt took 19 to 23 minutes each, since 27 to 41 of the 41 fit points and
+  45 to 64 of the 64 state points needed dynamic or true gmin stepping. An op-only copy of sample 3
+  (state 0, trim 16) needs 380 to 620 iterations with the new nodesets and without them alike, so
+  the samples fail for another reason than the nominal corners. The tt run took 13 minutes (11 fit
+  and 16 state points still stepped), ss_cold 7 and ss_hot 9. sparams took 15 minutes at ff_cold
+  and 2 to 4 elsewhere, chain_tran about 4.5 minutes of CPU a corner (286 s at tt alone), det_cmp 1.6
+  to 4 minutes a run. Not fixed: the ff_cold and sample ops.
