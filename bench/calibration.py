@@ -4,6 +4,7 @@ Every ngspice run here simulates the same netlist in the same order, so each dev
 mismatch draw from run to run.
 """
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -37,8 +38,18 @@ def settings(state, trim, skew):
     return [f"alter vstate_select dc = {state}", f"alter vtrim_select dc = {trim}", f"alter vskew_select dc = {skew}"]
 
 
+# Started from 0 V, the modulator and VGA output pairs sent Newton to gmin stepping at nearly every
+# point of the mismatch samples. At -40 C the kit's 0.15 um nfets need gmin stepping anyway, and
+# there this start costs about a fifth more iterations, so it is given above 0 C only.
+OUTPUT_START = (".nodeset v(xdut.vm_p)={0.814*vdd} v(xdut.vm_n)={0.814*vdd}\n"
+                ".nodeset v(xdut.vga_p)={0.711*vdd} v(xdut.vga_n)={0.711*vdd}")
+
+
 def deck_body():
-    return spice_run.body_of(ROOT / "bench/calibration_chain.sp")
+    body = spice_run.body_of(ROOT / "bench/calibration_chain.sp")
+    if float(os.environ["SIGNOFF_TEMP"]) > 0:
+        body += "\n" + OUTPUT_START
+    return body
 
 
 def simulate(folder, name, points):

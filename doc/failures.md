@@ -529,4 +529,16 @@ core says so.
   the samples fail for another reason than the nominal corners. The tt run took 13 minutes (11 fit
   and 16 state points still stepped), ss_cold 7 and ss_hot 9. sparams took 15 minutes at ff_cold
   and 2 to 4 elsewhere, chain_tran about 4.5 minutes of CPU a corner (286 s at tt alone), det_cmp 1.6
-  to 4 minutes a run. Not fixed: the ff_cold and sample ops.
+  to 4 minutes a run.
+- **The mismatch samples' ops started the output pairs at 0 V.** Bisection on an op-only copy of
+  sample 3 (nodesets from its own solution on all but one block converged for every block, and on
+  one block alone failed for every block) found vm_p, vm_n, vga_p and vga_n. These resistor-loaded
+  outputs sit on either side of the VGA's input coupling and start at 0 V. A start at their tt level
+  scaled with vdd, or 0.1 V either side of it, or at vdd, converges by direct Newton (43 to 83
+  iterations), and so do the 13 fit points and the 64 state points tried on samples 1, 3 and 5
+  (about 2.5 s a point against 8 to 10 s). The nominal tt op at state 32 failed the same way (915
+  iterations, 48 with the start). At ff_cold the same start costs about a fifth more iterations,
+  because that corner needs gmin stepping for the reason above. The calibration bench therefore adds
+  the start above 0 C only. On sample 3 the comparator latch then settles latched instead of at its
+  metastable point, which moves rfout by under 0.001 dB (scratch op-only decks of samples 1, 3 and
+  5, tt, ss_hot, ss_cold and ff_cold).
