@@ -123,7 +123,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - medium
      - The calibration bench and fault reruns were under-counted in the CI time.
      - Ten minutes booked for calibration; faults aim at short benches.
-     - CI wall time in each closing note. This revision's CI runs the chain benches on the extracted core, whose AC points take about twice as long, so calibration, chain_tran and sparams carry longer run limits. The circuit fault now aims at tail_dac_step (faults took 120 s against 609 s on chain_ac), and the skew pass of the calibration is a binary search. The clean-clone CI of b8bd7cb took 2990 s and 271 CPU-minutes on 8 cores (338 CPU-minutes for 7a4d6cc), against the 30-minute aim and the budget of 150 CPU-minutes. Operating points at tt, ss_cold and ss_hot now converge by direct Newton at every trim code, sparams takes 37 points instead of 73, and the chain transients take a longer time step, but every ff_cold op still needs true gmin stepping and the mismatch samples at tt nearly always need gmin stepping (doc/failures.md, open in ``signoff/pending``).
+     - CI wall time in each closing note. This revision's CI runs the chain benches on the extracted core, whose AC points take about twice as long, so calibration, chain_tran and sparams carry longer run limits. The circuit fault now aims at tail_dac_step (faults took 120 s against 609 s on chain_ac), and the skew pass of the calibration is a binary search. The clean-clone CI of 70e44f2 took 2761 s and 183 CPU-minutes on 8 cores (338 CPU-minutes for 7a4d6cc), against the 30-minute aim and the budget of 150 CPU-minutes. Operating points at tt, ss_cold, ss_hot and on the mismatch samples now converge by direct Newton at every trim code, sparams takes 37 points instead of 73, and the chain transients take a longer time step, but every ff_cold op still needs true gmin stepping (doc/failures.md, open in ``signoff/pending``).
    * - C1
      - high
      - The pfet that forces maximum gain in calibration fights a user driver holding vga_ctrl at
@@ -175,7 +175,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - A short model bench of its own; CI wall time and CPU time recorded each landing.
      - ``model_hybrid`` fits the model's hybrid term from eight AC points of the front end and
        prints its smallest skew step (row model_skew_step); the circuit fault skew_unit_left_off
-       aims at it. CI wall time and CPU time in each closing note, and ``.ci/run`` prints both (clean-clone CI of b8bd7cb: 2990 s wall, 16261 s user and system CPU on 8 cores).
+       aims at it. CI wall time and CPU time in each closing note, and ``.ci/run`` prints both (clean-clone CI of 70e44f2: 2761 s wall, 11025 s user and system CPU on 8 cores).
    * - S5
      - medium
      - The drawn core fails LVS whatever is drawn while its children carry ideal wire-load capacitors, and

@@ -49,7 +49,7 @@ draws it with the kit's device generators and straight wires.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of revision b8bd7cb (SIGNOFF PASS on both
+The figures below come from the clean-clone `.ci/run` of revision 70e44f2 (SIGNOFF PASS on both
 configurations), which ran `signoff run signoff/kaibeam.toml` at the four corners tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and
 ff_cold (ff, 1.98 V, -40 C, res and cap low), and on five fixed-seed mismatch samples at tt where

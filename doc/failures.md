@@ -491,8 +491,8 @@ core says so.
 - **Every op off tt needed gmin stepping, and so did tt at every trim code but 16.** Op-only copies of
   the chain deck (extracted core) took 571 iterations (dynamic gmin) at ss_cold and 845 to 939 (true
   gmin) at ss_hot, and at tt with trim 15 or 17 most states took 915 to 1014 (true gmin), against
-  59 to 90 at trim 16. Bisection with nodesets from converged solutions found one block a case that
-  fails on its own start: env_det's square-law pair and followers (tt, trim 15), the preamplifier's
+  59 to 90 at trim 16. Bisection with nodesets from converged solutions found, for each case, one
+  block that fails on its own start: env_det's square-law pair and followers (tt, trim 15), the preamplifier's
   inputs and tail (ss_hot, whose inputs float on hold caps that only off switches hold, at 0.81 V at
   ss_cold and 1.40 V at ss_hot), and the DAC feeds outside the core (ss_cold). No single block was
   enough, because ngspice releases every nodeset in the same iteration, once no device anywhere is
@@ -541,4 +541,11 @@ core says so.
   because that corner needs gmin stepping for the reason above. The calibration bench therefore adds
   the start above 0 C only. On sample 3 the comparator latch then settles latched instead of at its
   metastable point, which moves rfout by under 0.001 dB (scratch op-only decks of samples 1, 3 and
-  5, tt, ss_hot, ss_cold and ff_cold).
+  5, tt, ss_hot, ss_cold and ff_cold). With it, `signoff sim signoff/kaibeam.toml calibration
+  --corner tt` needed no gmin stepping in any op of its six runs (nominal and five samples), took
+  about 280 s of CPU a run, and printed every row within 0.002 of the CI figures of b8bd7cb.
+- **CI of 70e44f2: 2761 s and 183 CPU-minutes on 8 cores.** No op of the calibration at tt,
+  ss_hot or on the five samples needed gmin stepping, and those runs took 3 to 6.5 minutes each
+  against 13 to 23 before, with every row within 0.003 of the run of b8bd7cb. The ff_cold
+  calibration (40 minutes, every op by true gmin stepping) now sets both the wall time and about a
+  fifth of the CPU. Not fixed.
