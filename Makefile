@@ -10,7 +10,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL_RTL := rtl/kaibeam_decoder.sv rtl/kaibeam_cal_fsm.sv rtl/kaibeam_ctrl.sv
 ICARUS_BENCHES := $(GEN)/cal_run_tb.vvp $(GEN)/logic_tb.vvp $(GEN)/reset_tb.vvp
-TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac
+TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac vga_sweep
 
 .PHONY: all build layout flow test check signoff characterise plots crossings clean $(addprefix typical-,$(TYPICAL))
 

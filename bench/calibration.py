@@ -4,7 +4,6 @@ Every ngspice run here simulates the same netlist in the same order, so each dev
 mismatch draw from run to run.
 """
 
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -14,6 +13,8 @@ import numpy as np
 import measure
 import model_fit
 import spice_run
+import state_table
+import warm_start
 
 ROOT = Path(__file__).resolve().parents[1]
 CENTRE = "ac lin 1 2.45e9 2.45e9"
@@ -38,31 +39,16 @@ def settings(state, trim, skew):
     return [f"alter vstate_select dc = {state}", f"alter vtrim_select dc = {trim}", f"alter vskew_select dc = {skew}"]
 
 
-# Started from 0 V, the modulator and VGA output pairs sent Newton to gmin stepping at nearly every
-# point of the mismatch samples. At -40 C the kit's 0.15 um nfets need gmin stepping anyway, and
-# there this start costs about a fifth more iterations, so it is given above 0 C only.
-OUTPUT_START = (".nodeset v(xdut.vm_p)={0.814*vdd} v(xdut.vm_n)={0.814*vdd}\n"
-                ".nodeset v(xdut.vga_p)={0.711*vdd} v(xdut.vga_n)={0.711*vdd}")
-
-
-def deck_body():
-    body = spice_run.body_of(ROOT / "bench/calibration_chain.sp")
-    if float(os.environ["SIGNOFF_TEMP"]) > 0:
-        body += "\n" + OUTPUT_START
-    return body
-
-
 def simulate(folder, name, points):
     """The probes at 2.45 GHz for each (state, trim, skew) point, from one ngspice run in its own folder."""
     work = folder / name
     work.mkdir(exist_ok=True)
     (work / "gains.txt").unlink(missing_ok=True)
-    lines = [".control", "set appendwrite", "set wr_singlescale", "set wr_vecnames"]
-    for state, trim, skew in points:
-        lines += settings(state, trim, skew) + [CENTRE]
-        lines += [f"let {probe} = {PROBES[probe]}" for probe in ORDER]
-        lines += [f"wrdata gains.txt {' '.join(ORDER)}", "destroy all"]
-    spice_run.run(work, name, deck_body() + "\n" + "\n".join(lines + [".endc"]))
+    analysis = [CENTRE] + [f"let {probe} = {PROBES[probe]}" for probe in ORDER]
+    analysis += [f"wrdata gains.txt {' '.join(ORDER)}", "destroy all"]
+    body = warm_start.chain_body(ROOT / "bench/chain_sweep.sp")
+    warm_start.run(work, name, body, [(settings(*point), analysis) for point in points],
+                   control=["set appendwrite", "set wr_singlescale", "set wr_vecnames"], warm_lines=warm_start.OUTPUT_START)
     blocks = measure.read_wrdata(work / "gains.txt", 1 + 2 * len(ORDER), blocks=len(points))
     found = []
     for point, block in zip(points, blocks):
@@ -142,6 +128,17 @@ def main(folder):
     print(f"model_rms_phase_error_deg = {model_error:.4f}")
     print(f"model_rms_gain_error_db = {measure.rms_gain_error(20 * np.log10(abs(model_states))):.4f}")
     print(f"model_error_deg = {abs(model_error - transistor_error):.4f}")
+    largest, rms = measure.state_error_differences(phases, np.degrees(np.angle(model_states)))
+    print(f"model_state_error_max_deg = {largest:.4f}")
+    print(f"model_state_error_rms_deg = {rms:.4f}")
+
+    # MODEL TERMS, EACH MADE IDEAL IN TURN
+    decoder = state_table.read_table(ROOT / "build/gen/state_table.csv")
+    codes = [(entry["i_sign"], entry["i_code"], entry["q_sign"], entry["q_code"]) for entry in decoder]
+    for term in model_fit.MODEL_TERMS:
+        ideal = model_fit.without(parameters, term)
+        model_gains = [model_fit.model_gain(ideal, entry, trim, skew) for entry in codes]
+        print(f"model_rms_phase_error_without_{term}_deg = {measure.rms_phase_error(np.degrees(np.angle(model_gains))):.4f}")
     print(f"states_in_order_calibrated = {measure.states_in_order(phases)}")
     smallest, largest = measure.step_extremes(phases)
     print(f"step_min_deg = {smallest:.3f}")

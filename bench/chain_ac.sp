@@ -9,6 +9,8 @@ vsrc src 0 dc 0 ac 2
 rsrc src rfin 50
 .include chain_dut.spice
 
+.include output_start.spice
+
 .control
 set appendwrite
 set wr_singlescale

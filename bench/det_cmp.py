@@ -1,10 +1,12 @@
 """Calibration detection path at the corner's own chain level: 0.15 dB resolved in both orders at three levels."""
 
+import os
 import re
 from pathlib import Path
 
 import measure
 import spice_run
+import warm_start
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["low", "mid", "high"]
@@ -21,7 +23,14 @@ def values_after(log, marker):
 
 def main(folder):
     # Chain level: VM output amplitude for -20 dBm, from an AC run of the whole chain at this corner.
-    log = spice_run.run(folder, "det_cmp_level", spice_run.body_of(ROOT / "bench/det_cmp_level.sp"))
+    # Calibration runs with cal_busy high and the vga_ctrl pin at 0 V; the mean is over the four
+    # compared states.
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    points = [([f"alter vcal_busy dc = {vdd}", "alter vgain_select dc = 0", f"alter vstate_select dc = {state}"],
+               ["ac lin 1 2.45e9 2.45e9", "let level = mag(v(xdut.vm_p) - v(xdut.vm_n))", "print level", "destroy all"])
+              for state in (0, 16, 8, 24)]
+    body = warm_start.chain_body(ROOT / "bench/det_cmp_level.sp")
+    log = warm_start.run(folder, "det_cmp_level", body, points, warm_lines=warm_start.OUTPUT_START)
     levels = [float(value) for value in re.findall(rf"^level = {NUMBER}$", log, re.M)]
     if len(levels) != 4:
         raise spice_run.SimulationError(f"det_cmp_level printed {len(levels)} levels, expected 4")

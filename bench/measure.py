@@ -111,6 +111,12 @@ def rms_phase_error(phase_deg):
     return float(np.sqrt(np.mean(phase_errors(phase_deg) ** 2)))
 
 
+def state_error_differences(reference_deg, other_deg):
+    """Largest and RMS difference of the 64 states' phase errors, each set with its own mean offset removed."""
+    difference = phase_errors(other_deg) - phase_errors(reference_deg)
+    return float(np.max(np.abs(difference))), float(np.sqrt(np.mean(difference ** 2)))
+
+
 def rms_gain_error(gain_db):
     gains = np.asarray(gain_db, dtype=float)
     if gains.shape != (STATES,) or not np.all(np.isfinite(gains)):

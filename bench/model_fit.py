@@ -177,6 +177,40 @@ def model_gain(parameters, codes, trim, skew):
                                 + parameters["cell_q"][q_sign][q_code] * parameters["hybrid_q"][skew])
 
 
+MODEL_TERMS = ("trim", "cells", "feedthrough", "hybrid")
+
+
+def without(parameters, term):
+    """A copy of the parameters with one term made ideal, to show what that term adds to the error.
+
+    trim: a ratio of exactly 1 at every code. cells: every cell the same ideal DAC, code/31 of one
+    full-scale gain, negated for sign 1. feedthrough: each cell less its code-0 gain, scaled down to
+    nothing at code 31. hybrid: the Q port exactly 90 degrees from the I port at equal amplitude, at
+    every skew code.
+    """
+    ideal = dict(parameters)
+    if term == "trim":
+        ideal["trim"] = [1 + 0j] * TRIM_CODES
+    elif term == "cells":
+        full = parameters["cell_i"][0][CELL_CODES - 1]
+        scale = np.mean([abs(parameters[cell][sign][CELL_CODES - 1]) for cell in ("cell_i", "cell_q") for sign in (0, 1)])
+        unit = scale * full / abs(full) / (CELL_CODES - 1)
+        curve = [[unit * code * (1 if sign == 0 else -1) for code in range(CELL_CODES)] for sign in (0, 1)]
+        ideal["cell_i"], ideal["cell_q"] = curve, [list(values) for values in curve]
+    elif term == "feedthrough":
+        for cell in ("cell_i", "cell_q"):
+            ideal[cell] = [[value - curve[0] * (CELL_CODES - 1 - code) / (CELL_CODES - 1) for code, value in enumerate(curve)]
+                           for curve in parameters[cell]]
+    elif term == "hybrid":
+        quadrature = np.sign(np.mean(quadrature_deg(parameters["hybrid_i"], parameters["hybrid_q"])))
+        if quadrature == 0:
+            raise MeasureError("the hybrid has no quadrature sign")
+        ideal["hybrid_q"] = [value * 1j * quadrature for value in parameters["hybrid_i"]]
+    else:
+        raise MeasureError(f"the model has no term {term}")
+    return ideal
+
+
 def write(parameters, path, heading):
     """The parameter file that model/kaibeam_model.sv reads."""
     def pair(value):

@@ -4,7 +4,9 @@ Design review
 The architecture plan was reviewed before any circuit was drawn, by reading and arithmetic alone.
 Each finding below names a case that breaks the architecture plan, how bad it is, what we changed, and the bench
 that shows the fix. A second review of the plan added the cases C1 to C3, and the review of the
-plan's second revision, after the first cut had run at every corner, added S1 to S5. The status
+plan's second revision, after the first cut had run at every corner, added S1 to S5, and the
+review of its third revision (the loop closed on the transistors, the core folded) added T1 to T5.
+The status
 column says whether that bench has run, where, and whether on the schematic or with the drawn core
 extracted; "open" means the part is not built yet and the item stands in ``signoff/pending``.
 
@@ -183,3 +185,52 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - vm_core holds no wire load; its parent vector_modulator, included by the decks and never
        listed, holds the rest; no deck includes the leaf by path.
      - ``signoff run signoff/vm_core.toml``: LVS matches 733 devices and 54 ports. The chain benches' cell files hold only the extracted vm_core and none of its children.
+   * - T1
+     - high
+     - A row asking the detector for 1 dB of range about its zero cannot stand beside the held-step
+       row, because vdet swings only about 0.27 V and the gain that meets the range leaves ss_hot
+       under 5 sigma at -3 dB.
+     - No range row. The zero is taken on state A of each decision after its codes are applied, so
+       A sits at the zero and a clipped B still lands on its correct side.
+     - Open (``detector-zero-on-a``): the detector still zeroes on the previous decision's state B,
+       and ``det_cmp`` has no cases with B at +1 and -1 dB from A.
+   * - T2
+     - medium
+     - Per-state model rows that compare the model at its own codes with the transistors at other
+       codes fail a perfect model, since one skew step alone gives 0.74 degrees RMS at tt.
+     - The model's 64 states are taken at the codes of the transistor run.
+     - ``calibration`` prints model_state_error_max_deg and model_state_error_rms_deg, the model
+       against the transistors state by state at the FSM's codes (rows model_state_error_max and
+       model_state_error_rms, at most 0.5 and 0.25 degrees, at every corner and on the samples). It
+       also prints the model's RMS phase error with each term made ideal in turn (R11). Open: the
+       extracted core gives 0.66 degrees largest and 0.34 RMS at tt, with a pattern that changes sign
+       from octant to octant, which the model's cell curves do not follow.
+   * - T3
+     - high
+     - With no tone the detector's noise is common to both capacitors of a state, so it reads as
+       decisions and not as ties, and the searches end in cal_done with random trims.
+     - A tone check before the passes: state 0 against 16 at gain_trim 0 and at 31 must read
+       opposite and correct in both orders, or cal_fail. The held difference's noise is added to
+       the offset in the 5 sigma rule.
+     - ``logic`` runs a case whose comparator decides at random and one whose decisions tie without
+       a rail, and both must end in cal_fail (row logic_bench, met); the faults
+       tone_check_ignored and tie_detection_removed aim at them. The check costs 9 cycles, so
+       cal_cycles is 104. Open (``detection-noise``): no ``.noise`` run of the detection path yet.
+   * - T4
+     - high
+     - The closed loop at every corner and sample, with det_cmp and chain_tran at their real cost,
+       would take CI to 190 to 230 CPU-minutes against 150.
+     - cal_loop runs at tt in CI and at every corner and sample outside it. ``.ci/run`` prints its
+       CPU time.
+     - ``.ci/run`` prints its wall and CPU time. At -40 C on the ff corner every operating point of
+       the chain needed true gmin stepping; bench/warm_start.py now starts each point from its own
+       0 C solution. Open (``cal-loop``): the cal_loop bench is not built.
+   * - T5
+     - medium
+     - Folding the DAC rows cannot give 1.5 dB of S21 margin, because the summing track costs about
+       0.9 dB whatever the fold.
+     - One dB of margin booked on named terms: the diode columns off the track and the gm-input
+       wiring shortened, with no current added.
+     - Open (``s21-margin-extracted``): the core has not been drawn a second time, and S21 at
+       maximum gain is -5.46 dB at ss_hot on the extracted core (sparams).
+

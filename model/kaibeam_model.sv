@@ -27,12 +27,19 @@ module kaibeam_model (
   real detector_gain;
   real detector_offset;
   real comparator_offset;
+  real detector_noise;         // rms on each held sample, drawn afresh for every hold
+  real comparator_noise;       // rms drawn once a decision, common to both orders
+  integer noise_seed;
+  integer tone_decisions;      // the tone is lost after this many decisions, 0 for never
 
   // The detector follows the codes this late, as its filter does, so a hold that falls on the
   // edge that changes the state still takes the old state.
   localparam real DETECTOR_DELAY_NS = 1.0;
 
   integer load_count = 0;
+  integer noise_state;
+  integer decisions_done;
+  real    comparator_draw;
 
   // PRESENT VALUES
   real gain_re, gain_im;       // G for the present codes
@@ -64,12 +71,16 @@ module kaibeam_model (
     string  item;
     string  extra;
     real    re, im;
+    integer whole;
     bit     tone_seen, vga_seen, gain_seen, offset_seen, comparator_seen;
+    bit     detector_noise_seen, comparator_noise_seen, seed_seen, decisions_seen;
     bit     hybrid_i_seen[0:7], hybrid_q_seen[0:7];
     bit     cell_i_seen[0:63], cell_q_seen[0:63];
     bit     trim_seen[0:31];
 
     tone_seen = 0; vga_seen = 0; gain_seen = 0; offset_seen = 0; comparator_seen = 0;
+    detector_noise_seen = 0; comparator_noise_seen = 0; seed_seen = 0; decisions_seen = 0;
+    detector_noise = 0.0; comparator_noise = 0.0; noise_seed = 1; tone_decisions = 0;
     for (int k = 0; k < 8; k++) begin hybrid_i_seen[k] = 0; hybrid_q_seen[k] = 0; end
     for (int k = 0; k < 64; k++) begin cell_i_seen[k] = 0; cell_q_seen[k] = 0; end
     for (int k = 0; k < 32; k++) trim_seen[k] = 0;
@@ -94,6 +105,20 @@ module kaibeam_model (
         else if (item == "detector_gain")   begin detector_gain = re;     gain_seen = 1;       end
         else if (item == "detector_offset") begin detector_offset = re;   offset_seen = 1;     end
         else                                begin comparator_offset = re; comparator_seen = 1; end
+      end else if (item == "detector_noise" || item == "comparator_noise") begin
+        count = $sscanf(line, "%s %f %s", item, re, extra);
+        if (count != 2 || !finite(re) || re < 0.0) $fatal(1, "kaibeam_model: %s:%0d: garbled %s line", file, number, item);
+        if ((item == "detector_noise" && detector_noise_seen) || (item == "comparator_noise" && comparator_noise_seen))
+          $fatal(1, "kaibeam_model: %s:%0d: %s given twice", file, number, item);
+        if (item == "detector_noise") begin detector_noise = re;   detector_noise_seen = 1;   end
+        else                          begin comparator_noise = re; comparator_noise_seen = 1; end
+      end else if (item == "noise_seed" || item == "tone_decisions") begin
+        count = $sscanf(line, "%s %d %s", item, whole, extra);
+        if (count != 2 || whole < 0) $fatal(1, "kaibeam_model: %s:%0d: garbled %s line", file, number, item);
+        if ((item == "noise_seed" && seed_seen) || (item == "tone_decisions" && decisions_seen))
+          $fatal(1, "kaibeam_model: %s:%0d: %s given twice", file, number, item);
+        if (item == "noise_seed") begin noise_seed = whole;     seed_seen = 1;      end
+        else                      begin tone_decisions = whole; decisions_seen = 1; end
       end else if (item == "vga") begin
         count = $sscanf(line, "%s %f %f %s", item, re, im, extra);
         if (count != 3 || !finite(re) || !finite(im)) $fatal(1, "kaibeam_model: %s:%0d: garbled vga line", file, number);
@@ -150,6 +175,9 @@ module kaibeam_model (
     for (int k = 0; k < 32; k++)
       if (!trim_seen[k]) $fatal(1, "kaibeam_model: %s: no trim %0d", file, k);
 
+    noise_state = noise_seed;
+    decisions_done = 0;
+    comparator_draw = 0.0;
     load_count++;
   endtask
 
@@ -206,17 +234,52 @@ module kaibeam_model (
     vdet <= #(DETECTOR_DELAY_NS) detector(gain_re, gain_im);
   end
 
+  // NOISE
+  // Box-Muller on the $random sequence of the seed, so a case draws the same noise on every run.
+  task automatic gaussian(input real rms, output real value);
+    real first, second;
+    first  = ($random(noise_state) + 2147483648.5) / 4294967296.0;
+    second = ($random(noise_state) + 2147483648.5) / 4294967296.0;
+    value  = rms * $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+  endtask
+
   // HOLD CAPACITORS
-  always @(negedge hold_a) vhold_a = vdet;
-  always @(negedge hold_b) vhold_b = vdet;
+  // Without the tone the detector rests at its offset.
+  task automatic held(output real value);
+    real noise;
+    if (tone_decisions > 0 && decisions_done >= tone_decisions) value = detector(0.0, 0.0);
+    else                                                        value = vdet;
+    if (detector_noise > 0.0) begin
+      gaussian(detector_noise, noise);
+      value = value + noise;
+    end
+  endtask
+
+  // Only a fall from 1 samples, so the fall out of X at reset draws no noise.
+  logic hold_a_last = 1'b0;
+  logic hold_b_last = 1'b0;
+
+  always @(hold_a) begin
+    if (hold_a_last === 1'b1 && hold_a === 1'b0) held(vhold_a);
+    hold_a_last = hold_a;
+  end
+
+  always @(hold_b) begin
+    if (hold_b_last === 1'b1 && hold_b === 1'b0) held(vhold_b);
+    hold_b_last = hold_b;
+  end
 
   // DECISION
   // Order 1 compares A against B, order 2 (cmp_swap high) B against A. The result is lost when
-  // cmp_clk falls, which the model shows as X.
+  // cmp_clk falls, which the model shows as X. The comparator's noise is drawn at order 1 and kept
+  // for order 2, as a noise slow against a decision would be.
   initial cmp_out = 1'bx;
 
-  always @(posedge cmp_clk)
-    cmp_out = cmp_swap ? compare(vhold_b, vhold_a) : compare(vhold_a, vhold_b);
+  always @(posedge cmp_clk) begin
+    if (!cmp_swap && comparator_noise > 0.0) gaussian(comparator_noise, comparator_draw);
+    cmp_out = cmp_swap ? compare(vhold_b + comparator_draw, vhold_a) : compare(vhold_a + comparator_draw, vhold_b);
+    if (cmp_swap) decisions_done++;
+  end
 
   always @(negedge cmp_clk) cmp_out = 1'bx;
 

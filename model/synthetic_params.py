@@ -32,6 +32,10 @@ DEFAULTS = dict(
     detector_offset=0.45,
     comparator_offset_mv=0.8,
     comparator_offset_codes=None,
+    detector_noise_mv=None,
+    comparator_noise_mv=None,
+    noise_seed=None,
+    tone_decisions=None,
 )
 
 
@@ -108,6 +112,14 @@ def lines(values):
     else:
         offset = values["comparator_offset_mv"] * 1e-3
     out.append(f"comparator_offset {offset:.9g}")
+
+    # noise and tone loss, written only when asked for
+    for name in ("detector_noise", "comparator_noise"):
+        if values[name + "_mv"] is not None:
+            out.append(f"{name} {values[name + '_mv'] * 1e-3:.9g}")
+    for name in ("noise_seed", "tone_decisions"):
+        if values[name] is not None:
+            out.append(f"{name} {int(values[name])}")
     return out
 
 

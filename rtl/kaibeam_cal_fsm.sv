@@ -21,7 +21,7 @@ module kaibeam_cal_fsm (
   localparam logic [4:0] NOMINAL_GAIN = 5'd16;
   localparam logic [2:0] NOMINAL_SKEW = 3'd3;
 
-  localparam logic [1:0] PASS_DUMMY     = 2'd0;
+  localparam logic [1:0] PASS_CHECK     = 2'd0;
   localparam logic [1:0] PASS_AMPLITUDE = 2'd1;
   localparam logic [1:0] PASS_SKEW      = 2'd2;
   localparam logic [1:0] PASS_REFINE    = 2'd3;
@@ -77,7 +77,23 @@ module kaibeam_cal_fsm (
   endfunction
 
   function automatic logic [3:0] last_decision(input logic [1:0] pass);
-    last_decision = (pass == PASS_AMPLITUDE) ? 4'd9 : 4'd5;
+    case (pass)
+      PASS_CHECK:     last_decision = 4'd2;
+      PASS_AMPLITUDE: last_decision = 4'd9;
+      default:        last_decision = 4'd5;
+    endcase
+  endfunction
+
+  // Gain trim of each tone check decision, 1 and 2, after the unjudged lead-in decision 0.
+  function automatic logic [4:0] check_trim(input logic [3:0] decision);
+    check_trim = (decision == 4'd1) ? 5'd0 : 5'd31;
+  endfunction
+
+  // Refinement window of a search, 8 codes with its own first-pass trip at sar 4, kept inside 0..31.
+  function automatic logic [4:0] refine_low(input logic [4:0] sar);
+    if (sar < 5'd4)       refine_low = 5'd0;
+    else if (sar > 5'd28) refine_low = 5'd24;
+    else                  refine_low = sar - 5'd4;
   endfunction
 
   function automatic logic railed(input logic [1:0] pass, input logic [4:0] sar);
@@ -100,15 +116,18 @@ module kaibeam_cal_fsm (
   logic [1:0] pass;
   logic [3:0] decision;       // even: search on d1, odd: search on d2
   logic [1:0] cycle;
-  logic [4:0] window;         // lowest code of the present search range
   logic       start_pending;
 
   // SEARCH REGISTERS
-  // sar_first holds the codes above the window where d1 read 0, sar_second those where d2 read 1.
+  // sar_first holds the codes above the low end of its range where d1 read 0, sar_second those where
+  // d2 read 1.
   logic [4:0] sar_first;
   logic [4:0] sar_second;
   logic       tie_first;      // every decision of the d1 search so far was a tie
   logic       tie_second;
+  logic       tone_heard;     // every judged tone check decision read as expected
+  logic [4:0] refine_first;   // lowest refinement code of the d1 search
+  logic [4:0] refine_second;
   logic       first_result;   // d1, captured at the end of cycle 3
   logic       second_result;  // d2, captured at the end of cycle 4
   logic       pending;        // a judged decision waits to be entered
@@ -118,10 +137,13 @@ module kaibeam_cal_fsm (
 
   // DECISION ENTRY
   // A decision is entered one cycle after its d2 is captured, so cmp_out only ever feeds a flop.
+  // A tone check decision must read A < B at gain_trim 0 (decision 1, so pending_second high)
+  // and A > B at 31, in both orders.
   logic [4:0] sar_first_next;
   logic [4:0] sar_second_next;
   logic       tie_first_next;
   logic       tie_second_next;
+  logic       tone_heard_next;
   logic       tie;
 
   assign tie = first_result == second_result;
@@ -131,8 +153,11 @@ module kaibeam_cal_fsm (
     sar_second_next = sar_second;
     tie_first_next  = tie_first;
     tie_second_next = tie_second;
+    tone_heard_next = tone_heard;
     if (pending) begin
-      if (pending_second) begin
+      if (pass == PASS_CHECK)
+        tone_heard_next = tone_heard && first_result == !pending_second && second_result == pending_second;
+      else if (pending_second) begin
         if (second_result) sar_second_next = sar_second | pending_bit;
         tie_second_next = tie_second && tie;
       end else begin
@@ -144,42 +169,49 @@ module kaibeam_cal_fsm (
 
   // MIDPOINT AND FAILURE
   // The trip code of d1 is the lowest code where d1 reads 1, that of d2 the lowest where d2 reads 0,
-  // and each search ends with sar = trip - window - 1. The result is the mean of the two trip codes
-  // less one half, rounded down, so two searches that agree on trip t give t - 1, the last code where
-  // A reads below B. The sum treats d1 and d2 alike. A search whose decisions all read the same has
-  // its trip at or beyond the last code tried, which counts as a rail.
+  // and each search ends with sar = trip - low - 1, where low is the lowest code of its range. The
+  // result is the mean of the two trip codes less one half, rounded down, so two searches that agree
+  // on trip t give t - 1, the last code where A reads below B. The sum treats d1 and d2 alike. A
+  // search whose decisions all read the same has its trip at or beyond the last code tried, which
+  // counts as a rail.
+  logic [4:0] low_first;
+  logic [4:0] low_second;
   logic [5:0] sar_sum;
+  logic [5:0] trip_sum;
   logic [4:0] midpoint;
   logic       search_failed;
 
+  assign low_first     = (pass == PASS_REFINE) ? refine_first : 5'd0;
+  assign low_second    = (pass == PASS_REFINE) ? refine_second : 5'd0;
   assign sar_sum       = {1'b0, sar_first_next} + {1'b0, sar_second_next} + 6'd1;
-  assign midpoint      = window + sar_sum[5:1];
-  assign search_failed = railed(pass, sar_first_next) || railed(pass, sar_second_next)
-                         || tie_first_next || tie_second_next;
+  assign trip_sum      = {1'b0, low_first} + {1'b0, low_second} + sar_sum;
+  assign midpoint      = trip_sum[5:1];
+  assign search_failed = (pass == PASS_CHECK) ? !tone_heard_next
+                         : railed(pass, sar_first_next) || railed(pass, sar_second_next)
+                           || tie_first_next || tie_second_next;
 
-  // Refinement window of +-4 codes about the first result, kept inside 0..31.
-  logic [4:0] refine_window;
+  // code of the next decision
+  logic [4:0] next_code;
 
-  always_comb begin
-    if (gain_trim < 5'd4)       refine_window = 5'd0;
-    else if (gain_trim > 5'd28) refine_window = 5'd24;
-    else                        refine_window = gain_trim - 5'd4;
-  end
+  assign next_code = decision[0] ? low_first + (sar_first | test_bit(pass, decision + 4'd1))
+                                 : low_second + (sar_second | test_bit(pass, decision + 4'd1));
 
   // SEQUENCER
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
       running        <= 1'b0;
       finishing      <= 1'b0;
-      pass           <= PASS_DUMMY;
+      pass           <= PASS_CHECK;
       decision       <= '0;
       cycle          <= '0;
-      window         <= '0;
       start_pending  <= 1'b0;
       sar_first      <= '0;
       sar_second     <= '0;
       tie_first      <= 1'b1;
       tie_second     <= 1'b1;
+      tone_heard     <= 1'b1;
+      refine_first   <= '0;
+      refine_second  <= '0;
       first_result   <= 1'b0;
       second_result  <= 1'b0;
       pending        <= 1'b0;
@@ -209,9 +241,10 @@ module kaibeam_cal_fsm (
         cal_fail      <= 1'b0;
         gain_trim     <= NOMINAL_GAIN;
         skew_trim     <= NOMINAL_SKEW;
-        pass          <= PASS_DUMMY;
+        pass          <= PASS_CHECK;
         decision      <= '0;
         cycle         <= '0;
+        tone_heard    <= 1'b1;
         cal_state     <= STATE_I;
         hold_a        <= 1'b1;
         running       <= 1'b1;
@@ -226,6 +259,7 @@ module kaibeam_cal_fsm (
             sar_second <= sar_second_next;
             tie_first  <= tie_first_next;
             tie_second <= tie_second_next;
+            tone_heard <= tone_heard_next;
             pending    <= 1'b0;
             cal_state  <= state_b(pass);
             hold_a     <= 1'b0;
@@ -243,34 +277,22 @@ module kaibeam_cal_fsm (
             second_result  <= cmp_out;
             cmp_swap       <= 1'b0;
             compare_armed  <= 1'b0;
-            pending        <= pass != PASS_DUMMY;
+            pending        <= pass != PASS_CHECK || decision != 4'd0;
             pending_second <= decision[0];
             pending_bit    <= test_bit(pass, decision);
 
-            if (pass == PASS_DUMMY) begin
-              pass       <= PASS_AMPLITUDE;
-              decision   <= '0;
-              window     <= '0;
-              sar_first  <= '0;
-              sar_second <= '0;
-              tie_first  <= 1'b1;
-              tie_second <= 1'b1;
-              gain_trim  <= test_bit(PASS_AMPLITUDE, 4'd0);
-              cal_state  <= state_a(PASS_AMPLITUDE);
-              hold_a     <= 1'b1;
-            end else if (decision == last_decision(pass)) begin
+            if (decision == last_decision(pass)) begin
               running   <= 1'b0;
               finishing <= 1'b1;
             end else begin
               decision  <= decision + 4'd1;
               cal_state <= state_a(pass);
               hold_a    <= 1'b1;
-              if (pass == PASS_SKEW)
-                skew_trim <= 3'(window + ((decision[0] ? sar_first : sar_second)
-                                          | test_bit(pass, decision + 4'd1)));
-              else
-                gain_trim <= window + ((decision[0] ? sar_first : sar_second)
-                                       | test_bit(pass, decision + 4'd1));
+              case (pass)
+                PASS_CHECK: gain_trim <= check_trim(decision + 4'd1);
+                PASS_SKEW:  skew_trim <= next_code[2:0];
+                default:    gain_trim <= next_code;
+              endcase
             end
           end
         endcase
@@ -286,6 +308,7 @@ module kaibeam_cal_fsm (
         sar_second <= '0;
         tie_first  <= 1'b1;
         tie_second <= 1'b1;
+        tone_heard <= 1'b1;
 
         // A failed run returns the trims to nominal, because a railed midpoint looks like a valid code.
         if (search_failed) begin
@@ -295,20 +318,27 @@ module kaibeam_cal_fsm (
           skew_trim <= NOMINAL_SKEW;
         end else begin
           case (pass)
-            PASS_AMPLITUDE: begin
-              gain_trim <= midpoint;
-              pass      <= PASS_SKEW;
-              window    <= '0;
-              skew_trim <= 3'(test_bit(PASS_SKEW, 4'd0));
-              cal_state <= state_a(PASS_SKEW);
+            PASS_CHECK: begin
+              gain_trim <= test_bit(PASS_AMPLITUDE, 4'd0);
+              pass      <= PASS_AMPLITUDE;
+              cal_state <= state_a(PASS_AMPLITUDE);
               hold_a    <= 1'b1;
               running   <= 1'b1;
+            end
+            PASS_AMPLITUDE: begin
+              gain_trim     <= midpoint;
+              refine_first  <= refine_low(sar_first_next);
+              refine_second <= refine_low(sar_second_next);
+              pass          <= PASS_SKEW;
+              skew_trim     <= 3'(test_bit(PASS_SKEW, 4'd0));
+              cal_state     <= state_a(PASS_SKEW);
+              hold_a        <= 1'b1;
+              running       <= 1'b1;
             end
             PASS_SKEW: begin
               skew_trim <= midpoint[2:0];
               pass      <= PASS_REFINE;
-              window    <= refine_window;
-              gain_trim <= refine_window + test_bit(PASS_REFINE, 4'd0);
+              gain_trim <= refine_first + test_bit(PASS_REFINE, 4'd0);
               cal_state <= state_a(PASS_REFINE);
               hold_a    <= 1'b1;
               running   <= 1'b1;

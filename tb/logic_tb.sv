@@ -6,6 +6,7 @@ module logic_tb;
   localparam int    WAIT_CYCLES   = 256;
   localparam int    CYCLE_BUDGET  = 128;
   localparam real   IMBALANCE_DB  = 0.3;
+  localparam int    NOMINAL_SKEW  = 3;
   localparam real   DEGREES       = 180.0 / 3.14159265358979;
 
   logic       clk_ref = 1'b0;
@@ -121,6 +122,67 @@ module logic_tb;
     end
   endtask
 
+  // EXPECTED CODES
+  // The model's own decisions, without noise, give each order's trip code by a scan of the whole
+  // range. The FSM must land exactly on the midpoint of the two trips less one half, rounded down.
+  task automatic decision_pair(input integer a, input integer b, input integer trim, input integer skew,
+                               output bit first, output bit second);
+    real a_re, a_im, b_re, b_im, held_a, held_b;
+    state_gain(a, trim, skew, a_re, a_im);
+    state_gain(b, trim, skew, b_re, b_im);
+    held_a = model.detector(a_re, a_im);
+    held_b = model.detector(b_re, b_im);
+    first  = model.compare(held_a, held_b);
+    second = model.compare(held_b, held_a);
+  endtask
+
+  // Trip of d1 (lowest code reading 1) and of d2 (lowest code reading 0), one past the range when
+  // there is none.
+  task automatic trips(input bit on_skew, input integer other, output integer first_trip, output integer second_trip);
+    bit     first, second;
+    integer codes;
+    codes = on_skew ? 8 : 32;
+    first_trip = codes;
+    second_trip = codes;
+    for (int code = codes - 1; code >= 0; code--) begin
+      if (on_skew) decision_pair(8, 24, other, code, first, second);
+      else         decision_pair(0, 16, code, other, first, second);
+      if (first)   first_trip = code;
+      if (!second) second_trip = code;
+    end
+  endtask
+
+  // Codes of the amplitude, skew and refinement passes, -1 where a trip sits on a rail.
+  task automatic expected_codes(output integer amplitude, output integer skew, output integer refined);
+    integer first_trip, second_trip, low_first, low_second, refine_first, refine_second;
+    amplitude = -1;
+    skew = -1;
+    refined = -1;
+
+    trips(0, NOMINAL_SKEW, first_trip, second_trip);
+    if (first_trip <= 1 || first_trip >= 32 || second_trip <= 1 || second_trip >= 32) return;
+    amplitude = (first_trip + second_trip - 1) / 2;
+    low_first = first_trip < 5 ? 0 : (first_trip > 29 ? 24 : first_trip - 5);
+    low_second = second_trip < 5 ? 0 : (second_trip > 29 ? 24 : second_trip - 5);
+
+    trips(1, amplitude, first_trip, second_trip);
+    if (first_trip <= 1 || first_trip >= 8 || second_trip <= 1 || second_trip >= 8) return;
+    skew = (first_trip + second_trip - 1) / 2;
+
+    trips(0, skew, refine_first, refine_second);
+    if (refine_first <= low_first + 1 || refine_first >= low_first + 8
+        || refine_second <= low_second + 1 || refine_second >= low_second + 8) return;
+    refined = (refine_first + refine_second - 1) / 2;
+  endtask
+
+  task automatic check_codes(input string name, input integer amplitude, input integer skew, input integer refined);
+    integer amplitude_expected, skew_expected, refined_expected;
+    expected_codes(amplitude_expected, skew_expected, refined_expected);
+    if (amplitude !== amplitude_expected || skew !== skew_expected || refined !== refined_expected)
+      fail($sformatf("%s: passes gave %0d, %0d, %0d against %0d, %0d, %0d expected", name,
+                     amplitude, skew, refined, amplitude_expected, skew_expected, refined_expected));
+  endtask
+
   // g_I and g_Q from the sign differences of states 0, 32 and 16, 48.
   task automatic imbalance(input integer trim, input integer skew, output real db, output real quadrature_deg);
     real re0, im0, re16, im16, re32, im32, re48, im48, i_re, i_im, q_re, q_im;
@@ -212,6 +274,7 @@ module logic_tb;
     if (skew_true < 0.0 || (skew_code - skew_true) > 1.0 || (skew_true - skew_code) > 1.0)
       fail($sformatf("%s: skew_trim %0d against a balance at %.2f", name, skew_code, skew_true));
     if (db > IMBALANCE_DB) fail($sformatf("%s: I/Q imbalance %.3f dB after calibration", name, db));
+    check_codes(name, amplitude_code, skew_pass_code, gain_code);
     $display("%s: cal_cycles %0d, gain_trim %0d (balance %.2f), skew_trim %0d (balance %.2f), imbalance %.3f dB, quadrature %.2f degrees",
              name, cycles, gain_code, gain_true, skew_code, skew_true, db, quadrature);
 
@@ -269,8 +332,7 @@ module logic_tb;
     $display("%s: cal_fail after %0d cycles", name, end_edge - first_hold);
   endtask
 
-  // The skew result is judged after its own pass, because a comparator offset of two skew codes is
-  // several amplitude codes, beyond the refinement window.
+  // The skew residual is taken after the skew pass, at the amplitude pass's trim.
   task automatic sweep_case(input string name);
     bit  finished;
     real skew_true, db, quadrature, residual;
@@ -281,7 +343,11 @@ module logic_tb;
       fail({name, ": the skew pass gave no code"});
       return;
     end
-    if (cal_fail === 1'b1) sweep_refine_fails++;
+    if (cal_fail === 1'b1) begin
+      sweep_refine_fails++;
+      fail({name, ": cal_fail after the skew pass"});
+    end else
+      check_codes(name, trim_after_amplitude, skew_after_skew, gain_trim);
     skew_balance(trim_after_amplitude, skew_true);
     if (skew_true < 0.0) begin
       fail({name, ": no skew balance inside the range"});

@@ -236,3 +236,30 @@ def test_margin_codes_reads_the_nearer_end():
 def test_balance_code_rejects_bad_input(bad):
     with pytest.raises(MeasureError):
         measure.balance_code(bad)
+
+
+# MODEL AGAINST TRANSISTORS, STATE BY STATE
+
+def test_state_differences_ignore_a_common_offset():
+    largest, rms = measure.state_error_differences(IDEAL, IDEAL + 12.0)
+    assert largest == pytest.approx(0.0, abs=1e-12)
+    assert rms == pytest.approx(0.0, abs=1e-12)
+
+
+def test_state_differences_find_one_state_in_either_order():
+    moved = IDEAL.copy()
+    moved[5] += 0.32
+    expected_rms = math.sqrt((0.32 * 63 / 64) ** 2 / 64 + 63 * (0.32 / 64) ** 2 / 64)
+    for reference, other in ((IDEAL, moved), (moved, IDEAL)):
+        largest, rms = measure.state_error_differences(reference, other)
+        assert largest == pytest.approx(0.32 * 63 / 64)
+        assert rms == pytest.approx(expected_rms)
+
+
+def test_state_differences_need_64_phases():
+    with pytest.raises(MeasureError):
+        measure.state_error_differences(IDEAL[:63], IDEAL[:63])
+    garbled = IDEAL.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.state_error_differences(IDEAL, garbled)

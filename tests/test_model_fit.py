@@ -126,3 +126,41 @@ def test_quadrature_rejects_bad_input():
         model_fit.quadrature_deg([1.0, 0.0], [1j, 1j])
     with pytest.raises(MeasureError):
         model_fit.skew_steps_deg([1.0, 1.0], [1j, 1j])
+
+
+# MODEL TERMS MADE IDEAL
+
+def test_each_term_made_ideal():
+    fitted = model_fit.fit(synthetic_points(), 0.03, 700.0, 1.2, 0.0)
+    assert model_fit.without(fitted, "trim")["trim"] == [1] * 32
+
+    hybrid = model_fit.without(fitted, "hybrid")
+    for skew in range(8):
+        assert hybrid["hybrid_q"][skew] / hybrid["hybrid_i"][skew] == pytest.approx(1j)
+
+    cells = model_fit.without(fitted, "cells")
+    full = np.mean([abs(true_cell(path, sign, 31)) for path in ("i", "q") for sign in (0, 1)])
+    assert abs(cells["cell_q"][0][31]) == pytest.approx(full)
+    assert cells["cell_q"][1][10] == pytest.approx(-cells["cell_i"][0][10])
+    assert cells["cell_i"][0][10] == pytest.approx(cells["cell_i"][0][31] * 10 / 31)
+    assert cells["cell_i"][1][0] == 0
+
+    feedthrough = model_fit.without(fitted, "feedthrough")
+    for path in ("i", "q"):
+        for sign in (0, 1):
+            assert feedthrough[f"cell_{path}"][sign][0] == pytest.approx(0, abs=1e-12)
+            assert feedthrough[f"cell_{path}"][sign][31] == pytest.approx(true_cell(path, sign, 31))
+    assert fitted["cell_i"][0][0] == pytest.approx(true_cell("i", 0, 0))
+
+
+def test_ideal_hybrid_keeps_the_quadrature_sign():
+    fitted = model_fit.fit(synthetic_points(), 0.03, 700.0, 1.2, 0.0)
+    fitted["hybrid_q"] = [-value for value in fitted["hybrid_q"]]
+    hybrid = model_fit.without(fitted, "hybrid")
+    assert hybrid["hybrid_q"][3] / hybrid["hybrid_i"][3] == pytest.approx(-1j)
+
+
+def test_unknown_term_fails():
+    fitted = model_fit.fit(synthetic_points(), 0.03, 700.0, 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        model_fit.without(fitted, "detector")

@@ -90,11 +90,11 @@ chain's configuration. Every row that is not met stands in
 `signoff/pending` with its reason. `make crossings` runs the block benches at the crossings of the
 ranges and writes doc/crossings.md.
 
-The two plots below are from the first cut's typical run on the schematic and were not redrawn for
-this revision (`make plots` redraws them).
+The two plots below are from `signoff sim` runs of chain_ac and sparams at tt in this revision
+(schematic blocks with the extracted core, nominal trims); `make plots` redraws them.
 
-![Phase error and gain of the 64 states at tt, first cut](doc/chain_ac_tt.png)
-![S11 and S21 at tt, first cut](doc/sparams_tt.png)
+![Phase error and gain of the 64 states at tt, nominal trims](doc/chain_ac_tt.png)
+![S11 and S21 of state 0 at every skew code, tt](doc/sparams_tt.png)
 
 ## Ports and calibration
 
@@ -109,7 +109,7 @@ operating conditions, the calibration sequence and its timing, and the figures a
 | layout/ | vm_core.tcl, the Magic script of the drawn core |
 | rtl/ | kaibeam_ctrl.sv (the logic top), kaibeam_cal_fsm.sv and kaibeam_decoder.sv |
 | model/ | kaibeam_model.sv, the real-number model, and the generator of its synthetic test sets |
-| bench/ | ngspice decks, their post-processing and the command benches (chain_tran, calibration, logic) |
+| bench/ | ngspice decks, their post-processing and the command benches (chain_tran, calibration, sparams, det_cmp, logic); warm_start.py runs the chain's AC points with the warm start that ff at -40 C needs |
 | tb/ | the logic's self-checking bench on the model, the reset test, the calibration run on the fitted model, and the decoder's table dump |
 | flow/ | the stock ORFS flow of kaibeam_ctrl (config.mk, constraint.sdc) and its one script |
 | signoff/ | kaibeam.toml (kind models, the whole chain), vm_core.toml (kind analog, DRC, LVS and extraction of the core), the copied limits, the benches and cells in parts/, and the pending list |

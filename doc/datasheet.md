@@ -59,24 +59,50 @@ the ports below, on a 50 MHz reference.
 | gain_trim[4:0], skew_trim[2:0] | out | trim registers, 16 and 3 after reset and after a failed calibration |
 | cal_busy, cal_done, cal_fail | out | calibration running, trims set, no balance found inside a trim range |
 
+## Gain control
+
+The VGA's gain follows vga_ctrl over the upper half of its range. Below about 0.6 vdd the gain
+rests about 10.8 dB under its maximum at tt, and between 0.65 and 0.85 vdd it moves by up to 7.3 dB
+for a tenth of vdd. The phase moves by up to 2.6 degrees over the whole range at tt, and states 0 and
+8 move alike to within 0.2 degrees, so the phase steps hold at every gain.
+
+![Gain and phase against vga_ctrl at tt](vga_control_tt.png)
+
+The plot and the figures are from `signoff sim signoff/kaibeam.toml vga_sweep --corner tt`
+(schematic blocks with the extracted core, states 0 and 8 at the nominal trims).
+
 ## Calibration
 
 A decision takes four reference cycles: state A is applied and held, then state B, then the
 comparator decides in order 1 and, with the hold capacitors crossed, in order 2. The first
-decision of every run is unjudged, to bring the hold capacitors to their working levels. The FSM
-runs a binary search on the trip code of each order and takes their midpoint, so the comparator
-offset cancels. The passes are the I/Q amplitude balance (state 0 against 16, 5 bits), the
-quadrature skew (state 8 against 24, 3 bits) and an amplitude refinement within four codes of the
-first result. A search that ends on a rail, or whose decisions are all ties, raises cal_fail. The
-whole calibration takes 95 cycles from the first hold to cal_done (1.9 us), against 128 allowed.
+decision of every run is unjudged, to bring the hold capacitors to their working levels. Two
+decisions then check that a tone is present: state 0 against 16 at gain_trim 0 and at 31 (about
+1.8 dB apart either way) must read opposite and correct in both orders, or the run ends in
+cal_fail, because the detector's noise alone would otherwise read as decisions. The FSM runs a
+binary search on the trip code of each order and takes their midpoint, so the comparator offset
+cancels. The passes are the I/Q amplitude balance (state 0 against 16, 5 bits), the quadrature
+skew (state 8 against 24, 3 bits) and an amplitude refinement, in which each order searches a
+window of 8 codes about its own first-pass trip. A search that ends on a rail, or whose decisions
+are all ties, raises cal_fail. The whole calibration takes 104 cycles from the first hold to
+cal_done (2.08 us), against 128 allowed.
 
 
 | Step | Knob | States compared | Decisions | Cycles |
 |---|---|---|---|---|
 | unjudged decision | none | 0 against 16 | 1 | 4 |
-| I/Q amplitude balance | gain_trim, 5 bits | 0 against 16 | 2 x 5 | 40 and 1 to close |
+| tone check | gain_trim at 0, then 31 | 0 against 16 | 2 | 8 and 1 to close |
+| I/Q amplitude balance | gain_trim, 5 bits | 0 against 16 | 2 x 5 | 40 and 1 |
 | quadrature skew | skew_trim, 3 bits | 8 (45 degrees) against 24 (135 degrees) | 2 x 3 | 24 and 1 |
-| amplitude refinement | gain_trim, within 4 codes | 0 against 16 | 2 x 3 | 24 and 1 |
+| amplitude refinement | gain_trim, 3 bits in each order's window | 0 against 16 | 2 x 3 | 24 and 1 |
 
 The count runs from the first hold to cal_done. cal_start is accepted 256 cycles (5.12 us) after
 rst_n is released, beyond the bias start-up, and a rising edge during the wait is stored.
+
+## Results per corner
+
+Every row of the specification and of the project, at the four CI corners and as the worst of the
+five fixed-seed mismatch samples at tt. The analog blocks are schematic and the vector-modulator
+core is the extracted layout. A row without a figure at a corner is not run there.
+
+<!-- results table, written by doc/results_table.py -->
+<!-- end of results table -->

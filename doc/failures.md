@@ -396,7 +396,20 @@ core says so.
 - **The refinement pass rails when the offset exceeds three amplitude codes.** In the residual
   sweep (ss_hot step, balance 3.0 to 4.0) an offset of two skew codes is about 7.5 amplitude codes,
   beyond the +-4 code refinement window, and 22 of the 33 sweep runs end in cal_fail after the skew
-  pass (bench/logic.py, sweep_refine_fails). The skew residual is taken after the skew pass.
+  pass (bench/logic.py, sweep_refine_fails). The skew residual is taken after the skew pass. Fixed:
+  each order now refines in its own window of 8 codes about its own first-pass trip, and a
+  refinement failure in the sweep counts as a failure of the bench. All 33 sweep runs end in
+  cal_done (logic bench).
+- **A midpoint slip of one code passed the logic bench.** The bench checked each result within one
+  code of the true balance, so a midpoint one code high (skew 4 against a balance of 3.18) passed.
+  The bench now works out the exact code that each pass must return from the model's own
+  decisions in each order, and a slip of +1 made by hand fails 45 checks.
+- **No tone gave random trims.** Without a tone the detector's noise is common to both capacitors of
+  a state, so it reads as decisions and not as ties, and the searches ended in cal_done. The FSM
+  now checks the tone first: state 0 against 16 at gain_trim 0 and at 31 must read opposite and
+  correct in both orders, or it raises cal_fail (9 cycles, cal_cycles 95 to 104 on the fitted
+  sets). The logic bench has a case with random decisions and one whose decisions tie without a
+  rail, and both must end in cal_fail.
 
 ## Stock ORFS flow of the calibration logic
 
@@ -519,7 +532,8 @@ core says so.
   and gates. Nodesets on all of them gave 7 to 44 iterations a block, but the modulator's logic
   nodes follow the state, which the benches sweep with alter, and nodesets taken from the
   parse-time state broke tt (919 iterations, true gmin). KLU converged ff_cold by dynamic gmin in
-  698 iterations but sent tt to source stepping (4953), so it is not used. Not fixed.
+  698 iterations but sent tt to source stepping (4953), so it is not used. Fixed by a warm start,
+  see the last item of this section.
 - **CI of b8bd7cb: 2990 s and 271 CPU-minutes on 8 cores** (7a4d6cc: 2982 s and 338 CPU-minutes).
   The calibration bench is still most of it. From its run folders (wall time under CI's load), the
   ff_cold run took 44 minutes, since every one of its 105 ops needed true gmin stepping, and the
@@ -549,3 +563,36 @@ core says so.
   against 13 to 23 before, with every row within 0.003 of the run of b8bd7cb. The ff_cold
   calibration (40 minutes, every op by true gmin stepping) now sets both the wall time and about a
   fifth of the CPU. Not fixed.
+- **ff_cold operating points, warm start.** The single nfet above fails in every bin of w from 0.84 um
+  up at l = 0.15 (0.84, 0.9, 1, 1.5, 2, 3, 5 and 7 um) and converges below it (0.42 to 0.7 um), and a
+  w = 1 device drawn as two fingers converges too, so the failing bins cover the chain's logic,
+  its switches, the VM core's own switches and several analog devices. Redrawing the logic alone
+  as fingers of 0.7 um or less left the chain at 1291 iterations (true gmin), so no circuit change was
+  kept. The model's reported gds is 1.39 times the slope of its own I-V at Vds = 0 at -40 C (1.33 at
+  0 C), which points at the temperature handling of that BSIM4 (version 4.5) model, outside the
+  project. Further options tried without effect: nodedamping, noopiter, gminsteps of 1, 3 and 30
+  (3 and 30 found another solution, vm_p 0.8 mV away), pseudo-transient (optran, 70 to 90 s an op
+  and other levels on the floating hold nodes), and KLU with the select nodes given a diagonal
+  (source stepping, and S21 2 % off at state 40). What works is a temperature continuation:
+  each point is solved at 0 C, where Newton converges in 60 to 90 iterations, and its solution
+  starts the -40 C point as nodesets (alterparam and reset, 2.9 s), which converges in 20 or 21
+  iterations. On scratch points at states 0, 16 and 40 S21 agreed with the gmin-stepped answer to
+  ten digits. bench/warm_start.py runs the calibration's and sparams' points this way at -40 C on
+  the ff and tt transistor corners, and in one pass elsewhere. sparams became a command bench for
+  it (bench/sparams.py; the deck bench/sparams.sp is gone). `signoff sim signoff/kaibeam.toml
+  sparams --corner ff_cold` took 277 s of CPU against 903 s in CI before (CI's load included) and
+  gave every figure unchanged but S21 at maximum gain, 3.303 against 3.305 dB. The calibration at
+  ff_cold took 746 s of CPU against 2421 s, with no op by gmin stepping, once its 0 C pass was also
+  given the output pairs' start (without it 19 of the 64 states at 0 C needed true gmin stepping).
+  Four of its 64 states (6, 26, 38, 58) read 0.167 degrees and 0.002 dB from CI's run of 70e44f2,
+  so the RMS phase error went from 0.807 to 0.811 degrees and the smallest step from 3.786 to
+  3.856 degrees. A fresh gmin-stepped op of state 6 at the same codes agrees with the warm-started
+  one within 28 uV at every node, so the CI run's sequence of gmin-stepped ops had landed on
+  another solution at those states.
+- **Output pairs started at 0 V in chain_ac, sparams and det_cmp's level run.** Like the mismatch
+  samples above, 16 of chain_ac's 66 ops at tt, 8 of sparams' 37, and every one of det_cmp's four
+  level ops (cal_busy high, vga_ctrl at 0 V) went to true gmin stepping. The same start of the
+  output pairs (bench/output_start.spice, above 0 C) removes all of them: chain_ac took 175 s
+  against 355 s, sparams at tt 104 s against 201 s and det_cmp's level run 16 s against 61 s, and
+  every figure is unchanged (the levels agree to 3 parts in a million).
+
