@@ -12,7 +12,7 @@ CTRL_RTL := rtl/kaibeam_decoder.sv rtl/kaibeam_cal_fsm.sv rtl/kaibeam_ctrl.sv
 ICARUS_BENCHES := $(GEN)/cal_run_tb.vvp $(GEN)/logic_tb.vvp $(GEN)/reset_tb.vvp
 TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac vga_sweep
 
-.PHONY: all build layout flow test check signoff characterise plots crossings clean $(addprefix typical-,$(TYPICAL))
+.PHONY: all build layout flow test check signoff characterise plots corner-docs crossings clean $(addprefix typical-,$(TYPICAL))
 
 all: characterise plots
 
@@ -84,6 +84,15 @@ $(addprefix typical-,$(TYPICAL)): typical-%: build layout
 
 plots: characterise $(VENV)/.installed
 	$(PYTHON) doc/plots.py build/signoff doc
+
+# CORNER PLOTS AND RESULTS TABLE FROM THE LAST SIGN-OFF RUN
+SPEC_RUNS := build/signoff/kaibeam/spec
+
+# The run's name reaches the shell through the environment, so quotes and backticks in it stay text.
+corner-docs: $(VENV)/.installed
+	test -n "$$RUN" || { echo "corner-docs: name the run, RUN=\"...\"" >&2; exit 1; }
+	$(PYTHON) doc/plots.py --corners $(SPEC_RUNS) doc
+	$(PYTHON) doc/results_table.py $(SPEC_RUNS)/values.csv "$$RUN" doc/datasheet.md
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 crossings: build layout

@@ -49,8 +49,9 @@ draws it with the kit's device generators and straight wires.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of revision 70e44f2 (SIGNOFF PASS on both
-configurations), which ran `signoff run signoff/kaibeam.toml` at the four corners tt (1.8 V, 27 C),
+The figures below come from the clean-clone `.ci/run` of revision 8712e7d (SIGNOFF OPEN for the
+chain, whose four per-state model rows stand in `signoff/pending`, and SIGNOFF PASS for the drawn
+core), which ran `signoff run signoff/kaibeam.toml` at the four corners tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and
 ff_cold (ff, 1.98 V, -40 C, res and cap low), and on five fixed-seed mismatch samples at tt where
 the row asks for them. Every chain bench simulates the drawn vm_core as Magic extracted it
@@ -69,7 +70,9 @@ then simulated on the transistors at the FSM's codes.
 | I/Q imbalance before trim, extracted core | printed | 0.0004 dB | 0.48 dB (ff_cold) | calibration |
 | Calibrated steps, smallest and largest, extracted core | 2.81 to 8.44 deg | 3.94 to 6.72 deg | 3.40 and 7.05 deg (mismatch) | calibration |
 | Skew margin to the nearer end of the range, extracted core | 1 code | 3.22 | 1.59 (ss_hot), 3.15 (mismatch) | calibration |
-| Model against transistors, RMS phase error, extracted core | 1.5 deg | 0.033 deg | 0.078 deg (ss_cold) | calibration |
+| Model against transistors, RMS phase error, extracted core | 1.5 deg | 0.032 deg | 0.078 deg (ss_cold) | calibration |
+| Model against transistors state by state, largest and RMS, extracted core (pending) | 0.5 and 0.25 deg | 0.66 and 0.34 deg | 0.90 and 0.43 deg (ss_cold), 0.98 and 0.48 deg (mismatch) | calibration |
+| Calibration length on the model | 128 cycles | 104 | 104 at every corner | calibration |
 | S21 at maximum gain, 2.45 GHz, extracted core | -6 dB min | +0.69 dB | -5.46 dB (ss_hot) | sparams |
 | S11, 2.3 to 2.5 GHz, all skew codes, extracted core | -10 dB max | -18.1 dB | -12.8 dB (ss_cold) | sparams |
 | VGA control range, extracted core | 7 dB min | 10.8 dB | 9.3 dB (ss_hot) | sparams |
@@ -131,6 +134,7 @@ means that everything that failed stands in `signoff/pending`.
 | `make layout` | draws the core into build/layout/vm_core.gds (a build product, never committed) |
 | `make check` | what CI runs: installs the Python packages into build/venv, builds, draws the core, runs pytest, then `signoff run` on each configuration in signoff/, and prints the pending list |
 | `make flow` | runs the stock ORFS flow on kaibeam_ctrl under build/flow and times it at the slow and fast corners |
+| `make corner-docs RUN="..."` | after `make check`, draws the corner plots in doc/ from build/signoff/kaibeam/spec and writes the datasheet's results table from its values.csv, naming the run given |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md |
 | `.ci/run` | installs make if it is missing, checks for ngspice, Icarus, Magic, Netgen, KLayout, OpenROAD, Yosys, the flow and signoff, runs `make check`, and prints its wall time and its CPU time, which must stay within 150 CPU-minutes so that a machine of two cores ends it within CI's 120 minutes |
 

@@ -595,4 +595,17 @@ core says so.
   output pairs (bench/output_start.spice, above 0 C) removes all of them: chain_ac took 175 s
   against 355 s, sparams at tt 104 s against 201 s and det_cmp's level run 16 s against 61 s, and
   every figure is unchanged (the levels agree to 3 parts in a million).
+- **CI of 8712e7d: 1601 s and 136 CPU-minutes on 8 cores** (70e44f2: 2761 s and 183 CPU-minutes).
+  The spec check took 968 s against 2429 s, and the faults 549 s against 251 s, since the logic
+  gained two planted faults. Run-folder times under CI's load, summed over each bench's runs, before
+  and after: calibration 4847 and 2932 s (ff_cold 2421 and 767 s), sparams 1346 and 544 s (ff_cold
+  903 and 270 s), det_cmp 1223 and 855 s, chain_ac 355 and 172 s, chain_tran 1067 and 1189 s,
+  tail_dac_step 560 and 634 s, p1db 238 and 274 s, cmp_offset 248 and 259 s, flow 295 and 334 s.
+  chain_tran, tail_dac_step, p1db and flow did not change, so their rise is CI's load. The
+  calibration at ff_cold no longer sets the wall time. Against the CI of 70e44f2 every figure is
+  the same but these: at ff_cold the RMS phase error (0.807 to 0.811 degrees), the smallest
+  calibrated step (3.786 to 3.856), model_agreement (0.066 to 0.062) and S21 at maximum gain (3.305
+  to 3.303 dB), all from the warm start above; cal_cycles (95 to 104, the tone check); the flow's
+  setup and hold slack (0.279 to 0.203 ns and 0.146 to 0.165 ns, the larger FSM); and the held
+  step at tt (38.627 to 38.628 mV).
 
