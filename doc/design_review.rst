@@ -89,7 +89,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - Budget the RMS of the per-state sum, from the model.
      - The calibration bench prints the model's RMS phase error over the 64 states at the FSM's codes
        beside the transistors' (row model_agreement, 0.032 to 0.078 degrees apart over the corners),
-       and the model's error with each term made ideal in turn. In the clean-clone CI of 8712e7d
+       and the model's error with each term made ideal in turn. In the clean-clone CI of 97b794e
        (extracted core) the full model gives 0.68 degrees at tt and 0.87 at ff_cold. An ideal
        hybrid raises ff_cold to 1.81 degrees and ss_hot to 0.99, and an ideal trim raises every
        corner but tt above 1.3 degrees, because the ideal term drops the skew or trim correction that
@@ -129,7 +129,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - medium
      - The calibration bench and fault reruns were under-counted in the CI time.
      - Ten minutes booked for calibration; faults aim at short benches.
-     - CI wall time in each closing note. This revision's CI runs the chain benches on the extracted core, whose AC points take about twice as long, so calibration, chain_tran and sparams carry longer run limits. The circuit fault now aims at tail_dac_step (faults took 120 s against 609 s on chain_ac), and the skew pass of the calibration is a binary search. Operating points at tt, ss_cold, ss_hot and on the mismatch samples converge by direct Newton at every trim code, sparams takes 37 points instead of 73, and the chain transients take a longer time step. At ff_cold each AC point starts from its own solution at 0 C (bench/warm_start.py), since the kit's nfets fail Newton there. The clean-clone CI of 8712e7d took 1601 s and 136 CPU-minutes on 8 cores (70e44f2: 2761 s and 183 CPU-minutes; 7a4d6cc: 338 CPU-minutes), within the 30-minute aim and the budget of 150 CPU-minutes.
+     - CI wall time in each closing note. This revision's CI runs the chain benches on the extracted core, whose AC points take about twice as long, so calibration, chain_tran and sparams carry longer run limits. The circuit fault now aims at tail_dac_step (faults took 120 s against 609 s on chain_ac), and the skew pass of the calibration is a binary search. Operating points at tt, ss_cold, ss_hot and on the mismatch samples converge by direct Newton at every trim code, sparams takes 37 points instead of 73, and the chain transients take a longer time step. At ff_cold each AC point starts from its own solution at 0 C (bench/warm_start.py), since the kit's nfets fail Newton there. The clean-clone CI of 97b794e took 1597 s and 143 CPU-minutes on 8 cores (8712e7d: 1601 s and 136 CPU-minutes, before the comparator's corner runs and latch_time; 70e44f2: 2761 s and 183 CPU-minutes; 7a4d6cc: 338 CPU-minutes), within the 30-minute aim and the budget of 150 CPU-minutes.
    * - C1
      - high
      - The pfet that forces maximum gain in calibration fights a user driver holding vga_ctrl at
@@ -167,7 +167,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        ss_cold, and a fixed bench level hides it.
      - The detector's gain stages are auto-zeroed once a decision and frozen from the order-1 edge;
        the preamplifier (gain 6.8 to 7.8 in det_cmp, schematic, with offset storage) takes the gain after the hold.
-     - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). The faster detector holds at least 7.95 mV (ss_hot, 3 dB below the chain's level) and resolves the step at every corner, on the five samples at tt and on five samples at ff_cold (det_cmp in the clean-clone CI run and signoff sim at ff_cold, schematic detection path with the extracted core). With source followers between the preamplifier's coupling caps and the StrongARM, the offset sigma is 0.80 mV in order 1 and 0.68 mV in order 2 on the five samples (cmp_offset at tt in the clean-clone CI run, schematic; 0.62 and 0.54 mV over ten scratch seeds), so the worst held step (7.95 mV at ss_hot, det_cmp) is about ten sigma. ``cmp_offset`` also runs at every corner, flags a trip past either end of its ramp (rows offset_trips_inside) and holds the offset that the two orders do not cancel within 1.2 mV (rows offset_shared): 0.075 mV at tt, ss_cold and ss_hot and 0.525 mV at ff_cold (``signoff sim`` of cmp_offset, schematic), and 0.15 to 0.375 mV on the samples (clean-clone CI of 8712e7d). Open (``offset-against-held-step``): the ramp's common mode and the 3 sigma rule per corner. ``latch_time`` holds +0.3 and -0.3 mV at the sample_swap input in both orders and times the StrongARM from its clock to a decided latch output, and from there to the preamplifier's input short (row latch_margin, at least 1 ns): latch time 0.98, 1.16, 1.50 and 0.65 ns and margin 1.22, 2.31, 1.29 and 1.03 ns at tt, ss_cold, ss_hot and ff_cold (``signoff sim`` of latch_time, schematic). The short follows the clock by about 1.7 ns at ff_cold, where res low shortens its RC, and by 2.8 ns at ss_hot.
+     - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). The faster detector holds at least 7.95 mV (ss_hot, 3 dB below the chain's level) and resolves the step at every corner, on the five samples at tt and on five samples at ff_cold (det_cmp in the clean-clone CI run and signoff sim at ff_cold, schematic detection path with the extracted core). With source followers between the preamplifier's coupling caps and the StrongARM, the offset sigma is 0.80 mV in order 1 and 0.68 mV in order 2 on the five samples (cmp_offset at tt in the clean-clone CI run, schematic; 0.62 and 0.54 mV over ten scratch seeds), so the worst held step (7.95 mV at ss_hot, det_cmp) is about ten sigma. ``cmp_offset`` also runs at every corner, flags a trip past either end of its ramp (rows offset_trips_inside) and holds the offset that the two orders do not cancel within 1.2 mV (rows offset_shared): 0.075 mV at tt, ss_cold and ss_hot and 0.525 mV at ff_cold, and 0.15 to 0.375 mV on the samples (clean-clone CI of 97b794e). Open (``offset-against-held-step``): the ramp's common mode and the 3 sigma rule per corner. ``latch_time`` holds +0.3 and -0.3 mV at the sample_swap input in both orders and times the StrongARM from its clock to a decided latch output, and from there to the preamplifier's input short (row latch_margin, at least 1 ns): latch time 0.98, 1.16, 1.50 and 0.65 ns and margin 1.22, 2.31, 1.29 and 1.03 ns at tt, ss_cold, ss_hot and ff_cold (``signoff sim`` of latch_time and the clean-clone CI of 97b794e, schematic). The short follows the clock by about 1.7 ns at ff_cold, where res low shortens its RC, and by 2.8 ns at ss_hot.
    * - S3
      - medium
      - With the offset far below a skew step both trip searches return one code, so the residual is up
@@ -181,7 +181,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - A short model bench of its own; CI wall time and CPU time recorded each landing.
      - ``model_hybrid`` fits the model's hybrid term from eight AC points of the front end and
        prints its smallest skew step (row model_skew_step); the circuit fault skew_unit_left_off
-       aims at it. CI wall time and CPU time in each closing note, and ``.ci/run`` prints both (clean-clone CI of 8712e7d: 1601 s wall, 8143 s user and system CPU on 8 cores).
+       aims at it. CI wall time and CPU time in each closing note, and ``.ci/run`` prints both (clean-clone CI of 97b794e: 1597 s wall, 8562 s user and system CPU on 8 cores).
    * - S5
      - medium
      - The drawn core fails LVS whatever is drawn while its children carry ideal wire-load capacitors, and
@@ -207,7 +207,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        against the transistors state by state at the FSM's codes (rows model_state_error_max and
        model_state_error_rms, at most 0.5 and 0.25 degrees, at every corner and on the samples). It
        also prints the model's RMS phase error with each term made ideal in turn (R11). Open: in the
-       clean-clone CI of 8712e7d (extracted core) the largest difference is 0.61 to 0.90 degrees over
+       clean-clone CI of 97b794e (extracted core) the largest difference is 0.61 to 0.90 degrees over
        the corners and up to 0.98 on the samples, and the RMS 0.34 to 0.48, with a pattern that
        changes sign from octant to octant, which the model's cell curves do not follow.
    * - T3

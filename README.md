@@ -49,7 +49,7 @@ draws it with the kit's device generators and straight wires.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of revision 8712e7d (SIGNOFF OPEN for the
+The figures below come from the clean-clone `.ci/run` of revision 97b794e (SIGNOFF OPEN for the
 chain, whose four per-state model rows stand in `signoff/pending`, and SIGNOFF PASS for the drawn
 core), which ran `signoff run signoff/kaibeam.toml` at the four corners tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and
@@ -80,6 +80,8 @@ then simulated on the transistors at the FSM's codes.
 | 0.15 dB step resolved, offset cancelled | 1 | 1 | 1 at every corner and on the five samples | det_cmp |
 | Held step at the chain's level and 3 dB either side | 6 mV (design value) | 38.6 mV | 7.95 mV (ss_hot) | det_cmp |
 | Offset sigma of sample_swap, preamplifier and StrongARM | 1.2 mV | 0.80 mV (order 1), 0.68 mV (order 2) | tt only | cmp_offset |
+| Offset that the two orders do not cancel | 1.2 mV | 0.075 mV | 0.525 mV (ff_cold), 0.375 mV (mismatch) | cmp_offset |
+| Latch margin to the input short at 0.3 mV | 1 ns | 1.22 ns | 1.03 ns (ff_cold) | latch_time |
 | DAC code step 0 to 31, 1 % settling, extracted core | 3 ns | 1.62 ns | 2.73 ns (ss_cold) | tail_dac_step |
 | DAC step 15 to 16 in LSB of the full step, extracted core | 0.5 to 1.5 | 0.998 | 0.989 (ff_cold) | tail_dac_step |
 | Supply power | 60 mW | 57.4 mW | tt only | power |

@@ -608,4 +608,7 @@ core says so.
   to 3.303 dB), all from the warm start above; cal_cycles (95 to 104, the tone check); the flow's
   setup and hold slack (0.279 to 0.203 ns and 0.146 to 0.165 ns, the larger FSM); and the held
   step at tt (38.627 to 38.628 mV).
+- **CI of 97b794e: 1597 s and 143 CPU-minutes on 8 cores.** It adds cmp_offset at the four corners
+  and the latch_time deck. Every figure of 8712e7d's run is unchanged, and the new comparator rows
+  are met.
 
