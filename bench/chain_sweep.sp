@@ -1,4 +1,4 @@
-kaibeam-rotator chain for the AC sweeps at chosen states and codes, driven by bench/calibration.py and bench/sparams.py
+kaibeam-rotator chain for the AC sweeps at chosen states and codes, driven by the command benches
 .include ../ip/kaibeam_rotator.spice
 .include ../ip/vector_modulator.spice
 .include ../build/gen/state_table.spice

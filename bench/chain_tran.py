@@ -8,6 +8,7 @@ import numpy as np
 
 import measure
 import spice_run
+import warm_start
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEDULE = [0, 8, 27, 45]
@@ -34,7 +35,12 @@ def decoded_state(levels, vdd, lookup):
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     # Icarus can't restart after ngspice's reset, so the AC runs and the transient are two decks.
-    spice_run.run(folder, "chain_tran_ac", spice_run.body_of(ROOT / "bench/chain_tran_ac.sp"))
+    points = [([f"alter vstate_select dc = {state}"],
+               ["ac lin 1 2.45e9 2.45e9", "let s21 = v(rfout)", "wrdata chain_tran_ac.txt s21", "destroy all"])
+              for state in SCHEDULE]
+    (folder / "chain_tran_ac.txt").unlink(missing_ok=True)
+    warm_start.run(folder, "chain_tran_ac", warm_start.chain_body(ROOT / "bench/chain_sweep.sp"), points,
+                   control=["set appendwrite", "set wr_singlescale", "set wr_vecnames"], warm_lines=warm_start.OUTPUT_START)
     spice_run.run(folder, "chain_tran", spice_run.body_of(ROOT / "bench/chain_tran.sp"))
     reference = [measure.complex_columns(block)[1][0][0]
                  for block in measure.read_wrdata(folder / "chain_tran_ac.txt", 3, blocks=len(SCHEDULE))]

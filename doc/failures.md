@@ -611,4 +611,12 @@ core says so.
 - **CI of 97b794e: 1597 s and 143 CPU-minutes on 8 cores.** It adds cmp_offset at the four corners
   and the latch_time deck. Every figure of 8712e7d's run is unchanged, and the new comparator rows
   are met.
+- **A rerun of the same commit took 154 CPU-minutes.** The clean-clone CI of 1fc4189 changed only
+  docs against 97b794e and gave every figure the same, yet took 1704 s and 154 CPU-minutes against
+  1597 s and 143. The spec check took 1100 s against 1008 s, and the fault crossed_msb_code ran
+  tail_dac_step 120 to 375 s a corner, against about 120 s in the CI of 70e44f2. So this machine's
+  speed varies by about 8 % from run to run, and 143 CPU-minutes left too little margin. Fix: the
+  fault now aims at function_typical, one chain_ac run at tt (223 s with the fault applied, 52 states
+  in order), instead of tail_dac_step at four corners, and chain_tran's four AC points use the warm
+  start and the output pairs' start (bench/chain_tran_ac.sp is gone).
 
