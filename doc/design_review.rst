@@ -129,7 +129,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - medium
      - The calibration bench and fault reruns were under-counted in the CI time.
      - Ten minutes booked for calibration; faults aim at short benches.
-     - CI wall time in each closing note. This revision's CI runs the chain benches on the extracted core, whose AC points take about twice as long, so calibration, chain_tran and sparams carry longer run limits. The circuit fault aimed at tail_dac_step while chain_ac needed gmin stepping (120 s against 609 s); with chain_ac at 170 s at tt alone and tail_dac_step rerun at four corners (up to 375 s each), it aims at function_typical again, and the skew pass of the calibration is a binary search. Operating points at tt, ss_cold, ss_hot and on the mismatch samples converge by direct Newton at every trim code, sparams takes 37 points instead of 73, and the chain transients take a longer time step. At ff_cold each AC point starts from its own solution at 0 C (bench/warm_start.py), since the kit's nfets fail Newton there. The clean-clone CI of 97b794e took 1597 s and 143 CPU-minutes on 8 cores (8712e7d: 1601 s and 136 CPU-minutes, before the comparator's corner runs and latch_time; 70e44f2: 2761 s and 183 CPU-minutes; 7a4d6cc: 338 CPU-minutes), within the 30-minute aim and the budget of 150 CPU-minutes.
+     - CI wall time in each closing note. This revision's CI runs the chain benches on the extracted core, whose AC points take about twice as long, so calibration, chain_tran and sparams carry longer run limits. The circuit fault aimed at tail_dac_step while chain_ac needed gmin stepping (120 s against 609 s); with chain_ac at 170 s at tt alone and tail_dac_step rerun at four corners (up to 375 s each), it aims at function_typical again, and the skew pass of the calibration is a binary search. Operating points at tt, ss_cold, ss_hot and on the mismatch samples converge by direct Newton at every trim code, sparams takes 37 points instead of 73, and the chain transients take a longer time step. At ff_cold each AC point starts from its own solution at 0 C (bench/warm_start.py), since the kit's nfets fail Newton there. The clean-clone CI of 97b794e took 1597 s and 143 CPU-minutes on 8 cores (8712e7d: 1601 s and 136 CPU-minutes, before the comparator's corner runs and latch_time; 70e44f2: 2761 s and 183 CPU-minutes; 7a4d6cc: 338 CPU-minutes). The last run, of b358578, took 1785 s and 199 CPU-minutes with the same figures, because every bench ran 40 to 60 % slower on this machine, so the 150 CPU-minute budget stays open (``ci-cpu-time``); the wall time stayed under 30 minutes in every run.
    * - C1
      - high
      - The pfet that forces maximum gain in calibration fights a user driver holding vga_ctrl at
@@ -181,7 +181,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - A short model bench of its own; CI wall time and CPU time recorded each landing.
      - ``model_hybrid`` fits the model's hybrid term from eight AC points of the front end and
        prints its smallest skew step (row model_skew_step); the circuit fault skew_unit_left_off
-       aims at it. CI wall time and CPU time in each closing note, and ``.ci/run`` prints both (clean-clone CI of 97b794e: 1597 s wall, 8562 s user and system CPU on 8 cores).
+       aims at it. CI wall time and CPU time in each closing note, and ``.ci/run`` prints both (clean-clone CI of 97b794e: 1597 s wall, 8562 s user and system CPU on 8 cores; of b358578: 1785 s and 11981 s).
    * - S5
      - medium
      - The drawn core fails LVS whatever is drawn while its children carry ideal wire-load capacitors, and

@@ -619,4 +619,9 @@ core says so.
   fault now aims at function_typical, one chain_ac run at tt (223 s with the fault applied, 52 states
   in order), instead of tail_dac_step at four corners, and chain_tran's four AC points use the warm
   start and the output pairs' start (bench/chain_tran_ac.sp is gone).
+- **CI of b358578: 1785 s and 199 CPU-minutes.** The fault took 221 s against 503 to 517 s, but
+  every bench ran 40 to 60 % slower than in the CI of 97b794e, the unchanged ones too (p1db 231 to
+  363 s, power 73 to 117 s, calibration 3382 to 5400 s summed over its runs), with every figure
+  the same. The CPU budget is therefore met on a quiet run of this machine and missed on a busy one.
+  Not fixed (signoff/pending, ci-cpu-time).
 
