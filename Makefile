@@ -12,7 +12,7 @@ CTRL_RTL := rtl/kaibeam_decoder.sv rtl/kaibeam_cal_fsm.sv rtl/kaibeam_ctrl.sv
 ICARUS_BENCHES := $(GEN)/cal_run_tb.vvp $(GEN)/logic_tb.vvp $(GEN)/reset_tb.vvp
 TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac vga_sweep
 
-.PHONY: all build layout flow test check signoff characterise plots corner-docs crossings clean $(addprefix typical-,$(TYPICAL))
+.PHONY: all build layout flow test check signoff characterise plots corner-docs crossings touchstone cal-loop clean $(addprefix typical-,$(TYPICAL))
 
 all: characterise plots
 
@@ -24,7 +24,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # GENERATED FROM THE RTL
-build: $(VENV)/.installed $(GEN)/state_table.spice $(GEN)/state_table.csv $(GEN)/decoder_cosim.vvp $(ICARUS_BENCHES)
+build: $(VENV)/.installed $(GEN)/state_table.spice $(GEN)/state_table.csv $(GEN)/decoder_cosim.vvp $(GEN)/cal_loop_cosim.vvp $(ICARUS_BENCHES)
 
 $(GEN)/state_table.csv: rtl/kaibeam_decoder.sv tb/state_table_dump.sv
 	mkdir -p $(GEN)
@@ -35,6 +35,10 @@ $(GEN)/state_table.spice: $(GEN)/state_table.csv bench/state_table.py $(VENV)/.i
 	$(PYTHON) bench/state_table.py $< $@
 
 $(GEN)/decoder_cosim.vvp: rtl/kaibeam_decoder.sv bench/decoder_cosim.sv
+	mkdir -p $(GEN)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(GEN)/cal_loop_cosim.vvp: $(CTRL_RTL) bench/cal_loop_cosim.sv
 	mkdir -p $(GEN)
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -97,6 +101,42 @@ corner-docs: $(VENV)/.installed
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 crossings: build layout
 	$(PYTHON) bench/crossings.py
+
+# TOUCHSTONE FILES, ONE A STATE AT TT, OUTSIDE CI
+# TOUCHSTONE_TRIM, TOUCHSTONE_SKEW and TOUCHSTONE_GAIN (vga_ctrl over vdd) choose other codes.
+touchstone: build layout
+	$(SIGNOFF) sim signoff/kaibeam.toml touchstone --corner tt --samples 0 --out build/signoff/touchstone
+
+# CLOSED CALIBRATION LOOP, OUTSIDE CI
+# Two runs at a time, one core each. A run whose row misses still leaves its figures, so make goes on,
+# and the record script fails on a run that printed none.
+LOOP_RUNS := build/cal_loop
+LOOP_CORNERS := tt ss_hot ss_cold ff_cold
+LOOP_SIM := $(SIGNOFF) sim -j 1 signoff/kaibeam.toml cal_loop --samples 0
+LOOP_CASES := $(addprefix loop-,$(LOOP_CORNERS)) loop-mismatch loop-tone-up loop-no-tone loop-offset
+
+.PHONY: $(LOOP_CASES)
+
+cal-loop: build layout
+	$(MAKE) -j2 $(LOOP_CASES)
+	$(PYTHON) doc/cal_loop_record.py $(LOOP_RUNS) doc/cal_loop.md
+
+$(addprefix loop-,$(LOOP_CORNERS)): loop-%:
+	-$(LOOP_SIM) --corner $* --out $(LOOP_RUNS)/$*
+
+loop-mismatch:
+	-$(SIGNOFF) sim -j 1 signoff/parts/loop_mismatch.toml cal_loop --corner tt --samples 5 --out $(LOOP_RUNS)/mismatch
+
+# The tone 3 dB above the chain's level, where the detector clips soonest.
+loop-tone-up:
+	-CAL_LOOP_TONE_DB=3 $(LOOP_SIM) --corner ff_cold --out $(LOOP_RUNS)/tone_up_ff_cold
+
+loop-no-tone:
+	-CAL_LOOP_TONE_DB=off $(LOOP_SIM) --corner tt --out $(LOOP_RUNS)/no_tone_tt
+
+# Three sigma of the order-1 offset on the tt samples (0.805 mV, from cmp_offset).
+loop-offset:
+	-CAL_LOOP_OFFSET_MV=2.4 $(LOOP_SIM) --corner tt --out $(LOOP_RUNS)/offset_tt
 
 clean:
 	rm -rf build

@@ -36,7 +36,13 @@ CAL_RUN = ("tb/cal_run_tb.sv", "rtl/kaibeam_ctrl.sv", "rtl/kaibeam_cal_fsm.sv", 
 
 
 def settings(state, trim, skew):
-    return [f"alter vstate_select dc = {state}", f"alter vtrim_select dc = {trim}", f"alter vskew_select dc = {skew}"]
+    """Alter lines for a point; a forced code holds until it is set back to -1, so every point sets all three."""
+    forced = {"i": -1, "q": -1, "cm": -1}
+    if isinstance(state, model_fit.Forced):
+        forced[state.path], forced["cm"] = state.code, state.cm_code()
+        state = state.state
+    lines = [f"alter vstate_select dc = {state}", f"alter vtrim_select dc = {trim}", f"alter vskew_select dc = {skew}"]
+    return lines + [f"alter v{path}_code_forced dc = {code}" for path, code in forced.items()]
 
 
 def simulate(folder, name, points):

@@ -40,6 +40,15 @@ ri1 l2 i_code1 1k
 ri0 l1 i_code0 1k
 ris l0 i_sign 1k
 
+* SOLVER
+* KLU gives the default solver's figures in less time. Its Newton and gmin stepping both fail on the
+* chain's operating point, so the operating point goes straight to source stepping, which reaches the
+* same one. A nodeset needs a diagonal entry under KLU, which a node that only a source drives lacks,
+* so each select node also gets a resistor to ground.
+.option klu noopiter gminsteps=0
+rtrim_select trim_select 0 1meg
+rskew_select skew_select 0 1meg
+
 * CALIBRATION TONE, -20 DBM AVAILABLE
 vsrc src 0 sin(0 {2*sqrt(2*50*1e-5)} 2.45e9)
 rsrc src rfin 50
@@ -50,8 +59,9 @@ set wr_singlescale
 set wr_vecnames
 save v(src) v(rfout) v(i_sign) v(i_code0) v(i_code1) v(i_code2) v(i_code3) v(i_code4) v(q_sign) v(q_code0) v(q_code1) v(q_code2) v(q_code3) v(q_code4) v(xdut.xvga.sp)
 * A maximum step that does not divide 10 ns: with steps that land on the digital events exactly,
-* the run died near its end with a time step of 1e-23 s.
-tran 8p 40.5n 0 9.7p
+* the run died near its end with a time step of 1e-23 s. 14.7 ps against 9.7 ps moves the window
+* phases by at most 0.21 degrees and the gains by at most 0.05 dB (tt and ss_cold) in two thirds of the time.
+tran 8p 40.5n 0 14.7p
 linearize
 wrdata chain_tran_wave.txt v(src) v(rfout) v(i_sign) v(i_code0) v(i_code1) v(i_code2) v(i_code3) v(i_code4) v(q_sign) v(q_code0) v(q_code1) v(q_code2) v(q_code3) v(q_code4) v(xdut.xvga.sp)
 .endc

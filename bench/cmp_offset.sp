@@ -1,14 +1,19 @@
 input-referred offset of sample_swap, preamplifier and StrongARM from a slow ramp of the held difference
-* Each 80 ns decision holds A = vcm + d/2 and B = vcm - d/2, and d rises by one step a decision. The trip
+* Each 80 ns decision holds A = cm + d/2 and B = cm - d/2, and d rises by one step a decision. The trip
 * point of each order is read from the count of decisions on either side of it.
-.param start=-4.5m step=0.15m vcm={vdd - 0.27}
+.param start=-4.5m step=0.15m
 
 .include comparator_fixture.spice
 
 * HELD DIFFERENCE
-bdrive drive 0 v = {vcm} + 0.5*({start} + {step}*floor(time/80n))*(v(first) - v(second))
+bdrive drive 0 v = v(cm) + 0.5*({start} + {step}*floor(time/80n))*(v(first) - v(second))
 
 .control
+* CM AT THE DETECTOR'S ZERO LEVEL
+op
+let zero_level = v(det_out)
+alter vcm_set dc = $&zero_level
+print zero_level
 save v(vdd) v(cmp_out) v(vdet) v(pre_p) v(pre_n)
 tran 50p 4880n 0 0.2n
 * Uniform 50 ps steps, so a decision is read by its index.

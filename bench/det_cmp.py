@@ -21,6 +21,31 @@ def values_after(log, marker):
     return found
 
 
+# Each large case: its name, and whether B lies above A. B above A reads (d1, d2) = (0, 1).
+LARGE_CASES = (("large_up", True), ("large_down", False), ("largest_up", True), ("largest_down", False))
+
+
+def large_resolved(runs, levels):
+    """1 when every large difference reads correctly in both orders at the chain level and above."""
+    resolved = 1
+    for name, run in zip(levels, runs):
+        if name == "low":
+            continue
+        missing = [f"d{order}_{case}" for case, _ in LARGE_CASES for order in (1, 2) if f"d{order}_{case}" not in run]
+        if missing:
+            raise spice_run.SimulationError(f"det_cmp at the {name} level printed no {', '.join(missing)}")
+        half = run["supply"] / 2
+        for case, b_above in LARGE_CASES:
+            read = (run[f"d1_{case}"] > half, run[f"d2_{case}"] > half)
+            right = read == (not b_above, b_above)
+            print(f"{name}_{case}_resolved = {int(right)}")
+            resolved *= right
+        print(f"{name}_b_largest_up_v = {run['b_largest_up']:.4f}")
+        print(f"{name}_b_largest_down_v = {run['b_largest_down']:.4f}")
+        print(f"{name}_a_largest_down_v = {run['a_largest_down']:.4f}")
+    return int(resolved)
+
+
 def main(folder):
     # Chain level: VM output amplitude for -20 dBm, from an AC run of the whole chain at this corner.
     # Calibration runs with cal_busy high and the vga_ctrl pin at 0 V; the mean is over the four
@@ -39,6 +64,12 @@ def main(folder):
     # The transient at that level and 3 dB either side.
     body = spice_run.body_of(ROOT / "bench/det_cmp.sp")
     body = re.sub(r"^\.param chain_level=\S+", f".param chain_level={chain_level:.6g}", body, flags=re.M)
+    # The large differences are a row at the corners; a mismatch sample runs the 0.15 dB steps only.
+    sample = "MC_MM_SWITCH=1" in Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if sample:
+        body, count = re.subn(r"^set large = 1$", "set large = 0", body, flags=re.M)
+        if count != 1:
+            raise spice_run.SimulationError("det_cmp.sp has no 'set large = 1' line to clear on a sample")
     log = spice_run.run(folder, "det_cmp", body)
     runs = values_after(log, "level ")
     if len(runs) != len(LEVELS):
@@ -77,6 +108,8 @@ def main(folder):
         print(f"{name}_preamp_gain = {gains[-1]:.3f}")
 
     print(f"resolved = {resolved}")
+    if not sample:
+        print(f"large_resolved = {large_resolved(runs, LEVELS)}")
     print(f"held_min_mv = {min(held):.3f}")
     print(f"order_ratio_min = {min(ratios):.4f}")
     print(f"order_ratio_max = {max(ratios):.4f}")

@@ -2,15 +2,19 @@ StrongARM latch time at a 0.3 mV held difference, and its margin to the preampli
 * Two decisions at +-5 mV settle the hold caps and the auto-zero, then A - B is +0.3 mV and -0.3 mV, each
 * read in both orders. The latch time runs from the comparator clock's rising edge to the first latch
 * output inverter past vdd/2; the margin runs from there to the input short's rising edge.
-.param vcm={vdd - 0.27}
 
 .include comparator_fixture.spice
 
 * HELD DIFFERENCE
 .param lead=5m held=0.3m
-bdrive drive 0 v = {vcm} + 0.5*(time < 160n ? (time < 80n ? {lead} : -{lead}) : (time < 240n ? {held} : -{held}))*(v(first) - v(second))
+bdrive drive 0 v = v(cm) + 0.5*(time < 160n ? (time < 80n ? {lead} : -{lead}) : (time < 240n ? {held} : -{held}))*(v(first) - v(second))
 
 .control
+* CM AT THE DETECTOR'S ZERO LEVEL
+op
+let zero_level = v(det_out)
+alter vcm_set dc = $&zero_level
+print zero_level
 save v(vdd) v(cmp_clk) v(pre_short) v(xcmp.sa) v(xcmp.sb)
 tran 10p 330n 0 20p
 let half = v(vdd)[0]/2

@@ -251,6 +251,31 @@ def compression_point(levels_dbm, gains_db, drop_db=1.0):
     return None
 
 
+
+def difference_noise(frequency_hz, density, delay_s, points=200001):
+    """RMS of x(t) - x(t - delay) for a noise of one-sided density (V/sqrt(Hz)) given at rising frequencies.
+
+    The difference weights the power density by 2 (1 - cos(2 pi f delay)). The density is interpolated
+    in log-log on a linear grid fine enough for that weight, up to the last frequency given.
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    values = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != values.shape or frequency.size < 2:
+        raise MeasureError("difference noise needs densities at two or more frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise MeasureError("difference noise needs finite frequencies and densities")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(values < 0):
+        raise MeasureError("difference noise needs positive rising frequencies and densities of at least 0")
+    if delay_s <= 0:
+        raise MeasureError("difference noise needs a positive delay")
+    grid = np.linspace(0, frequency[-1], points)
+    floor = np.log(np.maximum(values, 1e-30))
+    level = np.exp(np.interp(np.log(np.maximum(grid, frequency[0])), np.log(frequency), floor))
+    weight = 2 * (1 - np.cos(2 * np.pi * grid * delay_s))
+    power = level**2 * weight
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid))))
+
+
 # SCRIPT ENTRY
 
 def run_script(name, main, errors=()):

@@ -2,17 +2,26 @@
 
 import cmath
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from measure import MeasureError
 
-TRIM_CODES, SKEW_CODES, CELL_CODES = 32, 8, 32
+TRIM_CODES, SKEW_CODES, CELL_CODES, CM_CODES = 32, 8, 32, 16
 NOMINAL_TRIM = 16
+FULL_CODE = CELL_CODES - 1
 PROBES = ("out", "bal_i", "bal_q", "vm")
+PATHS = ("i", "q")
+
+# The decoder fills every state to this many units with cm_dac, so the load current is the same in all.
+LOAD_UNITS = 44
 
 # The trim DAC is binary weighted, so each bit's weight is measured by toggling it about code 16.
 TRIM_TOGGLES = tuple(NOMINAL_TRIM ^ (1 << bit) for bit in range(5))
+
+# Each cell bit's weight is measured by toggling it off from full scale, with the other cell at code 0.
+CELL_TOGGLES = tuple(FULL_CODE ^ (1 << bit) for bit in range(5))
 
 # Each fitted state, with the signs and codes that the decoder gives it: (i_sign, i_code, q_sign, q_code).
 FITTED_STATES = {
@@ -22,9 +31,24 @@ FITTED_STATES = {
     48: (0, 0, 1, 31),
     8: (0, 22, 0, 22),
     24: (1, 22, 0, 22),
-    40: (1, 22, 1, 22),
 }
-FITTED_CODES = (0, 22, 31)
+
+
+class Forced(NamedTuple):
+    """A fitted state whose code on one path is set directly, in place of the decoder's."""
+    state: int
+    path: str
+    code: int
+
+    def cm_code(self):
+        """cm_dac's code that brings the load as near its usual current as the 4-bit DAC reaches."""
+        other = FITTED_STATES[self.state][3 if self.path == "i" else 1]
+        return min(CM_CODES - 1, LOAD_UNITS - self.code - other)
+
+
+def state_with(index, sign, code):
+    """The fitted state whose path (0 for I, 1 for Q) has this sign and code."""
+    return next(state for state, codes in FITTED_STATES.items() if codes[2 * index:2 * index + 2] == (sign, code))
 
 
 class Point:
@@ -43,8 +67,8 @@ class Point:
         return self.values[name]
 
 
-def path_gains(points):
-    """VM gains of the I and Q paths, from the VM output against both balun outputs at two or more skews.
+def path_gains(points, vga):
+    """VM gains of the I and Q paths, from the output through vga against both balun outputs at two or more skews.
 
     The skew bank moves the two balun outputs apart, so a least-squares fit over the skew codes
     separates the two paths of one state. Returns both gains and the largest relative residual.
@@ -52,7 +76,7 @@ def path_gains(points):
     if len({point.skew for point in points}) < 2:
         raise MeasureError("separating the I and Q paths needs points at two or more skew codes")
     drives = np.array([[point["bal_i"], point["bal_q"]] for point in points])
-    outputs = np.array([point["vm"] for point in points])
+    outputs = np.array([point["out"] / vga for point in points])
     solution, _, rank, _ = np.linalg.lstsq(drives, outputs, rcond=None)
     if rank < 2:
         raise MeasureError("the balun outputs do not move apart over the skew codes")
@@ -77,14 +101,23 @@ def trim_factors(toggled):
             for code in range(TRIM_CODES)]
 
 
-def cell_curve(known):
-    """Cell gain at every code, from a quadratic through its gains at codes 0, 22 and 31."""
-    if sorted(known) != sorted(FITTED_CODES):
-        raise MeasureError(f"a cell curve needs its gains at codes {FITTED_CODES}")
-    codes = np.array(FITTED_CODES, dtype=float)
-    values = np.array([known[code] for code in FITTED_CODES])
-    coefficients = np.polyfit(codes, values, 2)
-    return [complex(np.polyval(coefficients, code)) for code in range(CELL_CODES)]
+def cell_codes(feedthrough, full, toggled):
+    """Cell gain at every code, as its code-0 feedthrough plus the weight of each bit that is on.
+
+    Each bit's weight is the full-scale gain less the gain with that bit toggled off. The toggles see
+    the cell's slope near full scale, a few per cent below its mean slope, so all five weights are
+    then scaled by one complex factor that makes code 31 give the full-scale gain.
+    """
+    weights = []
+    for code in CELL_TOGGLES:
+        if code not in toggled:
+            raise MeasureError(f"the cell gain at code {code} is missing")
+        weights.append(full - toggled[code])
+    if sum(weights) == 0:
+        raise MeasureError("the toggled cell gains add up to nothing")
+    scale = (full - feedthrough) / sum(weights)
+    return [complex(feedthrough + scale * sum(weight for index, weight in enumerate(weights) if bit(code, index)))
+            for code in range(CELL_CODES)]
 
 
 def fit(points, tone, detector_gain, detector_offset, comparator_offset):
@@ -96,25 +129,41 @@ def fit(points, tone, detector_gain, detector_offset, comparator_offset):
     if missing:
         raise MeasureError(f"no points at states {missing}")
 
+    # VGA AND BUFFER
+    # The output's phase against the VM node's differs from state to state (0.5 degrees peak to peak
+    # at tt, 1 at ss_hot), so every gain below is taken from the output and referred to the VM node
+    # through one mean VGA gain.
+    vga = complex(np.mean([point["out"] / point["vm"] for point in points]))
+
     # PATHS OF EACH FITTED STATE, AT THE NOMINAL TRIM
     gains, residual = {}, 0.0
     for state in FITTED_STATES:
         nominal = [point for point in by_state[state] if point.trim == NOMINAL_TRIM]
-        gain_i, gain_q, misfit = path_gains(nominal)
+        gain_i, gain_q, misfit = path_gains(nominal, vga)
         gains[state] = (gain_i, gain_q)
         residual = max(residual, misfit)
 
-    # CELLS
-    cells = {"i": {0: {}, 1: {}}, "q": {0: {}, 1: {}}}
-    for state, (i_sign, i_code, q_sign, q_code) in FITTED_STATES.items():
-        gain_i, gain_q = gains[state]
-        cells["i"][i_sign].setdefault(i_code, []).append(gain_i)
-        cells["q"][q_sign].setdefault(q_code, []).append(gain_q)
-    curves = {}
-    for path in cells:
+    # CELLS, BIT BY BIT
+    # A toggled point differs from its base state in one path's code only, so the idle path adds
+    # its base state's feedthrough there.
+    toggled = {}
+    for point in points:
+        if not isinstance(point.state, Forced):
+            continue
+        base, path, code = point.state
+        if base not in gains or path not in PATHS or point.trim != NOMINAL_TRIM:
+            raise MeasureError(f"the toggled point {point.state} at trim {point.trim} is not one that the fit takes")
+        index = PATHS.index(path)
+        drive, idle = (point["bal_i"], point["bal_q"]) if path == "i" else (point["bal_q"], point["bal_i"])
+        found = toggled.setdefault((base, path), {})
+        if code in found:
+            raise MeasureError(f"the toggled point {point.state} is given twice")
+        found[code] = (point["out"] / vga - gains[base][1 - index] * idle) / drive
+    cells = {}
+    for index, path in enumerate(PATHS):
         for sign in (0, 1):
-            known = {code: np.mean(values) for code, values in cells[path][sign].items()}
-            curves[path, sign] = cell_curve(known)
+            full, idle = state_with(index, sign, FULL_CODE), state_with(index, sign, 0)
+            cells[path, sign] = cell_codes(gains[idle][index], gains[full][index], toggled.get((full, path), {}))
 
     # TRIM, AS THE I PATH'S GAIN OVER THE Q PATH'S
     # iq_trim moves a unit from one reference to the other, so the Q path falls as the I path rises.
@@ -127,26 +176,26 @@ def fit(points, tone, detector_gain, detector_offset, comparator_offset):
         at_q = [point for point in by_state[16] if point.trim == code]
         if len(at_i) != 1 or len(at_q) != 1:
             raise MeasureError(f"trim code {code} needs one point at state 0 and one at state 16")
-        ratio_i = (at_i[0]["vm"] - feed_q * at_i[0]["bal_q"]) / (main_i * at_i[0]["bal_i"])
-        ratio_q = (at_q[0]["vm"] - feed_i * at_q[0]["bal_i"]) / (main_q * at_q[0]["bal_q"])
+        ratio_i = (at_i[0]["out"] / vga - feed_q * at_i[0]["bal_q"]) / (main_i * at_i[0]["bal_i"])
+        ratio_q = (at_q[0]["out"] / vga - feed_i * at_q[0]["bal_i"]) / (main_q * at_q[0]["bal_q"])
         toggled[code] = ratio_i / ratio_q
 
-    # HYBRID AND BALUNS PER SKEW CODE, VGA AND BUFFER
+    # HYBRID AND BALUNS PER SKEW CODE
     hybrid = {}
     for skew in range(SKEW_CODES):
-        at_skew = [point for point in points if point.skew == skew and point.trim == NOMINAL_TRIM]
+        at_skew = [point for point in points
+                   if point.skew == skew and point.trim == NOMINAL_TRIM and not isinstance(point.state, Forced)]
         if not at_skew:
             raise MeasureError(f"no point at skew code {skew}")
         hybrid[skew] = (np.mean([point["bal_i"] for point in at_skew]), np.mean([point["bal_q"] for point in at_skew]))
-    vga = np.mean([point["out"] / point["vm"] for point in points])
 
     return {
         "tone": tone,
-        "vga": complex(vga),
+        "vga": vga,
         "hybrid_i": [complex(hybrid[skew][0]) for skew in range(SKEW_CODES)],
         "hybrid_q": [complex(hybrid[skew][1]) for skew in range(SKEW_CODES)],
-        "cell_i": [curves["i", 0], curves["i", 1]],
-        "cell_q": [curves["q", 0], curves["q", 1]],
+        "cell_i": [cells["i", 0], cells["i", 1]],
+        "cell_q": [cells["q", 0], cells["q", 1]],
         "trim": trim_factors(toggled),
         "detector_gain": detector_gain,
         "detector_offset": detector_offset,
@@ -160,6 +209,7 @@ def fit_points(nominal_skew, refine_skews):
 
     The skew pass compares states 8 and 24, so they are taken at every skew code, which also gives
     the hybrid term of each code. The other states need only enough skew codes to separate their paths.
+    Each cell's bits are toggled at the nominal skew, one point a bit and sign.
     """
     points = []
     for state in FITTED_STATES:
@@ -167,6 +217,8 @@ def fit_points(nominal_skew, refine_skews):
         points += [(state, NOMINAL_TRIM, skew) for skew in skews]
     for state in (0, 16):
         points += [(state, code, nominal_skew) for code in TRIM_TOGGLES]
+    for state, path in ((0, "i"), (32, "i"), (16, "q"), (48, "q")):
+        points += [(Forced(state, path, code), NOMINAL_TRIM, nominal_skew) for code in CELL_TOGGLES]
     return points
 
 

@@ -3,7 +3,8 @@ tail_dac_step: I cell code steps with the real references, summed at the vector 
 
 * Gear integration, because the trapezoidal rule rings on the supply current of the extracted core
 * (its sign flips every time step for more than 10 ns after a code step, while every node is settled).
-.option method=gear
+* KLU gives the same figures as the default solver to every printed digit in about two thirds of the time.
+.option method=gear klu
 
 vdd vdd 0 {vdd}
 vsupply_vm vdd vdd_vm 0
@@ -39,7 +40,9 @@ cvga_n outn 0 150f
 
 .control
 save i(vsupply_vm)
-tran 10p 42n
+* A 25 ps step moves the settling times by at most 0.03 ns against 10 ps (tt and ss_cold) in about a
+* third of the time points.
+tran 25p 42n
 let itail = i(vsupply_vm)*1e3
 meas tran full avg itail from=10n to=12n
 meas tran zero avg itail from=20n to=22n

@@ -196,8 +196,11 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        under 5 sigma at -3 dB.
      - No range row. The zero is taken on state A of each decision after its codes are applied, so
        A sits at the zero and a clipped B still lands on its correct side.
-     - Open (``detector-zero-on-a``): the detector still zeroes on the previous decision's state B,
-       and ``det_cmp`` has no cases with B at +1 and -1 dB from A.
+     - hold_a rises on the falling clock edge inside cycle 1, so the detector zeroes on state A in
+       the first half of cycle 1; the logic bench fails a hold_a high in the first half of a cycle
+       (fault zero_on_previous_b). ``det_cmp`` puts B at +1, -1, +2.5 and -2.5 dB from A at the
+       chain's level and 3 dB above (row large_step_resolved, every corner). Met at tt and ss_hot
+       in ``signoff sim`` runs on the schematic, with B clipped at 1.82 V at tt.
    * - T2
      - medium
      - Per-state model rows that compare the model at its own codes with the transistors at other
@@ -220,7 +223,10 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - ``logic`` runs a case whose comparator decides at random and one whose decisions tie without
        a rail, and both must end in cal_fail (row logic_bench, met); the faults
        tone_check_ignored and tie_detection_removed aim at them. The check costs 9 cycles, so
-       cal_cycles is 104. Open (``detection-noise``): no ``.noise`` run of the detection path yet.
+       cal_cycles is 104. ``det_noise`` integrates ``.noise`` at vdet, weighted for two samples
+       20 ns apart (row detection_noise, at most 0.8 mV at tt and ss_hot). Open: 50.6 mV at tt
+       and 34.4 mV at ss_hot on the schematic, larger than the held step, so the 5 sigma rule is
+       missed by far (``doc/failures.md``).
    * - T4
      - high
      - The closed loop at every corner and sample, with det_cmp and chain_tran at their real cost,

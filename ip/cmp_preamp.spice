@@ -47,4 +47,6 @@ cw_gp gp vss 5f $ wire load estimate
 cw_gn gn vss 5f $ wire load estimate
 cw_ap ap vss 5f $ wire load estimate
 cw_an an vss 5f $ wire load estimate
+cw_pw_d1 d1 vdd 20f $ isolated p-well to deep n-well estimate, 30 um2 and 22 um of edge
+cw_pw_d2 d2 vdd 20f $ isolated p-well to deep n-well estimate
 .ends

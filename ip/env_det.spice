@@ -25,9 +25,10 @@ xick1 ckn cmp_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xick2 ckn cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * FREEZE
-* The gain stage is frozen from the order-1 comparator edge (cmp_clk high in cycle 3) to the end of
-* cycle 2 of the next decision. Its release transient then decays for 40 ns before state A is sampled,
-* and the freeze never races the change to state A.
+* Every strobe is low in the first half of cycle 1, after state A's codes are applied, so the gain
+* stage takes its zero on state A there. It is frozen from hold_a's rise halfway through cycle 1 to the
+* end of cycle 2. A then sits at the zero, and a state B that clips still lands on its correct side.
+* The stage zeroes again in the first half of cycle 3, after both states are held.
 xfz1 freeze han fz1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xfz2 fz1 hbn fz2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xfz3 fz2 swn fz3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -78,8 +79,8 @@ xskr fsr itail vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.
 
 * AUTO-ZERO
 * Both first-stage gates sit at vb until the freeze and then float. The stages amplify only the change
-* of the tone since the freeze, whatever the level and the corner, and the release's injection and noise
-* settle before state A is sampled, so they land equally on both states.
+* of the tone since the freeze, whatever the level and the corner. The release's injection and the
+* sampled noise land equally on both states.
 xrb1 vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=25 $ vb at 0.75 vdd
 xrb2 vb vss vss sky130_fd_pr__res_high_po w=0.35 l=75
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
@@ -112,4 +113,6 @@ xrlb vdd db vss sky130_fd_pr__res_high_po w=1.41 l=5.3
 cw_vdet vdet vss 10f $ wire load estimate
 cw_ga ga vss 5f $ wire load estimate
 cw_gb gb vss 5f $ wire load estimate
+cw_pw_fs fs vdd 20f $ isolated p-well to deep n-well estimate, 30 um2 and 22 um of edge
+cw_pw_fsr fsr vdd 20f $ isolated p-well to deep n-well estimate
 .ends

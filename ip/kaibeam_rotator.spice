@@ -5,8 +5,23 @@
 + gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4
 + skew0 skew1 skew2 hold_a hold_b cmp_swap cmp_clk cmp_out vdd vss
 
+* A sample's mismatch draws follow the device order, so the blocks that the detection-path benches
+* also build come first, in the order those benches build them.
+
 * BIAS
 xbias ib_bal_i ib_bal_q ib_vm ib_vga ib_buf ib_det vdd vss bias
+
+* VGA AND BUFFERS
+xvga vm_p vm_n vga_p vga_n vga_ctrl cal_busy ib_vga vdd vss vga
+cw_vga_p vga_p vss 15f $ wire load estimate
+cw_vga_n vga_n vss 15f $ wire load estimate
+xbuffer vga_p vga_n rfout ib_buf vdd vss out_buffer
+
+* CALIBRATION PATH
+xdet vga_p vga_n vdet hold_a hold_b cmp_swap cmp_clk ib_det ib_tail vdd vss env_det
+xswap vdet hold_a hold_b cmp_swap cmp_clk pre_p pre_n pre_short vdd vss sample_swap
+xpre pre_p pre_n cmp_p cmp_n pre_short ib_tail vdd vss cmp_preamp
+xcmp cmp_p cmp_n cmp_clk cmp_out vdd vss strongarm
 
 * HYBRID AND BALUNS
 xhybrid rfin port_i port_q skew0 skew1 skew2 vdd vss hybrid
@@ -27,16 +42,4 @@ xvm bal_ip bal_in bal_qn bal_qp vm_p vm_n
 + gain_trim0 gain_trim1 gain_trim2 gain_trim3 gain_trim4 ib_vm vdd vss vector_modulator
 cw_vm_p vm_p vss 15f $ wire load estimate
 cw_vm_n vm_n vss 15f $ wire load estimate
-
-* VGA AND BUFFERS
-xvga vm_p vm_n vga_p vga_n vga_ctrl cal_busy ib_vga vdd vss vga
-cw_vga_p vga_p vss 15f $ wire load estimate
-cw_vga_n vga_n vss 15f $ wire load estimate
-xbuffer vga_p vga_n rfout ib_buf vdd vss out_buffer
-
-* CALIBRATION PATH
-xdet vga_p vga_n vdet hold_a hold_b cmp_swap cmp_clk ib_det ib_tail vdd vss env_det
-xswap vdet hold_a hold_b cmp_swap cmp_clk pre_p pre_n pre_short vdd vss sample_swap
-xpre pre_p pre_n cmp_p cmp_n pre_short ib_tail vdd vss cmp_preamp
-xcmp cmp_p cmp_n cmp_clk cmp_out vdd vss strongarm
 .ends

@@ -1,7 +1,9 @@
 // Start-up calibration of the I/Q amplitude and quadrature skew trims on the comparator's decisions.
 `timescale 1ns / 1ps
 
-module kaibeam_cal_fsm (
+module kaibeam_cal_fsm #(
+  parameter int START_WAIT = 256   // cycles after reset before a start is taken, a power of two
+) (
   input  logic       clk_ref,
   input  logic       rst_n,
   input  logic       cal_start,
@@ -12,7 +14,7 @@ module kaibeam_cal_fsm (
   output logic       cal_busy,
   output logic       cal_done,
   output logic       cal_fail,
-  output logic       hold_a,
+  output logic       hold_a,        // high for the second half of cycle 1: the detector zeroes on A first
   output logic       hold_b,
   output logic       cmp_swap,
   output logic       cmp_clk
@@ -58,15 +60,18 @@ module kaibeam_cal_fsm (
   assign start_rise = start_sync[1] && !start_last;
 
   // START-UP WAIT
-  // Bit 8 of the count marks the end of the 256 cycles that the bias needs to start.
-  logic [8:0] wait_count;
-  logic       ready;
+  // The top bit of the count marks the end of the START_WAIT cycles that the bias needs to start.
+  // Only the closed-loop bench shortens it.
+  localparam int WAIT_BITS = $clog2(START_WAIT);
 
-  assign ready = wait_count[8];
+  logic [WAIT_BITS:0] wait_count;
+  logic               ready;
+
+  assign ready = wait_count[WAIT_BITS];
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n)   wait_count <= '0;
-    else if (!ready) wait_count <= wait_count + 9'd1;
+    else if (!ready) wait_count <= wait_count + 1'b1;
 
   // SEARCH GEOMETRY
   function automatic logic [4:0] test_bit(input logic [1:0] pass, input logic [3:0] decision);
@@ -117,6 +122,7 @@ module kaibeam_cal_fsm (
   logic [3:0] decision;       // even: search on d1, odd: search on d2
   logic [1:0] cycle;
   logic       start_pending;
+  logic       sample_a;       // cycle 1 of a decision, state A applied; hold_a is its second half
 
   // SEARCH REGISTERS
   // sar_first holds the codes above the low end of its range where d1 read 0, sar_second those where
@@ -224,7 +230,7 @@ module kaibeam_cal_fsm (
       cal_busy       <= 1'b0;
       cal_done       <= 1'b0;
       cal_fail       <= 1'b0;
-      hold_a         <= 1'b0;
+      sample_a       <= 1'b0;
       hold_b         <= 1'b0;
       cmp_swap       <= 1'b0;
     end else begin
@@ -246,7 +252,7 @@ module kaibeam_cal_fsm (
         cycle         <= '0;
         tone_heard    <= 1'b1;
         cal_state     <= STATE_I;
-        hold_a        <= 1'b1;
+        sample_a      <= 1'b1;
         running       <= 1'b1;
       end
 
@@ -262,7 +268,7 @@ module kaibeam_cal_fsm (
             tone_heard <= tone_heard_next;
             pending    <= 1'b0;
             cal_state  <= state_b(pass);
-            hold_a     <= 1'b0;
+            sample_a   <= 1'b0;
             hold_b     <= 1'b1;
           end
           2'd1: begin
@@ -287,7 +293,7 @@ module kaibeam_cal_fsm (
             end else begin
               decision  <= decision + 4'd1;
               cal_state <= state_a(pass);
-              hold_a    <= 1'b1;
+              sample_a  <= 1'b1;
               case (pass)
                 PASS_CHECK: gain_trim <= check_trim(decision + 4'd1);
                 PASS_SKEW:  skew_trim <= next_code[2:0];
@@ -322,7 +328,7 @@ module kaibeam_cal_fsm (
               gain_trim <= test_bit(PASS_AMPLITUDE, 4'd0);
               pass      <= PASS_AMPLITUDE;
               cal_state <= state_a(PASS_AMPLITUDE);
-              hold_a    <= 1'b1;
+              sample_a  <= 1'b1;
               running   <= 1'b1;
             end
             PASS_AMPLITUDE: begin
@@ -332,7 +338,7 @@ module kaibeam_cal_fsm (
               pass          <= PASS_SKEW;
               skew_trim     <= 3'(test_bit(PASS_SKEW, 4'd0));
               cal_state     <= state_a(PASS_SKEW);
-              hold_a        <= 1'b1;
+              sample_a      <= 1'b1;
               running       <= 1'b1;
             end
             PASS_SKEW: begin
@@ -340,7 +346,7 @@ module kaibeam_cal_fsm (
               pass      <= PASS_REFINE;
               gain_trim <= refine_first + test_bit(PASS_REFINE, 4'd0);
               cal_state <= state_a(PASS_REFINE);
-              hold_a    <= 1'b1;
+              sample_a  <= 1'b1;
               running   <= 1'b1;
             end
             default: begin
@@ -372,5 +378,20 @@ module kaibeam_cal_fsm (
     else          toggle_rise <= toggle_fall;
 
   assign cmp_clk = toggle_fall ^ toggle_rise;
+
+  // STATE A'S HOLD
+  // sample_a covers the whole of cycle 1, in which state A's codes are applied. hold_a is raised
+  // only on the falling edge within it, so for the first half of cycle 1 every strobe is low, and
+  // the detector's gain stages take their zero on state A after its codes have settled. A then sits
+  // at the zero in every decision, and a state B that clips the detector still lands on its correct
+  // side. hold_a falls with sample_a at the edge that ends cycle 1. Both inputs of the gate come
+  // from flops whose edges never coincide, so hold_a does not glitch.
+  logic sample_a_late;
+
+  always_ff @(negedge clk_ref or negedge reset_n)
+    if (!reset_n) sample_a_late <= 1'b0;
+    else          sample_a_late <= sample_a;
+
+  assign hold_a = sample_a && sample_a_late;
 
 endmodule

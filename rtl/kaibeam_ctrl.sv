@@ -1,7 +1,9 @@
 // Control logic of kaibeam-rotator: phase-state decoder, trim registers and start-up calibration.
 `timescale 1ns / 1ps
 
-module kaibeam_ctrl (
+module kaibeam_ctrl #(
+  parameter int START_WAIT = 256   // start-up wait of the calibration, a power of two
+) (
   input  logic       clk_ref,
   input  logic       rst_n,
   input  logic       cal_start,
@@ -26,7 +28,7 @@ module kaibeam_ctrl (
   logic [5:0] cal_state;
   logic [5:0] decoder_state;
 
-  kaibeam_cal_fsm calibration (
+  kaibeam_cal_fsm #(.START_WAIT(START_WAIT)) calibration (
     .clk_ref   (clk_ref),
     .rst_n     (rst_n),
     .cal_start (cal_start),

@@ -31,10 +31,12 @@ module cal_run_tb;
   integer skew_after_skew = -1;
   logic [1:0] last_pass = 2'd0;
 
+  // hold_a rises in the middle of the first decision's first cycle, which counts from its rising edge.
+  always @(posedge hold_a) if (first_hold < 0) first_hold = edges;
+
   always @(posedge clk_ref) begin
     edges++;
     #1;
-    if (hold_a && first_hold < 0) first_hold = edges;
     if ((cal_done || cal_fail) && last_edge < 0) last_edge = edges;
     if (dut.calibration.pass != last_pass) begin
       if (dut.calibration.pass == 2'd2) trim_after_amplitude = gain_trim;

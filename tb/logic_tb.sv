@@ -58,10 +58,12 @@ module logic_tb;
   integer skew_after_skew = -1;
   logic [1:0] last_pass = 2'd0;
 
+  // hold_a rises in the middle of the first decision's first cycle, which counts from its rising edge.
+  always @(posedge hold_a) if (first_hold < 0) first_hold = edges;
+
   always @(posedge clk_ref) begin
     edges++;
     #1;
-    if (hold_a === 1'b1 && first_hold < 0) first_hold = edges;
     if ((cal_done === 1'b1 || cal_fail === 1'b1) && end_edge < 0) end_edge = edges;
     if (dut.calibration.pass !== last_pass) begin
       if (dut.calibration.pass === 2'd2) trim_after_amplitude = gain_trim;
@@ -71,10 +73,12 @@ module logic_tb;
   end
 
   // STROBE RULES
-  // Sampled a quarter cycle after each edge: no cmp_clk in the first half, no hold with a comparison.
+  // Sampled a quarter cycle after each edge: no cmp_clk and no hold of state A in the first half (the
+  // detector takes its zero on state A there), no hold with a comparison.
   always @(posedge clk_ref) begin
     #5;
     if (cmp_clk !== 1'b0) fail("cmp_clk high in the first half of a cycle");
+    if (hold_a !== 1'b0) fail("hold_a high in the first half of a cycle, so the detector cannot zero on state A");
     if (hold_a === 1'b1 && hold_b === 1'b1) fail("hold_a and hold_b high together");
     #10;
     if (cmp_clk === 1'b1 && (hold_a === 1'b1 || hold_b === 1'b1)) fail("cmp_clk high during a hold");

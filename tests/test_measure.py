@@ -263,3 +263,37 @@ def test_state_differences_need_64_phases():
     garbled[3] = np.nan
     with pytest.raises(MeasureError):
         measure.state_error_differences(IDEAL, garbled)
+
+
+# DIFFERENCE NOISE
+
+def test_white_difference_noise_has_its_closed_form():
+    top, delay, density = 1e9, 20e-9, 1e-8
+    frequency = np.logspace(3, 9, 241)
+    expected = math.sqrt(2 * density**2 * (top - math.sin(2 * math.pi * top * delay) / (2 * math.pi * delay)))
+    found = measure.difference_noise(frequency, np.full(frequency.size, density), delay)
+    assert found == pytest.approx(expected, rel=2e-3)
+
+
+def test_slow_noise_cancels_in_the_difference():
+    frequency = np.logspace(3, 10, 281)
+    slow = 1e-6 / (1 + (frequency / 1e5) ** 2)
+    fast = np.full(frequency.size, 1e-9)
+    rms_slow = measure.difference_noise(frequency, slow, 20e-9)
+    rms_fast = measure.difference_noise(frequency, fast, 20e-9)
+    # Slow noise of 1 uV/rtHz to 100 kHz is about 0.4 mV rms, of which the 20 ns difference keeps 1 %.
+    assert rms_slow < 0.02 * 1e-6 * math.sqrt(math.pi / 2 * 1e5)
+    assert rms_fast == pytest.approx(math.sqrt(2 * 1e-18 * 1e10), rel=1e-2)
+    assert measure.difference_noise(frequency, slow, 200e-9) > 5 * rms_slow
+
+
+@pytest.mark.parametrize("frequency, density, delay", [
+    ([1e3], [1e-9], 20e-9),
+    ([1e6, 1e3], [1e-9, 1e-9], 20e-9),
+    ([1e3, 1e6], [1e-9, float("nan")], 20e-9),
+    ([1e3, 1e6], [1e-9, -1e-9], 20e-9),
+    ([1e3, 1e6], [1e-9, 1e-9], 0),
+])
+def test_garbled_noise_input_fails(frequency, density, delay):
+    with pytest.raises(MeasureError):
+        measure.difference_noise(frequency, density, delay)

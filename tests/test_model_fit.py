@@ -23,14 +23,26 @@ def path_trims(code):
     return true_trim(code) ** 0.6, true_trim(code) ** -0.4
 
 
+# Per-unit weight of each bit, a few per cent apart as mismatched DAC units are.
+BIT_UNITS = {"i": [0.0310, 0.0305, 0.0322, 0.0316, 0.0320], "q": [0.0290, 0.0295, 0.0288, 0.0301, 0.0299]}
+
+
 def true_cell(path, sign, code):
     scale = (1.0 if path == "i" else 0.9) * (1 if sign == 0 else -1.05)
     feed = (0.02j if path == "i" else -0.015j) * (1 if sign == 0 else -0.8)
-    return feed + scale * (0.03 * code - 0.0002 * code ** 2) * np.exp(0.1j * (path == "q"))
+    weights = [unit * 2 ** index * np.exp(0.01j * index) for index, unit in enumerate(BIT_UNITS[path])]
+    return feed + scale * np.exp(0.1j * (path == "q")) * sum(weights[index] for index in range(5) if model_fit.bit(code, index))
 
 
 def baluns(skew):
     return 0.5 * np.exp(0.02j * skew), 0.5j * np.exp(-0.03j * skew) * (1 + 0.004 * skew)
+
+
+def codes_of(state):
+    if isinstance(state, model_fit.Forced):
+        i_sign, i_code, q_sign, q_code = model_fit.FITTED_STATES[state.state]
+        return (i_sign, state.code, q_sign, q_code) if state.path == "i" else (i_sign, i_code, q_sign, state.code)
+    return model_fit.FITTED_STATES[state]
 
 
 def synthetic_points(drop=None):
@@ -39,7 +51,7 @@ def synthetic_points(drop=None):
         if point == drop:
             continue
         state, trim, skew = point
-        i_sign, i_code, q_sign, q_code = model_fit.FITTED_STATES[state]
+        i_sign, i_code, q_sign, q_code = codes_of(state)
         bal_i, bal_q = baluns(skew)
         trim_i, trim_q = path_trims(trim) if trim != 16 else (1, 1)
         cell_i = true_cell("i", i_sign, i_code) * (trim_i if i_code else 1)
@@ -57,7 +69,7 @@ def test_fit_recovers_known_parameters():
         assert fitted["trim"][code] == pytest.approx(true_trim(code), rel=1e-9)
     for path in ("i", "q"):
         for sign in (0, 1):
-            for code in (0, 3, 15, 22, 31):
+            for code in range(32):
                 assert fitted[f"cell_{path}"][sign][code] == pytest.approx(true_cell(path, sign, code), abs=1e-9)
     for skew in range(8):
         assert fitted["hybrid_i"][skew] == pytest.approx(baluns(skew)[0])
@@ -71,10 +83,61 @@ def test_model_gain_follows_the_equation():
     assert model_fit.model_gain(fitted, (1, 22, 0, 22), 20, 5) == pytest.approx(expected)
 
 
+def test_bit_weights_from_toggles():
+    # full scale less each toggle gives the bit's own weight
+    weights = [0.03, 0.07j, 0.13, 0.25 - 0.01j, 0.5]
+    feed = 0.002j
+    full = feed + sum(weights)
+    toggled = {31 ^ (1 << index): full - weight for index, weight in enumerate(weights)}
+    cell = model_fit.cell_codes(feed, full, toggled)
+    assert cell[0] == pytest.approx(feed)
+    assert cell[1] == pytest.approx(0.03 + 0.002j)
+    assert cell[2] == pytest.approx(0.072j)
+    assert cell[20] == pytest.approx(feed + 0.13 + 0.5)
+    assert cell[31] == pytest.approx(full)
+
+
+def test_toggled_weights_scaled_to_full_scale():
+    # every toggle reads its weight 3 % low and 1 degree late; code 31 must still give full scale
+    weights = [0.03, 0.06, 0.12, 0.25, 0.5]
+    full = sum(weights)
+    slope = 0.97 * np.exp(-1j * np.radians(1))
+    toggled = {31 ^ (1 << index): full - slope * weight for index, weight in enumerate(weights)}
+    cell = model_fit.cell_codes(0.0, full, toggled)
+    for code in (1, 6, 17, 31):
+        assert cell[code] == pytest.approx(sum(weight for index, weight in enumerate(weights) if model_fit.bit(code, index)))
+
+
+def test_missing_toggle_fails():
+    toggled = {code: 0.5 for code in model_fit.CELL_TOGGLES if code != 23}
+    with pytest.raises(MeasureError):
+        model_fit.cell_codes(0.0, 1.0, toggled)
+    with pytest.raises(MeasureError):
+        model_fit.fit(synthetic_points(drop=(model_fit.Forced(32, "i", 27), 16, 3)), 0.03, 700.0, 1.2, 0.0)
+
+
+def test_toggles_keep_the_load_current():
+    assert model_fit.Forced(0, "i", 30).cm_code() == 14
+    assert model_fit.Forced(48, "q", 15).cm_code() == 15
+    assert {point[0].code for point in model_fit.fit_points(3, (0, 7))[-5:]} == set(model_fit.CELL_TOGGLES)
+
+
+def test_cells_follow_the_output_not_the_vm_node():
+    # the VM probe reads each point a little off; the output holds the truth
+    shifted = []
+    for number, point in enumerate(synthetic_points()):
+        values = dict(point.values, vm=point["vm"] * np.exp(0.01j * (number % 5)))
+        shifted.append(model_fit.Point(point.state, point.trim, point.skew, values))
+    fitted = model_fit.fit(shifted, 0.03, 700.0, 1.2, 0.0)
+    bal_i, bal_q = baluns(3)
+    expected = VGA * (true_cell("i", 0, 13) * bal_i + true_cell("q", 1, 27) * bal_q)
+    assert model_fit.model_gain(fitted, (0, 13, 1, 27), 16, 3) == pytest.approx(expected, rel=1e-9)
+
+
 def test_paths_need_two_skews():
     points = [point for point in synthetic_points() if point.state == 32 and point.skew == 0]
     with pytest.raises(MeasureError):
-        model_fit.path_gains(points)
+        model_fit.path_gains(points, VGA)
 
 
 def test_missing_trim_point_fails():

@@ -137,7 +137,16 @@ means that everything that failed stands in `signoff/pending`.
 | `make check` | what CI runs: installs the Python packages into build/venv, builds, draws the core, runs pytest, then `signoff run` on each configuration in signoff/, and prints the pending list |
 | `make flow` | runs the stock ORFS flow on kaibeam_ctrl under build/flow and times it at the slow and fast corners |
 | `make corner-docs RUN="..."` | after `make check`, draws the corner plots in doc/ from build/signoff/kaibeam/spec and writes the datasheet's results table from its values.csv, naming the run given |
+| `make touchstone` | simulates the 64 states at tt from 2.0 to 2.8 GHz on the chain with the extracted core and writes one two-port Touchstone file a state into build/touchstone/ (nominal trims and maximum gain; TOUCHSTONE_TRIM, TOUCHSTONE_SKEW and TOUCHSTONE_GAIN choose others) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md |
 | `.ci/run` | installs make if it is missing, checks for ngspice, Icarus, Magic, Netgen, KLayout, OpenROAD, Yosys, the flow and signoff, runs `make check`, and prints its wall time and its CPU time, which must stay within 150 CPU-minutes so that a machine of two cores ends it within CI's 120 minutes |
+
+A state's file loads into scikit-rf or any circuit simulator that reads Touchstone, for example:
+
+```python
+import skrf
+state = skrf.Network("build/touchstone/kaibeam_tt_state08.s2p")
+print(state["2.45GHz"].s_db[0, 1, 0], state["2.45GHz"].s_deg[0, 1, 0])
+```
 
 One bench at one corner while working: `signoff sim signoff/kaibeam.toml chain_ac --corner tt`. While drawing, `signoff extract signoff/vm_core.toml` gives the match and the extracted netlist in seconds.

@@ -79,10 +79,21 @@ from ngspice's small-signal .noise at the operating point (`signoff sim signoff/
 analysis. The passive hybrid's loss ahead of the baluns, 5.6 dB at tt (stage_hybrid_db of sparams in the
 clean-clone CI of 97b794e), adds to it directly. No row holds it.
 
+The detection path's own noise limits the calibration. det_noise integrates `.noise` at vdet
+with the gain stage frozen and no tone, weighted for two samples 20 ns apart. It gives 50.6 mV
+rms on the held difference A - B at tt and 34.4 mV at ss_hot (`signoff sim` runs on the
+schematic), against 38.6 and 7.9 mV held for a 0.15 dB step. A single decision therefore resolves
+about 0.2 dB at tt and 0.65 dB at ss_hot (one sigma), not 0.15 dB at 5 sigma, and the noiseless
+benches and the model do not show it. The figure is an estimate, because ngspice has no periodic
+noise analysis and the VGA's noise mixed down by the tone is left out.
+
 ## Calibration
 
-A decision takes four reference cycles: state A is applied and held, then state B, then the
-comparator decides in order 1 and, with the hold capacitors crossed, in order 2. The first
+A decision takes four reference cycles: state A is applied, the detector takes its zero on it in
+the first half of the cycle and hold_a samples it in the second half, then state B is applied and
+held, then the comparator decides in order 1 and, with the hold capacitors crossed, in order 2.
+Since A sits at the detector's zero, a state B that clips the detector still reads on its correct
+side, which det_cmp shows for B at +1, -1, +2.5 and -2.5 dB from A. The first
 decision of every run is unjudged, to bring the hold capacitors to their working levels. Two
 decisions then check that a tone is present: state 0 against 16 at gain_trim 0 and at 31 (about
 1.8 dB apart either way) must read opposite and correct in both orders, or the run ends in

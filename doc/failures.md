@@ -625,3 +625,98 @@ core says so.
   the same. The CPU budget is therefore met on a quiet run of this machine and missed on a busy one.
   Not fixed (signoff/pending, ci-cpu-time).
 
+
+## Detection path, zero on state A and its noise
+
+These notes come from `signoff sim` runs of det_cmp, det_noise, cmp_offset and latch_time at tt and
+ss_hot (ff_cold for cmp_offset, the 5 tt samples for its spread), on the schematic of the detection
+path, after the change below.
+
+- **Detector zero on the previous decision's state B.** The gain stages amplify only the change
+  since their zero, and vdet clips about 0.28 V above it, so with the zero on the last B only 0.27
+  to 1.1 dB of tone change fitted at tt, less than a first decision with the imbalance before trim
+  or a tone check at gain_trim 0 or 31. Fix: hold_a now rises on the falling edge inside cycle 1
+  (an AND of the cycle-1 flop and its falling-edge copy), so every strobe is low in the first half
+  of cycle 1 and the detector zeroes on state A once its codes are applied. det_cmp gained four
+  decisions at the chain level and 3 dB above with B at +1, -1, +2.5 and -2.5 dB from A. All of
+  them read correctly in both orders at tt and ss_hot, with B clipped at 1.82 V (tt) in the +2.5 dB
+  case. The 0.15 dB rows are unchanged (held step 38.61 mV at tt, 7.91 mV at ss_hot).
+- **State A is not settled when the zero is taken after a large change.** After B at +2.5 dB, the
+  next A (at 0 dB) was held 0.10 V below the zero level at tt, so the detector had not settled
+  within the 10 ns before its zero. The held difference does not depend on when the zero is taken,
+  because both states carry the same zero, so this residual is the one that A and B already carried
+  before the change. It is not fixed.
+- **The detector's own noise is larger than the held step.** det_noise runs `.noise` at the frozen
+  gain stage (hold_a high, no tone) and weights the density at vdet by 2(1 - cos(2 pi f 20 ns)) for
+  two samples 20 ns apart. It gives 50.6 mV rms on A - B at tt and 34.4 mV at ss_hot, against held
+  steps of 38.6 and 7.9 mV for 0.15 dB. Between 1 and 100 MHz the largest contributions at vdet
+  are the VGA's reference mirror (13.9 mV, mostly flicker), each of the four square-law devices
+  (9.4 mV), each of the four 10 kohm gate-bias resistors (7.8 mV) and the bias generator's mirrors
+  (8.5 and 6.7 mV). The square-law pair works at 6 uA a device, so the current change for 0.15 dB
+  (about 56 nA at tt) is comparable with its shot-like noise in the 100 MHz that the sampling needs.
+  The transients and the model are noiseless, so no bench showed it before. SNR grows only with the
+  square root of the square-law current, so a current change alone cannot reach the 5 sigma rule.
+  It needs a longer average per decision or more tone at the detector. Not fixed (signoff/pending,
+  detection_noise).
+- **Offset spread.** With the ramp's common mode at the detector's own zero level (1.52 V at tt,
+  1.37 V at ss_hot, as det_cmp's vdet at state A), the offsets are those of the fixed 1.53 V ramp:
+  order 1 from -1.125 to 0.675 mV on the tt samples, sigma 0.805 mV, so |mean| + 3 sigma is
+  2.55 mV. That is within a fifth of tt's own held step but not of ss_hot's. Not fixed
+  (signoff/pending, offset_spread_mismatch).
+
+## Closed calibration loop
+
+These came up while the cal_loop bench was brought up at tt (runs in /tmp outside the project, then
+`signoff sim ... cal_loop` at tt and ss_hot on the schematic detection path).
+
+- **The co-simulation hung on its first output change.** ctrl's wrapper had one 39-bit output
+  vector (two 16-bit words and seven strobes). ngspice's Icarus shim keeps each port's value in one
+  32-bit word and walks a mask from the port's top bit, so on a port wider than 32 bits the walk
+  never ends and the transient stopped in its first nanoseconds with no error. Fix: the wrapper has
+  three output ports of 16, 16 and 7 bits, which d_cosim lists in declaration order.
+- **Every clock edge counted twice.** An ADC bridge passes through x between its thresholds, and
+  0 to x is already a rising edge in Verilog, so the FSM stepped on both halves of each rising edge,
+  and in a run of the logic alone cal_busy had not risen after 400 ns (20 cycles), where it rises
+  after 11.
+  Fix: the wrapper keeps each input's last defined level. chain_tran's decoder is combinational and
+  does not see it.
+
+## Model state by state
+
+- **The cell curves through codes 0, 22 and 31 missed state by state.** In the clean-clone CI of
+  97b794e (extracted core) the largest per-state difference of model and transistors was 0.66 to
+  0.90 degrees over the corners and 0.98 on the samples (limit 0.5), and its RMS 0.34 to 0.48 (limit
+  0.25). A quadratic through three codes cannot follow a bit's own weight. Fix: each cell is its
+  code-0 feedthrough plus one complex weight a bit, each found by toggling that bit off from full
+  scale with the other cell at code 0. The chain's AC deck can now set an I, Q or cm_dac code
+  directly, and cm_dac is set to bring the load as near 44 units as its 15 codes reach. The fit
+  takes 20 more AC points and drops the 3 of state 40 (58 in all).
+- **Toggled weights read the slope near full scale.** At tt the five toggled weights add up to
+  2.3 % less than full scale less feedthrough, and 0.35 degrees off it, because a cell's gain per
+  unit falls as its code rises. Superposition itself holds in the decoder's states: least-squares
+  weights over all 64 states of the calibration run at tt match them within 0.17 degrees largest
+  and 0.07 RMS. The toggled weights are now scaled together by one complex factor so that code 31
+  gives the measured full scale. At ss_cold this took the largest difference from 1.18 to 0.64
+  degrees.
+- **The output does not follow the VM node alone.** Over the 64 states the output's phase against
+  the VM node's spreads 0.47 degrees at tt, 0.95 at ss_hot and 1.15 at ss_cold, in a pattern that
+  changes sign with the states' signs. With cells referred to the VM node the largest difference
+  at ss_hot stayed at 0.61 degrees (RMS 0.32). Every gain of the fit is now taken from the output
+  and referred to the VM node through one mean VGA gain.
+- **cm_dac's bit 0 moves the output at ss_cold.** With the codes of state 32 held and only cm_dac's
+  code changed (12, 13, 14, 15), the output's phase against the VM node is -47.93, -47.66, -47.93
+  and -47.93 degrees, while the VM node moves by 0.002 degrees. At state 0 the same change moves
+  nothing. The bit 0 legs sit at 0.24 V of drain voltage at ss_cold when on. No cell term holds this,
+  and the calibration at ss_cold keeps 0.64 degrees largest against 0.5 (RMS 0.21). Not fixed.
+- **Up and down held steps of unequal size on the samples.** On tt sample 2 the -3 dB level held
+  29.49 mV for A above B and -30.20 mV for A below B, and 116.8 against -130.5 mV at +3 dB, which
+  read like an error of 0.4 to 6.9 mV common to both orders. A scratch run of det_cmp with one
+  more decision at equal states after the two judged ones (tt and samples 1 and 2, not kept in the
+  bench) held only -0.38 to +0.37 mV at A = B on the samples and 0.11 to 0.18 mV at tt. The
+  difference of the up and down steps is therefore the gain stage's curvature about its zero,
+  whose level moves by about 50 mV from sample to sample (vdet at A from 1.51 to 1.59 V), and not
+  an offset: B = A still reads as zero. What the two orders do see apart, 0.07 to 0.3 mV between
+  A1 - B1 and A2 - B2 on the samples, is the mismatch of the four hold switches' injection, and
+  cmp_offset's offset_shared holds it. The unjudged first decision of the bench held -7.3 mV at
+  A = B, because the tone starts at 0 s and the detector's inputs are still settling 100 ns later,
+  so the bench judges none of it.
