@@ -105,15 +105,15 @@ crossings: build layout
 # TOUCHSTONE FILES, ONE A STATE AT TT, OUTSIDE CI
 # TOUCHSTONE_TRIM, TOUCHSTONE_SKEW and TOUCHSTONE_GAIN (vga_ctrl over vdd) choose other codes.
 touchstone: build layout
-	$(SIGNOFF) sim signoff/kaibeam.toml touchstone --corner tt --samples 0 --out build/signoff/touchstone
+	$(SIGNOFF) sim signoff/parts/touchstone.toml touchstone --corner tt --samples 0 --out build/signoff/touchstone
 
 # CLOSED CALIBRATION LOOP, OUTSIDE CI
-# Two runs at a time, one core each. A run whose row misses still leaves its figures, so make goes on,
-# and the record script fails on a run that printed none.
+# Two runs at a time, one core each, with the six serial runs of the samples first. A run whose row
+# misses still leaves its figures, so make goes on, and the record script fails on a run that printed none.
 LOOP_RUNS := build/cal_loop
 LOOP_CORNERS := tt ss_hot ss_cold ff_cold
 LOOP_SIM := $(SIGNOFF) sim -j 1 signoff/kaibeam.toml cal_loop --samples 0
-LOOP_CASES := $(addprefix loop-,$(LOOP_CORNERS)) loop-mismatch loop-tone-up loop-no-tone loop-offset
+LOOP_CASES := loop-mismatch $(addprefix loop-,$(LOOP_CORNERS)) loop-tone-up loop-no-tone loop-offset
 
 .PHONY: $(LOOP_CASES)
 
@@ -124,6 +124,8 @@ cal-loop: build layout
 $(addprefix loop-,$(LOOP_CORNERS)): loop-%:
 	-$(LOOP_SIM) --corner $* --out $(LOOP_RUNS)/$*
 
+# The samples' configuration also holds the plain tt row, so one tt run comes before the five samples.
+# The record leaves it out.
 loop-mismatch:
 	-$(SIGNOFF) sim -j 1 signoff/parts/loop_mismatch.toml cal_loop --corner tt --samples 5 --out $(LOOP_RUNS)/mismatch
 

@@ -1,11 +1,3 @@
-"""Calibration loop closed on the transistor detection path: ctrl in d_cosim, the VM output from the fitted model.
-
-The bench fits its own model from this run's chain points, as the calibration bench does, and runs the
-model-only FSM beside the loop. Cases outside CI come from the environment, which only `make cal-loop`
-sets: CAL_LOOP_TONE_DB moves the tone from the chain's level (a number of dB, or "off" for no tone) and
-CAL_LOOP_OFFSET_MV moves the order-1 comparator offset at the preamplifier input.
-"""
-
 import os
 import re
 import resource
@@ -34,6 +26,7 @@ def child_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
+# Only make cal-loop sets CAL_LOOP_TONE_DB (dB from the chain's level, or "off") and CAL_LOOP_OFFSET_MV.
 def tone_scale(setting):
     """Amplitude factor of the tone from CAL_LOOP_TONE_DB: 1 when unset, 0 for "off"."""
     if setting is None or setting.strip() == "":
@@ -154,10 +147,14 @@ def main(folder):
     tone = calibration.TONE_V * scale
     start = child_cpu_s()
 
-    # MODEL FROM THIS RUN'S CHAIN POINTS
+    # MODEL FROM THIS RUN'S CHAIN AND DETECTION PATH
+    # The fit is the calibration bench's own, so the model-only FSM here is the one that CI's
+    # calibration rows judge.
     points = calibration.simulate(folder, "fit", model_fit.fit_points(calibration.NOMINAL_SKEW, calibration.REFINE_SKEWS))
-    parameters = model_fit.fit(points, tone, calibration.DETECTOR_GAIN, calibration.DETECTOR_OFFSET,
-                               calibration.COMPARATOR_OFFSET)
+    detector, (offset_order1, offset_order2) = calibration.detection(folder, points)
+    parameters = model_fit.fit(points, tone, detector.gain, detector.zero, offset_order1,
+                               detector_range=(detector.range_low, detector.range_high),
+                               comparator_offset_order2=offset_order2)
     parameters_file = folder / "model_parameters.txt"
     model_fit.write(parameters, parameters_file, "fitted by bench/cal_loop.py from this run's transistor points")
     model, _ = calibration.run_fsm(folder, parameters_file)
@@ -220,6 +217,9 @@ def main(folder):
     print(f"last_presented_mv = {1000 * presented[-1]:.3f}")
     if len(held) > 1:
         print(f"check_held_mv = {1000 * held[1]:.3f}")
+    # Offsets as cmp_offset prints them, the model's negated
+    print(f"comparator_offset_mv = {-1000 * offset_order1:.3f}")
+    print(f"comparator_offset_order2_mv = {-1000 * offset_order2:.3f}")
     print(f"tone_scale = {scale:.4f}")
     print(f"offset_moved_mv = {1000 * offset:.3f}")
     print(f"word_step_uv = {1e6 * step:.4f}")

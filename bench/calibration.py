@@ -27,22 +27,33 @@ ORDER = ("out", "bal_i", "bal_q", "vm")
 # -20 dBm into 50 ohm, as the incident wave's amplitude
 TONE_V = 0.0316
 
-# Detector and comparator figures are not fitted from the transistors yet. The gain is the one
-# that gives det_cmp's held step at tt for a 0.15 dB step at this tone, and the offset is zero.
+# Fixed detector figures for a bench that does not fit its own: the gain gives det_cmp's held step
+# at tt for a 0.15 dB step at this tone, and the offset is zero.
 DETECTOR_GAIN, DETECTOR_OFFSET, COMPARATOR_OFFSET = 770.0, 1.2, 0.0
+
+# The detection path's level is the mean over the compared states.
+COMPARED_STATES = (0, 16, 8, 24)
+
+# First held difference, step and count of model_offset.sp's ramp.
+OFFSET_RAMP = (-4.8e-3, 0.6e-3, 17)
+NUMBER = r"([-+0-9.eE]+)"
 
 CAL_RUN = ("tb/cal_run_tb.sv", "rtl/kaibeam_ctrl.sv", "rtl/kaibeam_cal_fsm.sv", "rtl/kaibeam_decoder.sv",
            "model/kaibeam_model.sv")
 
 
 def settings(state, trim, skew):
-    """Alter lines for a point; a forced code holds until it is set back to -1, so every point sets all three."""
-    forced = {"i": -1, "q": -1, "cm": -1}
+    """Alter lines for a point; a forced code or sign holds until it is set back to -1, so every point sets all."""
+    forced = {"i_code": -1, "q_code": -1, "cm_code": -1, "q_sign": -1}
     if isinstance(state, model_fit.Forced):
-        forced[state.path], forced["cm"] = state.code, state.cm_code()
+        forced[f"{state.path}_code"], forced["cm_code"] = state.code, state.cm_code()
+        if state.path == "q":
+            forced["q_sign"] = state.sign
+        elif state.sign != model_fit.FITTED_STATES[state.state][0]:
+            raise measure.MeasureError(f"the I sign of {state} cannot be forced")
         state = state.state
     lines = [f"alter vstate_select dc = {state}", f"alter vtrim_select dc = {trim}", f"alter vskew_select dc = {skew}"]
-    return lines + [f"alter v{path}_code_forced dc = {code}" for path, code in forced.items()]
+    return lines + [f"alter v{name}_forced dc = {value}" for name, value in forced.items()]
 
 
 def simulate(folder, name, points):
@@ -61,6 +72,47 @@ def simulate(folder, name, points):
         columns = measure.complex_columns(block)[1]
         found.append(model_fit.Point(*point, {probe: column[0] for probe, column in zip(ORDER, columns)}))
     return found
+
+
+def detection(folder, points):
+    """The model's detector and each order's comparator offset, from short runs of the detection path.
+
+    The detector is driven at the VM output level of this run's compared states, and its gain is
+    referred to their output level, as the model's is.
+    """
+    nominal = [point for point in points
+               if point.state in COMPARED_STATES and point.trim == model_fit.NOMINAL_TRIM and point.skew == NOMINAL_SKEW]
+    if sorted(point.state for point in nominal) != sorted(COMPARED_STATES):
+        raise measure.MeasureError(f"the detector level needs one nominal point at each of states {COMPARED_STATES}")
+    vm_level = TONE_V * np.mean([abs(point["vm"]) for point in nominal])
+    out_level = TONE_V * np.mean([abs(point["out"]) for point in nominal])
+
+    # DETECTOR TRANSFER
+    work = folder / "detector"
+    work.mkdir(exist_ok=True)
+    body = spice_run.body_of(ROOT / "bench/model_detector.sp")
+    body, count = re.subn(r"^\.param chain_level=\S+", f".param chain_level={vm_level:.6g}", body, flags=re.M)
+    if count != 1:
+        raise measure.MeasureError("model_detector.sp has no chain_level line")
+    log = spice_run.run(work, "detector", body)
+    held = {name: float(value) for name, value in re.findall(rf"^(\w+) = {NUMBER}$", log.split("detector transfer")[-1], re.M)}
+    detector = model_fit.detector_transfer(held, out_level)
+
+    # COMPARATOR OFFSETS
+    work = folder / "offset"
+    work.mkdir(exist_ok=True)
+    start, step, count = OFFSET_RAMP
+    body = spice_run.body_of(ROOT / "bench/model_offset.sp")
+    body, found = re.subn(r"^\.param start=\S+ step=\S+$", f".param start={start:.6g} step={step:.6g}", body, flags=re.M)
+    if found != 1:
+        raise measure.MeasureError("model_offset.sp has no ramp line")
+    log = spice_run.run(work, "offset", body)
+    decisions = [(int(float(first)), int(float(second)))
+                 for first, second in re.findall(rf"^decision \d+ {NUMBER} {NUMBER}\s*$", log, re.M)]
+    if len(decisions) != count:
+        raise measure.MeasureError(f"model_offset.sp printed {len(decisions)} decisions, expected {count}")
+    offsets = model_fit.comparator_offsets(decisions, start, step)
+    return detector, offsets
 
 
 def run_fsm(folder, parameters_file):
@@ -92,10 +144,20 @@ def run_fsm(folder, parameters_file):
 def main(folder):
     # BLOCK RUNS FOR THE MODEL
     points = simulate(folder, "fit", model_fit.fit_points(NOMINAL_SKEW, REFINE_SKEWS))
-    parameters = model_fit.fit(points, TONE_V, DETECTOR_GAIN, DETECTOR_OFFSET, COMPARATOR_OFFSET)
+    detector, (offset_order1, offset_order2) = detection(folder, points)
+    parameters = model_fit.fit(points, TONE_V, detector.gain, detector.zero, offset_order1,
+                               detector_range=(detector.range_low, detector.range_high),
+                               comparator_offset_order2=offset_order2)
     parameters_file = folder / "model_parameters.txt"
     model_fit.write(parameters, parameters_file, "fitted by bench/calibration.py from this run's transistor points")
     print(f"model_fit_residual = {parameters['fit_residual']:.5f}")
+    print(f"detector_gain = {detector.gain:.1f}")
+    print(f"detector_zero_v = {detector.zero:.4f}")
+    print(f"detector_range_low_v = {detector.range_low:.4f}")
+    print(f"detector_range_high_v = {detector.range_high:.4f}")
+    # Offsets as cmp_offset prints them, which is the model's negated.
+    print(f"comparator_offset_mv = {-1000 * offset_order1:.3f}")
+    print(f"comparator_offset_order2_mv = {-1000 * offset_order2:.3f}")
 
     nominal = {point.state: point["out"] for point in points
                if point.trim == model_fit.NOMINAL_TRIM and point.skew == NOMINAL_SKEW}

@@ -219,8 +219,11 @@ def phase_deg(value):
 
 # TRANSIENT TONES
 
-def tone_phasor(time_s, values, frequency=CENTRE_HZ):
-    """Complex amplitude of the tone at `frequency` in a record, by least squares with an offset."""
+def tone_phasor(time_s, values, frequency=CENTRE_HZ, trend=False):
+    """Complex amplitude of the tone at `frequency` in a record, by least squares with an offset.
+
+    With trend, the fit also takes a straight line, so a settling DC level does not leak into the tone.
+    """
     time = np.asarray(time_s, dtype=float)
     data = np.asarray(values, dtype=float)
     if time.ndim != 1 or data.shape != time.shape or time.size < 8:
@@ -230,8 +233,10 @@ def tone_phasor(time_s, values, frequency=CENTRE_HZ):
     if (time[-1] - time[0]) * frequency < 2:
         raise MeasureError("a tone fit needs at least two periods")
     omega = 2 * math.pi * frequency
-    basis = np.column_stack((np.cos(omega * time), np.sin(omega * time), np.ones_like(time)))
-    (cosine, sine, _), *_ = np.linalg.lstsq(basis, data, rcond=None)
+    columns = [np.cos(omega * time), np.sin(omega * time), np.ones_like(time)]
+    if trend:
+        columns.append(time - time.mean())
+    (cosine, sine, *_), *_ = np.linalg.lstsq(np.column_stack(columns), data, rcond=None)
     return complex(cosine, -sine)
 
 

@@ -20,9 +20,6 @@ LOAD_UNITS = 44
 # The trim DAC is binary weighted, so each bit's weight is measured by toggling it about code 16.
 TRIM_TOGGLES = tuple(NOMINAL_TRIM ^ (1 << bit) for bit in range(5))
 
-# Each cell bit's weight is measured by toggling it off from full scale, with the other cell at code 0.
-CELL_TOGGLES = tuple(FULL_CODE ^ (1 << bit) for bit in range(5))
-
 # Each fitted state, with the signs and codes that the decoder gives it: (i_sign, i_code, q_sign, q_code).
 FITTED_STATES = {
     0: (0, 31, 0, 0),
@@ -35,15 +32,54 @@ FITTED_STATES = {
 
 
 class Forced(NamedTuple):
-    """A fitted state whose code on one path is set directly, in place of the decoder's."""
+    """A fitted state whose code and sign on one path are set directly, in place of the decoder's."""
     state: int
     path: str
     code: int
+    sign: int
+
+    def codes(self):
+        i_sign, i_code, q_sign, q_code = FITTED_STATES[self.state]
+        if self.path == "i":
+            return self.sign, self.code, q_sign, q_code
+        return i_sign, i_code, self.sign, self.code
 
     def cm_code(self):
-        """cm_dac's code that brings the load as near its usual current as the 4-bit DAC reaches."""
-        other = FITTED_STATES[self.state][3 if self.path == "i" else 1]
-        return min(CM_CODES - 1, LOAD_UNITS - self.code - other)
+        """cm_dac's code that tops the load up to its usual current; a point that it cannot top up fails."""
+        _, i_code, _, q_code = self.codes()
+        code = LOAD_UNITS - i_code - q_code
+        if not 0 <= code < CM_CODES:
+            raise MeasureError(f"cm_dac cannot bring {self} to {LOAD_UNITS} units")
+        return code
+
+
+# CELL BIT TOGGLES
+# Each bit is turned on alone from code 0 beside the other cell at code 31 (bit 4 at 22), which a fitted
+# state gives, so cm_dac can hold the load at 44 units. Toggled off from full scale beside an idle cell,
+# bit 4 needed 29 units of cm_dac, which stops at 15. Only the Q sign can be forced, so the Q bit 4 of
+# sign 1 is taken from state 8 with its Q sign forced to 1.
+CELL_TOGGLES = tuple(1 << bit for bit in range(5))
+TOGGLE_STATES = {("i", 0): (48, 8), ("i", 1): (16, 24), ("q", 0): (0, 8), ("q", 1): (32, 8)}
+
+# LOAD
+# The shared load's gain falls as signal units replace cm_dac units on it (0.084 % and 0.014 degrees a
+# unit at tt), so the model scales both paths by 1 + load_slope * (i_code + q_code - 31).
+LOAD_REFERENCE = FULL_CODE
+
+
+def cell_toggles():
+    toggles = []
+    for (path, sign), (low_bits, top_bit) in TOGGLE_STATES.items():
+        toggles += [Forced(low_bits if code < 16 else top_bit, path, code, sign) for code in CELL_TOGGLES]
+    return toggles
+
+
+def load_units(codes):
+    return codes[1] + codes[3] - LOAD_REFERENCE
+
+
+def load_factor(slope, codes):
+    return 1 + slope * load_units(codes)
 
 
 def state_with(index, sign, code):
@@ -104,24 +140,28 @@ def trim_factors(toggled):
 def cell_codes(feedthrough, full, toggled):
     """Cell gain at every code, as its code-0 feedthrough plus the weight of each bit that is on.
 
-    Each bit's weight is the full-scale gain less the gain with that bit toggled off. The toggles see
-    the cell's slope near full scale, a few per cent below its mean slope, so all five weights are
-    then scaled by one complex factor that makes code 31 give the full-scale gain.
+    toggled holds the gain at each single-bit code, so a bit's weight is that gain less the
+    feedthrough. All five weights are then scaled by one complex factor that makes code 31 give the
+    measured full-scale gain.
     """
     weights = []
     for code in CELL_TOGGLES:
         if code not in toggled:
             raise MeasureError(f"the cell gain at code {code} is missing")
-        weights.append(full - toggled[code])
-    if sum(weights) == 0:
+        weights.append(toggled[code] - feedthrough)
+    if abs(sum(weights)) == 0:
         raise MeasureError("the toggled cell gains add up to nothing")
     scale = (full - feedthrough) / sum(weights)
     return [complex(feedthrough + scale * sum(weight for index, weight in enumerate(weights) if bit(code, index)))
             for code in range(CELL_CODES)]
 
 
-def fit(points, tone, detector_gain, detector_offset, comparator_offset):
-    """Model parameters from the probed points; see fit_points for the points needed."""
+def fit(points, tone, detector_gain, detector_offset, comparator_offset, detector_range=None, comparator_offset_order2=None):
+    """Model parameters from the probed points; see fit_points for the points needed.
+
+    Without a range the model's detector is unlimited, and without an order-2 offset both orders take
+    comparator_offset.
+    """
     by_state = {}
     for point in points:
         by_state.setdefault(point.state, []).append(point)
@@ -143,27 +183,48 @@ def fit(points, tone, detector_gain, detector_offset, comparator_offset):
         gains[state] = (gain_i, gain_q)
         residual = max(residual, misfit)
 
-    # CELLS, BIT BY BIT
-    # A toggled point differs from its base state in one path's code only, so the idle path adds
-    # its base state's feedthrough there.
-    toggled = {}
+    # LOAD
+    forced = {}
     for point in points:
         if not isinstance(point.state, Forced):
             continue
-        base, path, code = point.state
-        if base not in gains or path not in PATHS or point.trim != NOMINAL_TRIM:
+        base, path, code, sign = point.state
+        if base not in gains or path not in PATHS or code not in CELL_TOGGLES or point.trim != NOMINAL_TRIM:
             raise MeasureError(f"the toggled point {point.state} at trim {point.trim} is not one that the fit takes")
-        index = PATHS.index(path)
-        drive, idle = (point["bal_i"], point["bal_q"]) if path == "i" else (point["bal_q"], point["bal_i"])
-        found = toggled.setdefault((base, path), {})
-        if code in found:
-            raise MeasureError(f"the toggled point {point.state} is given twice")
-        found[code] = (point["out"] / vga - gains[base][1 - index] * idle) / drive
+        if point.skew in [other.skew for other in forced.get(point.state, [])]:
+            raise MeasureError(f"the toggled point {point.state} is given twice at skew code {point.skew}")
+        forced.setdefault(point.state, []).append(point)
+
+    # Each toggle is taken at two skew codes, which separates its own path's gain from the other's. With
+    # the other path's gain subtracted instead, a change of 0.4 % in it beside bit 0 at ss_cold read as
+    # 13 % of bit 0. Against its base state the other path gives ratio * (1 + slope * base units) =
+    # 1 + slope * toggle units, which every toggle adds to one least-squares slope.
+    separated, terms, changes = {}, [], []
+    for toggle, found in forced.items():
+        if len(found) < 2:
+            raise MeasureError(f"the toggled point {toggle} needs two or more skew codes")
+        index = PATHS.index(toggle.path)
+        both = path_gains(found, vga)
+        separated[toggle] = both[index]
+        ratio = both[1 - index] / gains[toggle.state][1 - index]
+        terms.append(load_units(toggle.codes()) - ratio * load_units(FITTED_STATES[toggle.state]))
+        changes.append(ratio - 1)
+    if not terms:
+        raise MeasureError("no toggled points for the cells and the load")
+    terms, changes = np.array(terms), np.array(changes)
+    slope = complex(np.sum(np.conj(terms) * changes) / np.sum(np.abs(terms) ** 2))
+
+    # CELLS, BIT BY BIT
+    toggled = {}
+    for toggle, own in separated.items():
+        toggled.setdefault((toggle.path, toggle.sign), {})[toggle.code] = own / load_factor(slope, toggle.codes())
     cells = {}
     for index, path in enumerate(PATHS):
         for sign in (0, 1):
             full, idle = state_with(index, sign, FULL_CODE), state_with(index, sign, 0)
-            cells[path, sign] = cell_codes(gains[idle][index], gains[full][index], toggled.get((full, path), {}))
+            cells[path, sign] = cell_codes(gains[idle][index] / load_factor(slope, FITTED_STATES[idle]),
+                                           gains[full][index] / load_factor(slope, FITTED_STATES[full]),
+                                           toggled.get((path, sign), {}))
 
     # TRIM, AS THE I PATH'S GAIN OVER THE Q PATH'S
     # iq_trim moves a unit from one reference to the other, so the Q path falls as the I path rises.
@@ -192,6 +253,7 @@ def fit(points, tone, detector_gain, detector_offset, comparator_offset):
     return {
         "tone": tone,
         "vga": vga,
+        "load_slope": slope,
         "hybrid_i": [complex(hybrid[skew][0]) for skew in range(SKEW_CODES)],
         "hybrid_q": [complex(hybrid[skew][1]) for skew in range(SKEW_CODES)],
         "cell_i": [cells["i", 0], cells["i", 1]],
@@ -200,6 +262,8 @@ def fit(points, tone, detector_gain, detector_offset, comparator_offset):
         "detector_gain": detector_gain,
         "detector_offset": detector_offset,
         "comparator_offset": comparator_offset,
+        "detector_range": detector_range,
+        "comparator_offset_order2": comparator_offset_order2,
         "fit_residual": residual,
     }
 
@@ -209,7 +273,7 @@ def fit_points(nominal_skew, refine_skews):
 
     The skew pass compares states 8 and 24, so they are taken at every skew code, which also gives
     the hybrid term of each code. The other states need only enough skew codes to separate their paths.
-    Each cell's bits are toggled at the nominal skew, one point a bit and sign.
+    Each cell bit of each sign is toggled at the nominal skew and at the refinement skew farthest from it.
     """
     points = []
     for state in FITTED_STATES:
@@ -217,19 +281,20 @@ def fit_points(nominal_skew, refine_skews):
         points += [(state, NOMINAL_TRIM, skew) for skew in skews]
     for state in (0, 16):
         points += [(state, code, nominal_skew) for code in TRIM_TOGGLES]
-    for state, path in ((0, "i"), (32, "i"), (16, "q"), (48, "q")):
-        points += [(Forced(state, path, code), NOMINAL_TRIM, nominal_skew) for code in CELL_TOGGLES]
+    other_skew = max(refine_skews, key=lambda skew: abs(skew - nominal_skew))
+    points += [(toggle, NOMINAL_TRIM, skew) for toggle in cell_toggles() for skew in (nominal_skew, other_skew)]
     return points
 
 
 def model_gain(parameters, codes, trim, skew):
     """The model's equation for one set of codes, for figures that the Icarus run does not print."""
     i_sign, i_code, q_sign, q_code = codes
-    return parameters["vga"] * (parameters["trim"][trim] * parameters["cell_i"][i_sign][i_code] * parameters["hybrid_i"][skew]
-                                + parameters["cell_q"][q_sign][q_code] * parameters["hybrid_q"][skew])
+    load = load_factor(parameters.get("load_slope", 0), codes)
+    return parameters["vga"] * load * (parameters["trim"][trim] * parameters["cell_i"][i_sign][i_code] * parameters["hybrid_i"][skew]
+                                       + parameters["cell_q"][q_sign][q_code] * parameters["hybrid_q"][skew])
 
 
-MODEL_TERMS = ("trim", "cells", "feedthrough", "hybrid")
+MODEL_TERMS = ("trim", "cells", "feedthrough", "hybrid", "load")
 
 
 def without(parameters, term):
@@ -238,7 +303,7 @@ def without(parameters, term):
     trim: a ratio of exactly 1 at every code. cells: every cell the same ideal DAC, code/31 of one
     full-scale gain, negated for sign 1. feedthrough: each cell less its code-0 gain, scaled down to
     nothing at code 31. hybrid: the Q port exactly 90 degrees from the I port at equal amplitude, at
-    every skew code.
+    every skew code. load: the same gain whatever the codes.
     """
     ideal = dict(parameters)
     if term == "trim":
@@ -253,6 +318,8 @@ def without(parameters, term):
         for cell in ("cell_i", "cell_q"):
             ideal[cell] = [[value - curve[0] * (CELL_CODES - 1 - code) / (CELL_CODES - 1) for code, value in enumerate(curve)]
                            for curve in parameters[cell]]
+    elif term == "load":
+        ideal["load_slope"] = 0j
     elif term == "hybrid":
         quadrature = np.sign(np.mean(quadrature_deg(parameters["hybrid_i"], parameters["hybrid_q"])))
         if quadrature == 0:
@@ -269,6 +336,8 @@ def write(parameters, path, heading):
         return f"{value.real:.9e} {value.imag:.9e}"
 
     lines = [f"# {heading}", f"tone {parameters['tone']:.6g}", f"vga {pair(parameters['vga'])}"]
+    if parameters.get("load_slope") is not None:
+        lines.append(f"load_slope {pair(complex(parameters['load_slope']))}")
     for skew in range(SKEW_CODES):
         lines.append(f"hybrid_i {skew} {pair(parameters['hybrid_i'][skew])}")
     for skew in range(SKEW_CODES):
@@ -281,7 +350,69 @@ def write(parameters, path, heading):
         lines.append(f"trim {code} {pair(parameters['trim'][code])}")
     for name in ("detector_gain", "detector_offset", "comparator_offset"):
         lines.append(f"{name} {parameters[name]:.9e}")
+    if parameters.get("comparator_offset_order2") is not None:
+        lines.append(f"comparator_offset_order2 {parameters['comparator_offset_order2']:.9e}")
+    if parameters.get("detector_range") is not None:
+        low, high = parameters["detector_range"]
+        lines.append(f"detector_range {low:.9e} {high:.9e}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# DETECTION PATH
+
+# B's amplitude over A's in each decision of bench/model_detector.sp.
+DETECTOR_STEP = 1.017419
+DETECTOR_CASES = ("up", "down", "high", "off")
+DETECTOR_RATIOS = {"up": DETECTOR_STEP, "down": 1 / DETECTOR_STEP, "high": 2.0, "off": 0.0}
+
+
+class Detection(NamedTuple):
+    gain: float          # held change per V^2 of output amplitude squared
+    zero: float          # level that state A holds
+    range_low: float     # held B less the zero, as far as it reaches
+    range_high: float
+
+
+def detector_transfer(held, level):
+    """The model's detector from the held caps of model_detector.sp at an output amplitude of level volts.
+
+    held maps zero_CASE (cap A) and held_CASE (cap B) to volts for every case. The gain is the secant
+    through the steps 0.15 dB up and down, so the transfer's curvature about the zero cancels.
+    """
+    names = [f"{kind}_{case}" for case in DETECTOR_CASES for kind in ("zero", "held")]
+    missing = [name for name in names if name not in held or not np.isfinite(held[name])]
+    if missing:
+        raise MeasureError(f"the detector run gave no {', '.join(missing)}")
+    if not level > 0:
+        raise MeasureError(f"the detector's output level must be positive, not {level}")
+    change = {case: held[f"held_{case}"] - held[f"zero_{case}"] for case in DETECTOR_CASES}
+    power = {case: (level * DETECTOR_RATIOS[case]) ** 2 - level ** 2 for case in DETECTOR_CASES}
+    gain = (change["up"] - change["down"]) / (power["up"] - power["down"])
+    if not gain > 0:
+        raise MeasureError(f"the held B does not rise with the tone (gain {gain:.4g} V/V^2)")
+    if not change["off"] < 0 < change["high"]:
+        raise MeasureError("the detector's range does not hold its zero")
+    zero = float(np.mean([held[f"zero_{case}"] for case in DETECTOR_CASES]))
+    return Detection(float(gain), zero, float(change["off"]), float(change["high"]))
+
+
+def comparator_offsets(decisions, start, step):
+    """Each order's offset as the model adds it, from the decisions of a ramp of A - B.
+
+    decisions holds (order 1, order 2) for each ramp step from start upward. Order 1 reads 1 above its
+    trip and order 2 below its own, and the model's offset of order 1 is its trip negated, while that
+    of order 2 is its trip. A trip outside the ramp fails.
+    """
+    if len(decisions) < 2 or any(len(pair) != 2 or not set(pair) <= {0, 1} for pair in decisions):
+        raise MeasureError("the comparator decisions must be pairs of 0 and 1 over two or more ramp steps")
+    count = len(decisions)
+    ones_order1 = sum(pair[0] for pair in decisions)
+    ones_order2 = sum(pair[1] for pair in decisions)
+    if ones_order1 in (0, count) or ones_order2 in (0, count):
+        raise MeasureError("a comparator order trips outside the ramp")
+    trip_order1 = start + step * (count - ones_order1) - step / 2
+    trip_order2 = start + step * ones_order2 - step / 2
+    return -trip_order1, trip_order2
 
 
 def quadrature_deg(hybrid_i, hybrid_q):

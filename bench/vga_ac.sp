@@ -17,8 +17,9 @@ xload_det ib_det 0 mirror_input
 * SOURCE WITH THE VECTOR MODULATOR OUTPUT IMPEDANCE
 * 150 ohm and 200 fF per side give the VM node the same drift over the gain range as the chain
 * does at tt (about 4 degrees).
-vsp srcp 0 dc {vdd-0.3} ac 0.5
-vsn srcn 0 dc {vdd-0.3} ac 0.5 180
+vcm cm 0 dc 0 ac 0
+vsp srcp cm dc {vdd-0.3} ac 0.5
+vsn srcn cm dc {vdd-0.3} ac 0.5 180
 rsp srcp vinp 150
 rsn srcn vinn 150
 cvm_p vinp 0 200f
@@ -81,6 +82,21 @@ ac lin 1 2.45e9 2.45e9
 let gain_cal = db((v(outp) - v(outn))/(v(vinp) - v(vinn)))
 set plot_cal = $curplot
 
+* COMMON-MODE RECOVERY OF THE INPUT COUPLING
+* A common-mode step at the VM output reaches the pair gates through the coupling capacitors and
+* decays through the bias resistors and the replica behind vbin. A decision's two samples sit 20 ns
+* apart, so the part of a step left at 20 ns is printed beside the time to 1/e.
+alter @vcm[pwl] = [ 0 0 1n 0 1.1n 0.01 ]
+tran 50p 201n
+let gate_cm = (v(xvga.gp) + v(xvga.gn))/2
+meas tran gate_start find gate_cm at=0.9n
+meas tran gate_peak max gate_cm from=1n to=3n
+let recovery = (gate_cm - gate_start)/(gate_peak - gate_start)
+meas tran recovered_at when recovery=0.367879 fall=1
+meas tran left_at_20ns find recovery at=21.1n
+let coupling_tau_ns = (recovered_at - 1.1e-9)*1e9
+set plot_coupling = $curplot
+
 setplot $plot_max
 let gain_max_db = gain_max
 let gain_min_db = {$plot_min}.gain_min
@@ -95,6 +111,8 @@ let vm_node_drift_deg = drift_in - 360*floor((drift_in + 180)/360)
 let cal_gain_db = {$plot_cal}.gain_cal
 let cal_gain_error_db = cal_gain_db - gain_max_db
 let i_ctrl_ua = {$plot_calop}.i_ctrl
+let vga_coupling_tau_ns = {$plot_coupling}.coupling_tau_ns
+let vga_coupling_left_20ns = {$plot_coupling}.left_at_20ns
 print gain_max_db gain_mid_db gain_min_db vga_range_db vga_phase_drift_deg vga_pin_drift_deg vm_node_drift_deg buf_db
-print i_vga_ma i_buf_ma cal_gain_db cal_gain_error_db i_ctrl_ua
+print i_vga_ma i_buf_ma cal_gain_db cal_gain_error_db i_ctrl_ua vga_coupling_tau_ns vga_coupling_left_20ns
 .endc

@@ -1,9 +1,3 @@
-"""Writes doc/cal_loop.md from the run folders of `make cal-loop`.
-
-A case with no run folder is recorded as not run, and one whose runs printed no figures as failed;
-either makes the script exit non-zero after the file is written.
-"""
-
 import re
 import subprocess
 import sys
@@ -15,7 +9,7 @@ CASES = [
     ("ss_hot", "ss_hot", "done"),
     ("ss_cold", "ss_cold", "done"),
     ("ff_cold", "ff_cold", "done"),
-    ("mismatch", "tt, 5 fixed-seed mismatch samples", "done"),
+    ("mismatch", "tt, fixed-seed mismatch sample", "done"),
     ("tone_up_ff_cold", "ff_cold, tone 3 dB above the chain's level", "done"),
     ("offset_tt", "tt, order-1 comparator offset moved by 2.4 mV (3 sigma)", "done"),
     ("no_tone_tt", "tt, no tone", "fail"),
@@ -23,6 +17,7 @@ CASES = [
 NEEDED = ("gain_trim", "skew_trim", "model_gain_trim", "model_skew_trim", "code_distance", "cal_done",
           "cal_fail", "cal_cycles", "trim_after_amplitude", "skew_after_skew", "trim_after_refinement",
           "last_held_mv", "fit_cpu_s", "loop_cpu_s")
+CYCLE_LIMIT = 128
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -42,11 +37,17 @@ def figures_of(log_path):
     return found
 
 
-def runs_of(case_folder):
-    """Each run of a case folder as (where, figures), where being the run's folder under spec/cal_loop."""
+def runs_of(case_folder, samples_only=False):
+    """Each run of a case folder as (where, figures), where being the run's folder under spec/cal_loop.
+
+    A mismatch run of the command also makes a plain tt run for the row without samples, which
+    samples_only leaves out.
+    """
     logs = sorted(Path(case_folder).glob("spec/cal_loop/*/command.log"))
+    if samples_only:
+        logs = [log for log in logs if "_sample_" in log.parent.name]
     if not logs:
-        raise RecordError(f"{case_folder} holds no cal_loop run")
+        raise RecordError(f"{case_folder} holds no cal_loop run" + " of a mismatch sample" * samples_only)
     return [(log.parent.name, figures_of(log)) for log in logs]
 
 
@@ -54,7 +55,7 @@ def verdict(figures, expected):
     if expected == "fail":
         return "met" if figures["cal_fail"] == 1 else "missed"
     ended = figures["cal_done"] == 1 and figures["cal_fail"] == 0
-    return "met" if ended and figures["code_distance"] <= 1 else "missed"
+    return "met" if ended and figures["code_distance"] <= 1 and figures["cal_cycles"] <= CYCLE_LIMIT else "missed"
 
 
 def code(value):
@@ -72,36 +73,53 @@ def revision(root):
     return f"{commit} with uncommitted changes" if dirty else commit
 
 
-def document(rows, problems, source, revision_name):
+def document(rows, misses, problems, revision_name):
     lines = [
         "# Calibration loop on the transistor detection path",
         "",
-        "`cal_loop` closes the calibration loop on the transistors. The ctrl RTL runs in Icarus through",
-        "d_cosim with its start-up wait cut to 8 cycles. The VGA input is the VM output that the fitted",
-        "model gives for the FSM's state, gain_trim and skew_trim, made by two 2.45 GHz sources in",
-        "quadrature behind the VM's output impedance whose amplitudes are 16-bit words from ctrl's",
-        "co-simulation. The VGA, out_buffer, env_det, sample_swap, cmp_preamp and strongarm are",
-        "schematic transistors with the bias generator, so the detector, the hold capacitors, the",
-        "preamplifier and the latch decide every comparison. Each run fits its own model from AC",
-        "points of the whole chain, as the calibration bench does, and runs the model-only FSM on that",
-        "model beside the loop.",
+        "The `cal_loop` bench closes the start-up calibration on transistors. The ctrl RTL runs in Icarus",
+        "through d_cosim, with its start-up wait cut to 8 cycles by the START_WAIT parameter, because the",
+        "bench starts from a bias that is already up. The VGA input is the VM output that the fitted model",
+        "gives for the state, gain_trim and skew_trim that ctrl presents. Two 2.45 GHz sources in quadrature",
+        "make it behind the VM's output impedance, and their amplitudes are 16-bit words that the",
+        "co-simulation passes through one DAC bridge a bit. The bias, VGA, out_buffer, env_det, sample_swap,",
+        "cmp_preamp and strongarm are schematic transistors, so the detector's range and settling, the hold",
+        "capacitors, the preamplifier and the latch decide every comparison.",
         "",
-        "The loop must end in cal_done with both trims within one code of the model-only FSM's, at every",
-        "corner, on the mismatch samples, with the tone 3 dB above the chain's level and with the order-1",
-        "offset moved by 3 sigma. Without a tone it must end in cal_fail. CI runs the tt case only",
-        "(row cal_loop_codes).",
+        "Each run fits its own model in the same way as the calibration bench, from AC runs of the whole chain",
+        "and short transients of the detection path (its transfer and both comparator offsets) at its corner",
+        "and sample, and runs the model-only FSM on that model beside the loop. These are the codes that",
+        "CI's calibration rows are judged at. We judge a run as follows:",
+        "",
+        f"- it ends in cal_done within {CYCLE_LIMIT} cycles of the 50 MHz reference, counted from the first hold,",
+        "- both trims are within one code of the model-only FSM's,",
+        "- with no tone it ends in cal_fail instead.",
+        "",
+        "CI runs the tt case alone (row cal_loop_codes). `make cal-loop` runs every corner, the mismatch",
+        "samples and the cases below, outside CI, and writes this file with doc/cal_loop_record.py.",
+        "",
+        "| Case | Setting |",
+        "|---|---|",
+        "| tone up | the tone 3 dB above the chain's level at ff_cold (CAL_LOOP_TONE_DB=3) |",
+        "| no tone | both sources at zero at tt (CAL_LOOP_TONE_DB=off) |",
+        "| offset | 2.4 mV (3 sigma of cmp_offset's samples) in series with the preamplifier's order-1 input at tt (CAL_LOOP_OFFSET_MV=2.4) |",
         "",
         "## Results",
         "",
-        f"Written by doc/cal_loop_record.py from the runs in `{source}` (make cal-loop, revision",
-        f"{revision_name}). Codes are gain_trim/skew_trim. The held difference is A - B on the first",
-        "capacitor pair just before the last order-1 comparison.",
+        f"These are schematic figures from `make cal-loop` at revision {revision_name}. Codes are",
+        "gain_trim/skew_trim, and the passes column gives the trim after the amplitude pass, the skew after",
+        "the skew pass and the trim after refinement. The held difference is A - B on the first capacitor",
+        "pair just before the last order-1 comparison. CPU is in seconds, for the model fit and for the loop.",
         "",
-        "| Case | Run | Loop codes | Model codes | Distance | Ends in | Cycles | Passes (trim, skew, trim) | Last held (mV) | CPU fit, loop (s) | Verdict |",
+        "| Case | Run | Loop codes | Model codes | Distance | Ends in | Cycles | Passes | Last held (mV) | CPU fit, loop (s) | Verdict |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     lines += rows
     lines.append("")
+    if misses:
+        lines += ["## Misses", "", "These cases stay in the record as misses:", ""]
+        lines += [f"- {miss}" for miss in misses]
+        lines.append("")
     if problems:
         lines += ["## Runs missing or unreadable", ""]
         lines += [f"- {problem}" for problem in problems]
@@ -111,14 +129,14 @@ def document(rows, problems, source, revision_name):
 
 def main(source, target):
     source = Path(source)
-    rows, problems = [], []
+    rows, misses, problems = [], [], []
     for folder, label, expected in CASES:
         if not (source / folder).is_dir():
             problems.append(f"{label}: not run")
             rows.append(f"| {label} | not run | | | | | | | | | not run |")
             continue
         try:
-            runs = runs_of(source / folder)
+            runs = runs_of(source / folder, samples_only=folder == "mismatch")
         except (RecordError, OSError) as error:
             problems.append(f"{label}: {error}")
             rows.append(f"| {label} | failed | | | | | | | | | failed |")
@@ -127,13 +145,19 @@ def main(source, target):
             ended = "cal_done" if figures["cal_done"] == 1 else "cal_fail" if figures["cal_fail"] == 1 else "neither"
             passes = "/".join(code(figures[name]) for name in ("trim_after_amplitude", "skew_after_skew",
                                                                  "trim_after_refinement"))
+            judged = verdict(figures, expected)
+            loop_codes = f"{figures['gain_trim']:.0f}/{figures['skew_trim']:.0f}"
+            model_codes = f"{figures['model_gain_trim']:.0f}/{figures['model_skew_trim']:.0f}"
             rows.append(
-                f"| {label} | {folder}/{where} | {figures['gain_trim']:.0f}/{figures['skew_trim']:.0f} "
-                f"| {figures['model_gain_trim']:.0f}/{figures['model_skew_trim']:.0f} | {figures['code_distance']:.0f} "
+                f"| {label} | {folder}/{where} | {loop_codes} | {model_codes} | {figures['code_distance']:.0f} "
                 f"| {ended} | {figures['cal_cycles']:.0f} | {passes} | {figures['last_held_mv']:.2f} "
-                f"| {figures['fit_cpu_s']:.0f}, {figures['loop_cpu_s']:.0f} | {verdict(figures, expected)} |")
+                f"| {figures['fit_cpu_s']:.0f}, {figures['loop_cpu_s']:.0f} | {judged} |")
+            if judged != "met":
+                misses.append(f"{label} ({folder}/{where}) ended in {ended} after {figures['cal_cycles']:.0f} cycles "
+                              f"with codes {loop_codes} against the model's {model_codes}, expected "
+                              f"{'cal_fail' if expected == 'fail' else 'cal_done within one code'}.")
     root = Path(__file__).resolve().parents[1]
-    Path(target).write_text(document(rows, problems, source, revision(root)))
+    Path(target).write_text(document(rows, misses, problems, revision(root)))
     for problem in problems:
         print(f"cal_loop_record: {problem}", file=sys.stderr)
     return 1 if problems else 0

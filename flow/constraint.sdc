@@ -12,6 +12,16 @@ set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.01 [all_outputs]
 
+# ANALOG LOADS
+# Gate area W x L of the inverters that each line drives, at 10 fF/um^2, plus 20 fF for about
+# 200 um of met2. Units are pF.
+set_load 0.0605 [get_ports {i_code[4] q_code[4]}]                ;# dac_switch width 48, holder inverter
+set_load 0.0425 [get_ports {i_code[3] q_code[3]}]                ;# dac_switch width 24, holder inverter
+set_load 0.0335 [get_ports {i_code[0] i_code[1] i_code[2] q_code[0] q_code[1] q_code[2]}]  ;# width 12, holder inverter
+set_load 0.0245 [get_ports {cm_code[*]}]                          ;# dac_switch width 6
+set_load 0.0245 [get_ports {skew_trim[*]}]                        ;# hybrid skew bit buffer
+set_load 0.0223 [get_ports {i_sign q_sign gain_trim[*]}]          ;# 1 um and 0.5 um inverter
+
 set_input_delay [expr {0.2 * $clk_period}] -clock clk_ref $inputs
 set_output_delay [expr {0.2 * $clk_period}] -clock clk_ref [all_outputs]
 

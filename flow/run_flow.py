@@ -14,6 +14,8 @@ DESIGN = "kaibeam_ctrl"
 PLATFORM = "sky130hd"
 FLOW_MINUTES = 30
 STA_MINUTES = 5
+SIGNOFF_LIBERTY = ["sky130_fd_sc_hd__ss_100C_1v60.lib", "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+                   "sky130_fd_sc_hd__ff_n40C_1v95.lib"]
 
 
 class FlowError(Exception):
@@ -47,10 +49,8 @@ def make_command(work):
 # FLOW SETTINGS
 # The corners and their Liberty come from config.mk through the flow's own make, so that the
 # timing below reads exactly what the flow repaired against.
-def flow_settings(work, env):
-    names = ["CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES", "SDC_FILE"]
-    text = run(make_command(work) + ["-s"] + [f"print-{name}" for name in names],
-               work / "settings.log", env, 2)
+def print_settings(work, env, names, log):
+    text = run(make_command(work) + ["-s"] + [f"print-{name}" for name in names], work / log, env, 2)
     settings = {}
     for line in text.splitlines():
         key, _, value = line.partition(":")
@@ -59,14 +59,31 @@ def flow_settings(work, env):
     missing = [name for name in names if not settings.get(name)]
     if missing:
         raise FlowError(f"the flow did not give {', '.join(missing)}")
-    for corner in settings["CORNERS"]:
-        key = f"{corner.upper()}_LIB_FILES"
-        if key not in settings:
-            raise FlowError(f"no {key} for corner {corner}")
+    return settings
+
+
+def flow_settings(work, env):
+    settings = print_settings(work, env, ["CORNERS", "SDC_FILE"], "settings.log")
+    corners = settings["CORNERS"]
+    if len(set(corners)) != len(corners):
+        raise FlowError(f"a corner is named twice in {' '.join(corners)}")
+    lib_keys = [f"{corner.upper()}_LIB_FILES" for corner in corners]
+    settings.update(print_settings(work, env, lib_keys, "liberty.log"))
+    for key in lib_keys:
         for lib in settings[key]:
             if not Path(lib).is_file():
                 raise FlowError(f"missing Liberty {lib}")
+
+    check_liberty(lib for key in lib_keys for lib in settings[key])
     return settings
+
+
+# Every corner that the decoder path is judged at must be one of the flow's own.
+def check_liberty(libs):
+    timed = {Path(lib).name for lib in libs}
+    untimed = [name for name in SIGNOFF_LIBERTY if name not in timed]
+    if untimed:
+        raise FlowError(f"no corner reads {', '.join(untimed)}")
 
 
 # ROUTE VIOLATIONS
@@ -103,7 +120,10 @@ def corner_timing(work, corner, libs, results, sdc, env):
     log = work / f"sta_{corner}.log"
     text = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW_DIR / "sta.tcl")],
                log, sta_env, STA_MINUTES)
+    return corner_slack(text, corner, log)
 
+
+def corner_slack(text, corner, log):
     issues = re.findall(r"^check_setup lines (\d+)$", text, re.M)
     if len(issues) != 1:
         raise FlowError(f"no check_setup result in {log}")
@@ -123,6 +143,12 @@ def corner_timing(work, corner, libs, results, sdc, env):
             raise FlowError(f"{name} slack at {corner} is {found[0]}: no path was timed")
         slack[name] = value
     return slack
+
+
+def worst(slack):
+    if not slack:
+        raise FlowError("no corner was timed")
+    return min(slack.values())
 
 
 def main():
@@ -149,6 +175,7 @@ def main():
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     violations = route_violations(logs)
 
+    # Each corner is timed in a session of its own, and the worst of every corner is judged.
     sdc = settings["SDC_FILE"][0]
     setup = {}
     hold = {}
@@ -157,12 +184,13 @@ def main():
         slack = corner_timing(work, corner, libs, results, sdc, env)
         setup[corner] = slack["setup"]
         hold[corner] = slack["hold"]
-        print(f"flow: {corner} corner, setup slack {slack['setup']:.4f} ns, hold slack {slack['hold']:.4f} ns",
-              file=sys.stderr)
 
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {min(setup.values()):.4f}")
-    print(f"hold_slack_ns = {min(hold.values()):.4f}")
+    for corner in settings["CORNERS"]:
+        print(f"setup_slack_{corner}_ns = {setup[corner]:.4f}")
+        print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
+    print(f"setup_slack_ns = {worst(setup):.4f}")
+    print(f"hold_slack_ns = {worst(hold):.4f}")
 
 
 if __name__ == "__main__":

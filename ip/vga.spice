@@ -3,10 +3,13 @@
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit, 50 uA
 xmpb pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 uA to the pfet mirror
 xppb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppr vbin pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* One pair finger near the pair current density, so the pair source sits near the replica drop.
-xmrep vbin vbin vrep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrrep vrep vss vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 7.4 kohm, pair source near 0.35 V at ss_cold
+* The replica runs at four times the unit current with a quarter of the source resistor, for the same
+* drop and a quarter of the impedance behind vbin. A common-mode step at the VM output returns through
+* it, so it sets how much of the step is left when a decision takes its second sample 20 ns later.
+xppr vbin pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 400 uA
+* Four pair fingers near the pair current density, so the pair source sits near the replica drop.
+xmrep vbin vbin vrep vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xrrep vrep vss vss sky130_fd_pr__res_high_po w=0.69 l=20 m=4 $ 1.85 kohm, pair source near 0.35 V at ss_cold
 
 * INPUT COUPLING
 xcinp1 inp gp sky130_fd_pr__cap_mim_m3_1 w=25 l=20

@@ -19,14 +19,17 @@ module kaibeam_model (
   // PARAMETERS
   real tone;
   real vga_re, vga_im;
+  real load_re, load_im;       // gain change a unit of i_code + q_code above 31, on both paths
   real hybrid_i_re[0:7], hybrid_i_im[0:7];
   real hybrid_q_re[0:7], hybrid_q_im[0:7];
   real cell_i_re[0:63], cell_i_im[0:63];   // index sign * 32 + code
   real cell_q_re[0:63], cell_q_im[0:63];
   real trim_re[0:31], trim_im[0:31];
   real detector_gain;
-  real detector_offset;
-  real comparator_offset;
+  real detector_offset;        // the zero level, which state A holds
+  real range_low, range_high;  // held B less the zero level stays inside these
+  real comparator_offset;      // order 1
+  real comparator_offset_order2;
   real detector_noise;         // rms on each held sample, drawn afresh for every hold
   real comparator_noise;       // rms drawn once a decision, common to both orders
   integer noise_seed;
@@ -40,6 +43,7 @@ module kaibeam_model (
   integer noise_state;
   integer decisions_done;
   real    comparator_draw;
+  real    zero_vdet;
 
   // PRESENT VALUES
   real gain_re, gain_im;       // G for the present codes
@@ -74,6 +78,7 @@ module kaibeam_model (
     integer whole;
     bit     tone_seen, vga_seen, gain_seen, offset_seen, comparator_seen;
     bit     detector_noise_seen, comparator_noise_seen, seed_seen, decisions_seen;
+    bit     range_seen, order2_seen, load_seen;
     bit     hybrid_i_seen[0:7], hybrid_q_seen[0:7];
     bit     cell_i_seen[0:63], cell_q_seen[0:63];
     bit     trim_seen[0:31];
@@ -81,6 +86,9 @@ module kaibeam_model (
     tone_seen = 0; vga_seen = 0; gain_seen = 0; offset_seen = 0; comparator_seen = 0;
     detector_noise_seen = 0; comparator_noise_seen = 0; seed_seen = 0; decisions_seen = 0;
     detector_noise = 0.0; comparator_noise = 0.0; noise_seed = 1; tone_decisions = 0;
+    range_seen = 0; order2_seen = 0; load_seen = 0;
+    load_re = 0.0; load_im = 0.0;
+    range_low = -1.0e30; range_high = 1.0e30;
     for (int k = 0; k < 8; k++) begin hybrid_i_seen[k] = 0; hybrid_q_seen[k] = 0; end
     for (int k = 0; k < 64; k++) begin cell_i_seen[k] = 0; cell_q_seen[k] = 0; end
     for (int k = 0; k < 32; k++) trim_seen[k] = 0;
@@ -105,6 +113,22 @@ module kaibeam_model (
         else if (item == "detector_gain")   begin detector_gain = re;     gain_seen = 1;       end
         else if (item == "detector_offset") begin detector_offset = re;   offset_seen = 1;     end
         else                                begin comparator_offset = re; comparator_seen = 1; end
+      end else if (item == "load_slope") begin
+        count = $sscanf(line, "%s %f %f %s", item, re, im, extra);
+        if (count != 3 || !finite(re) || !finite(im)) $fatal(1, "kaibeam_model: %s:%0d: garbled load_slope line", file, number);
+        if (load_seen) $fatal(1, "kaibeam_model: %s:%0d: load_slope given twice", file, number);
+        load_re = re; load_im = im; load_seen = 1;
+      end else if (item == "comparator_offset_order2") begin
+        count = $sscanf(line, "%s %f %s", item, re, extra);
+        if (count != 2 || !finite(re)) $fatal(1, "kaibeam_model: %s:%0d: garbled %s line", file, number, item);
+        if (order2_seen) $fatal(1, "kaibeam_model: %s:%0d: %s given twice", file, number, item);
+        comparator_offset_order2 = re; order2_seen = 1;
+      end else if (item == "detector_range") begin
+        count = $sscanf(line, "%s %f %f %s", item, re, im, extra);
+        if (count != 3 || !finite(re) || !finite(im) || re >= 0.0 || im <= 0.0)
+          $fatal(1, "kaibeam_model: %s:%0d: garbled detector_range line", file, number);
+        if (range_seen) $fatal(1, "kaibeam_model: %s:%0d: detector_range given twice", file, number);
+        range_low = re; range_high = im; range_seen = 1;
       end else if (item == "detector_noise" || item == "comparator_noise") begin
         count = $sscanf(line, "%s %f %s", item, re, extra);
         if (count != 2 || !finite(re) || re < 0.0) $fatal(1, "kaibeam_model: %s:%0d: garbled %s line", file, number, item);
@@ -175,9 +199,13 @@ module kaibeam_model (
     for (int k = 0; k < 32; k++)
       if (!trim_seen[k]) $fatal(1, "kaibeam_model: %s: no trim %0d", file, k);
 
+    // optional items: one offset for both orders, no range, and a load that the codes do not move
+    if (!order2_seen) comparator_offset_order2 = comparator_offset;
+
     noise_state = noise_seed;
     decisions_done = 0;
     comparator_draw = 0.0;
+    zero_vdet = detector_offset;
     load_count++;
   endtask
 
@@ -188,12 +216,13 @@ module kaibeam_model (
   end
 
   // CHAIN GAIN
-  // G = vga * (trim[gain_trim] * cell_i[i_sign][i_code] * hybrid_i[skew_trim] + cell_q[q_sign][q_code] * hybrid_q[skew_trim])
+  // G = vga * load * (trim[gain_trim] * cell_i[i_sign][i_code] * hybrid_i[skew_trim] + cell_q[q_sign][q_code] * hybrid_q[skew_trim])
+  // load = 1 + load_slope * (i_code + q_code - 31)
   task automatic chain_gain(input logic i_sign_in, input logic [4:0] i_code_in, input logic q_sign_in,
                             input logic [4:0] q_code_in, input logic [4:0] gain_in, input logic [2:0] skew_in,
                             output real re, output real im);
-    integer i_index, q_index;
-    real    cell_re, cell_im, i_re, i_im, q_re, q_im, sum_re, sum_im;
+    integer i_index, q_index, units;
+    real    cell_re, cell_im, i_re, i_im, q_re, q_im, sum_re, sum_im, loaded_re, loaded_im, scale_re, scale_im;
 
     i_index = i_sign_in * 32 + i_code_in;
     q_index = q_sign_in * 32 + q_code_in;
@@ -208,8 +237,13 @@ module kaibeam_model (
 
     sum_re  = i_re + q_re;
     sum_im  = i_im + q_im;
-    re      = vga_re * sum_re - vga_im * sum_im;
-    im      = vga_re * sum_im + vga_im * sum_re;
+    units     = int'(i_code_in) + int'(q_code_in) - 31;
+    scale_re  = 1.0 + load_re * units;
+    scale_im  = load_im * units;
+    loaded_re = scale_re * sum_re - scale_im * sum_im;
+    loaded_im = scale_re * sum_im + scale_im * sum_re;
+    re      = vga_re * loaded_re - vga_im * loaded_im;
+    im      = vga_re * loaded_im + vga_im * loaded_re;
   endtask
 
   // DETECTOR
@@ -218,10 +252,21 @@ module kaibeam_model (
     detector = detector_offset + detector_gain * tone * tone * (re * re + im * im);
   endfunction
 
+  // Held B as the zero level plus its change from the zero, inside the detector's range.
+  function automatic real limited(input real change);
+    if (change < range_low)       limited = detector_offset + range_low;
+    else if (change > range_high) limited = detector_offset + range_high;
+    else                          limited = detector_offset + change;
+  endfunction
+
   // COMPARATOR
-  // d = plus - minus + comparator_offset > 0
+  // d = plus - minus + offset > 0, with each order's own offset
   function automatic logic compare(input real plus, input real minus);
     compare = plus - minus + comparator_offset > 0.0;
+  endfunction
+
+  function automatic logic compare_order2(input real plus, input real minus);
+    compare_order2 = plus - minus + comparator_offset_order2 > 0.0;
   endfunction
 
   // PRESENT CODES
@@ -244,11 +289,15 @@ module kaibeam_model (
   endtask
 
   // HOLD CAPACITORS
-  // Without the tone the detector rests at its offset.
-  task automatic held(output real value);
+  // Without the tone the detector rests at its offset. It takes its zero on state A, so A holds the
+  // zero level and B its change since then.
+  function automatic real present_vdet();
+    if (tone_decisions > 0 && decisions_done >= tone_decisions) present_vdet = detector(0.0, 0.0);
+    else                                                        present_vdet = vdet;
+  endfunction
+
+  task automatic add_noise(inout real value);
     real noise;
-    if (tone_decisions > 0 && decisions_done >= tone_decisions) value = detector(0.0, 0.0);
-    else                                                        value = vdet;
     if (detector_noise > 0.0) begin
       gaussian(detector_noise, noise);
       value = value + noise;
@@ -260,12 +309,19 @@ module kaibeam_model (
   logic hold_b_last = 1'b0;
 
   always @(hold_a) begin
-    if (hold_a_last === 1'b1 && hold_a === 1'b0) held(vhold_a);
+    if (hold_a_last === 1'b1 && hold_a === 1'b0) begin
+      zero_vdet = present_vdet();
+      vhold_a = detector_offset;
+      add_noise(vhold_a);
+    end
     hold_a_last = hold_a;
   end
 
   always @(hold_b) begin
-    if (hold_b_last === 1'b1 && hold_b === 1'b0) held(vhold_b);
+    if (hold_b_last === 1'b1 && hold_b === 1'b0) begin
+      vhold_b = limited(present_vdet() - zero_vdet);
+      add_noise(vhold_b);
+    end
     hold_b_last = hold_b;
   end
 
@@ -277,7 +333,7 @@ module kaibeam_model (
 
   always @(posedge cmp_clk) begin
     if (!cmp_swap && comparator_noise > 0.0) gaussian(comparator_noise, comparator_draw);
-    cmp_out = cmp_swap ? compare(vhold_b + comparator_draw, vhold_a) : compare(vhold_a + comparator_draw, vhold_b);
+    cmp_out = cmp_swap ? compare_order2(vhold_b + comparator_draw, vhold_a) : compare(vhold_a + comparator_draw, vhold_b);
     if (cmp_swap) decisions_done++;
   end
 

@@ -45,7 +45,6 @@ module kaibeam_decoder #(
   logic [4:0] sin_index;
   logic       cos_negative;
   logic       sin_negative;
-  logic [5:0] code_sum;
 
   assign odd_quadrant = state[4];
   assign on_axis      = state[3:0] == 4'd0;
@@ -82,7 +81,21 @@ module kaibeam_decoder #(
   end
 
   // COMMON-MODE FILL
-  assign code_sum = {1'b0, i_code} + {1'b0, q_code};
-  assign cm_code  = 4'(6'd44 - code_sum);
+  // 44 - |I| - |Q| listed by state[3:0], which keeps the code adder off the state-to-code path.
+  // The entries must follow the magnitude table above.
+  function automatic logic [3:0] fill(input logic [3:0] position);
+    case (position)
+      4'd0:          fill = 4'd13;
+      4'd1, 4'd15:   fill = 4'd10;
+      4'd2, 4'd14:   fill = 4'd8;
+      4'd3, 4'd13:   fill = 4'd5;
+      4'd4, 4'd12:   fill = 4'd3;
+      4'd5, 4'd11:   fill = 4'd2;
+      4'd6, 4'd10:   fill = 4'd1;
+      default:       fill = 4'd0;
+    endcase
+  endfunction
+
+  assign cm_code = fill(state[3:0]);
 
 endmodule

@@ -84,6 +84,8 @@ def test_tone_settings():
     assert cal_loop.tone_scale("-6") == pytest.approx(0.5012, abs=1e-4)
     with pytest.raises(MeasureError):
         cal_loop.tone_scale("loud")
+    with pytest.raises(MeasureError):
+        cal_loop.tone_scale("inf")
 
 
 def test_offset_setting():
@@ -92,6 +94,8 @@ def test_offset_setting():
     assert cal_loop.offset_volts("-1.5") == pytest.approx(-0.0015)
     with pytest.raises(MeasureError):
         cal_loop.offset_volts("3 sigma")
+    with pytest.raises(MeasureError):
+        cal_loop.offset_volts("nan")
 
 
 # CODES FROM THE LOG

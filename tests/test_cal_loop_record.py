@@ -69,3 +69,37 @@ def test_missing_cases_are_written_and_fail(tmp_path):
     text = target.read_text()
     assert "| tt | tt/tt | 15/3 | 16/3 | 1 | cal_done | 104 | 15/3/15 | -12.50 | 80, 300 | met |" in text
     assert "ss_hot: not run" in text
+
+
+def test_too_many_cycles_is_missed(tmp_path):
+    write_run(tmp_path, "tt", "tt", RUN.replace("cal_cycles = 104", "cal_cycles = 129"))
+    (_, figures), = cal_loop_record.runs_of(tmp_path / "tt")
+    assert cal_loop_record.verdict(figures, "done") == "missed"
+
+
+def test_mismatch_case_keeps_only_samples(tmp_path):
+    write_run(tmp_path, "mismatch", "tt", RUN)
+    write_run(tmp_path, "mismatch", "tt_sample_2", RUN.replace("gain_trim = 15", "gain_trim = 17"))
+    write_run(tmp_path, "mismatch", "tt_sample_1", RUN)
+    runs = cal_loop_record.runs_of(tmp_path / "mismatch", samples_only=True)
+    assert [where for where, _ in runs] == ["tt_sample_1", "tt_sample_2"]
+    assert runs[1][1]["gain_trim"] == 17
+
+
+def test_mismatch_case_without_samples_fails(tmp_path):
+    write_run(tmp_path, "mismatch", "tt", RUN)
+    with pytest.raises(cal_loop_record.RecordError):
+        cal_loop_record.runs_of(tmp_path / "mismatch", samples_only=True)
+
+
+def test_miss_is_listed_with_its_codes(tmp_path):
+    for case in ("tt", "ss_hot", "ss_cold", "ff_cold", "tone_up_ff_cold", "offset_tt"):
+        write_run(tmp_path, case, case, RUN)
+    write_run(tmp_path, "mismatch", "tt_sample_1", RUN)
+    write_run(tmp_path, "no_tone_tt", "tt", RUN)
+    target = tmp_path / "cal_loop.md"
+    assert cal_loop_record.main(tmp_path, target) == 0
+    text = target.read_text()
+    assert "## Misses" in text
+    assert "no tone (no_tone_tt/tt) ended in cal_done after 104 cycles with codes 15/3" in text
+    assert text.count("| met |") == 7

@@ -177,6 +177,18 @@ def test_tone_phasor_of_known_tone():
     assert measure.phase_deg(lagging) == pytest.approx(-40, abs=1e-4)
 
 
+def test_tone_phasor_with_trend_ignores_a_settling_level():
+    # A DC level falling 20 mV over a record of 5.1 periods: the plain fit reads it into the tone.
+    time = np.linspace(0, 5.1 / 2.45e9, 800, endpoint=False)
+    ramp = 0.9 - 0.02 * time / time[-1]
+    wave = 0.05 * np.cos(2 * np.pi * 2.45e9 * time + math.radians(-30)) + ramp
+    plain = measure.tone_phasor(time, wave)
+    value = measure.tone_phasor(time, wave, trend=True)
+    assert abs(value) == pytest.approx(0.05, rel=1e-5)
+    assert measure.phase_deg(value) == pytest.approx(-30, abs=1e-3)
+    assert abs(abs(plain) / 0.05 - 1) > 1e-3
+
+
 def test_tone_phasor_rejects_short_or_broken_records():
     time = np.linspace(0, 0.5e-9, 50)
     with pytest.raises(MeasureError):

@@ -419,6 +419,51 @@ core says so.
 - **No corner option on report_worst_slack.** The OpenSTA in this OpenROAD uses scenes. `report_worst_slack -corner` fails with STA-0562 and `sta::worst_slack_corner` does not exist. In a two-corner session, use `report_checks -scenes slow -path_delay max -format slack_only`. flow/run_flow.py avoids the question by loading one corner's Liberty in each session.
 - **Pin access dominates the run time.** On one core the pin access of 132 unique instances takes 58 s, once in global routing and again in detailed routing, which is about 2 of the 3.5 minutes of the whole flow (build/flow/logs/.../5_1_grt.log, 5_2_route.log).
 - **RSZ-0062 at positive slack.** repair_timing after global routing warns "Unable to repair all setup violations" while the state-to-code path has 0.10 ns of slack, because SETUP_SLACK_MARGIN is 0.2 ns. It is no failure, and the routed slack at the slow corner is 0.218 ns.
+- **The state-to-code path was late at the cold slow corner.** The flow timed only ss_100C_1v60,
+  where state[1] through the cal_busy multiplexer and the code adder reached cm_code[3] with 0.279 ns
+  to spare, but these cells are slower at ss_n40C_1v60, where the same path arrived at 5.431 ns
+  against 5 ns, and every output carried 10 fF against about 40 fF for the bit-4 code inverter of
+  dac_switch alone. Fix: cm_code is a 16-entry table of state[3:0] in place of 44 - |I| - |Q|, the
+  flow repairs and times three corners (ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95) and judges the
+  worst of them, and each code port carries the gate area it drives at 10 fF/um^2 plus 20 fF of
+  wire (63 fF on i_code[4], which a transient of its gates at ss, -40 C, 1.62 V puts at 34 fF). The
+  decoder's table is unchanged for every state (build/gen/state_table.csv before and after). The
+  worst path, state[1] to q_code[2] at ss_n40C_1v60, now arrives at 4.375 ns, and setup slack is
+  0.525 ns, hold slack 0.148 ns at ff_n40C_1v95 (`signoff sim signoff/kaibeam.toml flow`, routed
+  with parasitics).
+
+## VGA bias between the two samples of a decision
+
+chain_tran now starts from its first state's codes, holds each state for 20 ns (a cycle of the
+calibration) and runs the skew pass's 8 and 24, then the amplitude pass's 0 and 16 with gain_trim
+moved from 16 to 24 as state 0 is applied. It prints the VGA's gain (VGA output over VM output) in
+the last 5 ns of each state, where a decision samples it, against its AC gain at the same codes.
+vga_ac prints the input coupling's common-mode step response.
+
+- **The VGA's gate common mode took 31 ns to recover.** A common-mode step at the VM output passes
+  the input coupling capacitors and returns through the 5 kohm bias resistors and the replica
+  behind vbin (7.4 kohm in its source). vga_ac's step left 53 % at 20 ns (time to 1/e 31.3 ns, tt,
+  schematic). The pair's source node follows the gates and moves the triode degeneration's
+  gate-source voltage, so the gain moved about 0.03 dB for 10 mV. Fix: the replica runs at four
+  times the current with a quarter of the resistor (same drop, +0.3 mA), which leaves 29 % at 20 ns
+  (1/e at 16.4 ns). A 5 pF capacitor on vbin was tried first: it speeds up the return from a spike
+  but leaves 42 % of a step at 20 ns, so it was not kept.
+- **Every magnitude change spikes the VM output's common mode.** The bit's own diodes discharge a
+  gate line in about 0.2 ns, while the feed recharges one in about 1 ns, so when I turns off and
+  Q turns on the load current dips by 2 mA for about 1.2 ns and the output common mode rises
+  233 mV (tail_dac_step deck with both cells swapped, tt, in a scratch copy). A weaker gate
+  pull-down (length 0.4 to 4 um) changed nothing, because the pull-down is not what discharges the
+  line. Not fixed.
+- **gain_trim moves the common mode of a decision's two states.** iq_trim moves units from one
+  reference to the other, so away from code 16 state 0 (all I) and state 16 (all Q) draw different
+  currents: about 25 mV of common mode apart at gain_trim 24 (tt). The reference lines then settle
+  for more than 15 ns, and the VM output's common mode and level ramp through the whole of state A
+  (at tt the level of state 0 rose 0.18 dB from 5 to 17 ns after the change). The VGA's gain at
+  the end of state A is then 0.054 dB off its settled value at tt, 0.106 dB at ss_hot and 0.025 dB
+  at ss_cold (chain_tran, `signoff sim`, schematic blocks with the extracted core), against a fifth
+  of the 0.15 dB step. Not fixed (signoff/pending, vga_bias_drift): the reference lines' settling
+  after a trim change is the cause left, and the closed loop does not see it, because its VM output
+  comes from the model as words that step at once.
 
 ## Calibration bench on the model
 
