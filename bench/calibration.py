@@ -19,7 +19,12 @@ import warm_start
 ROOT = Path(__file__).resolve().parents[1]
 CENTRE = "ac lin 1 2.45e9 2.45e9"
 NOMINAL_SKEW = 3
-REFINE_SKEWS = (0, NOMINAL_SKEW, 7)
+
+# The paths of a point are separated over these skew codes, all with skew bit 2 off: at ff_cold the
+# output turns 0.17 degrees against the VM node when bit 2 switches, and a separation across it mixed
+# two VGA gains, which left the model 1.2 degrees off the transistors in one state.
+REFINE_SKEWS = (0, 1, NOMINAL_SKEW)
+
 PROBES = {"out": "v(rfout)", "bal_i": "v(xdut.bal_ip) - v(xdut.bal_in)",
           "bal_q": "v(xdut.bal_qn) - v(xdut.bal_qp)", "vm": "v(xdut.vm_p) - v(xdut.vm_n)"}
 ORDER = ("out", "bal_i", "bal_q", "vm")

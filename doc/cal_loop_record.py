@@ -32,13 +32,15 @@ def figures_of(log_path):
         if match := FIGURE.match(line.strip()):
             found[match[1]] = float(match[2])
     missing = [name for name in NEEDED if name not in found]
+    if len(missing) == len(NEEDED):
+        raise RecordError(f"{log_path} holds no figures")
     if missing:
         raise RecordError(f"{log_path} lacks {', '.join(missing)}")
     return found
 
 
 def runs_of(case_folder, samples_only=False):
-    """Each run of a case folder as (where, figures), where being the run's folder under spec/cal_loop.
+    """The command logs of a case folder's runs, by the run's folder name under spec/cal_loop.
 
     A mismatch run of the command also makes a plain tt run for the row without samples, which
     samples_only leaves out.
@@ -48,7 +50,7 @@ def runs_of(case_folder, samples_only=False):
         logs = [log for log in logs if "_sample_" in log.parent.name]
     if not logs:
         raise RecordError(f"{case_folder} holds no cal_loop run" + " of a mismatch sample" * samples_only)
-    return [(log.parent.name, figures_of(log)) for log in logs]
+    return [(log.parent.name, log) for log in logs]
 
 
 def verdict(figures, expected):
@@ -141,7 +143,13 @@ def main(source, target):
             problems.append(f"{label}: {error}")
             rows.append(f"| {label} | failed | | | | | | | | | failed |")
             continue
-        for where, figures in runs:
+        for where, log in runs:
+            try:
+                figures = figures_of(log)
+            except (RecordError, OSError) as error:
+                problems.append(f"{label} ({folder}/{where}): {error}")
+                rows.append(f"| {label} | {folder}/{where} | | | | | | | | | failed |")
+                continue
             ended = "cal_done" if figures["cal_done"] == 1 else "cal_fail" if figures["cal_fail"] == 1 else "neither"
             passes = "/".join(code(figures[name]) for name in ("trim_after_amplitude", "skew_after_skew",
                                                                  "trim_after_refinement"))

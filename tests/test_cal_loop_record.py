@@ -32,15 +32,17 @@ def write_run(root, case, where, text):
 
 def test_run_is_recorded_and_met(tmp_path):
     write_run(tmp_path, "tt", "tt", RUN)
-    (where, figures), = cal_loop_record.runs_of(tmp_path / "tt")
+    (where, log), = cal_loop_record.runs_of(tmp_path / "tt")
     assert where == "tt"
+    figures = cal_loop_record.figures_of(log)
     assert figures["code_distance"] == 1
     assert cal_loop_record.verdict(figures, "done") == "met"
 
 
 def test_two_codes_apart_is_missed(tmp_path):
     write_run(tmp_path, "tt", "tt", RUN.replace("code_distance = 1", "code_distance = 2"))
-    (_, figures), = cal_loop_record.runs_of(tmp_path / "tt")
+    (_, log), = cal_loop_record.runs_of(tmp_path / "tt")
+    figures = cal_loop_record.figures_of(log)
     assert cal_loop_record.verdict(figures, "done") == "missed"
 
 
@@ -52,8 +54,9 @@ def test_no_tone_must_fail():
 
 def test_run_without_figures_fails(tmp_path):
     write_run(tmp_path, "tt", "tt", "cal_loop: ngspice failed\n")
+    (_, log), = cal_loop_record.runs_of(tmp_path / "tt")
     with pytest.raises(cal_loop_record.RecordError):
-        cal_loop_record.runs_of(tmp_path / "tt")
+        cal_loop_record.figures_of(log)
 
 
 def test_empty_case_folder_fails(tmp_path):
@@ -73,7 +76,8 @@ def test_missing_cases_are_written_and_fail(tmp_path):
 
 def test_too_many_cycles_is_missed(tmp_path):
     write_run(tmp_path, "tt", "tt", RUN.replace("cal_cycles = 104", "cal_cycles = 129"))
-    (_, figures), = cal_loop_record.runs_of(tmp_path / "tt")
+    (_, log), = cal_loop_record.runs_of(tmp_path / "tt")
+    figures = cal_loop_record.figures_of(log)
     assert cal_loop_record.verdict(figures, "done") == "missed"
 
 
@@ -83,7 +87,7 @@ def test_mismatch_case_keeps_only_samples(tmp_path):
     write_run(tmp_path, "mismatch", "tt_sample_1", RUN)
     runs = cal_loop_record.runs_of(tmp_path / "mismatch", samples_only=True)
     assert [where for where, _ in runs] == ["tt_sample_1", "tt_sample_2"]
-    assert runs[1][1]["gain_trim"] == 17
+    assert cal_loop_record.figures_of(runs[1][1])["gain_trim"] == 17
 
 
 def test_mismatch_case_without_samples_fails(tmp_path):
@@ -103,3 +107,14 @@ def test_miss_is_listed_with_its_codes(tmp_path):
     assert "## Misses" in text
     assert "no tone (no_tone_tt/tt) ended in cal_done after 104 cycles with codes 15/3" in text
     assert text.count("| met |") == 7
+
+
+def test_failed_sample_keeps_the_others(tmp_path):
+    write_run(tmp_path, "mismatch", "tt_sample_1", RUN)
+    write_run(tmp_path, "mismatch", "tt_sample_2", RUN.replace("loop_cpu_s = 300.4\n", ""))
+    target = tmp_path / "cal_loop.md"
+    assert cal_loop_record.main(tmp_path, target) == 1
+    text = target.read_text()
+    assert "| tt, fixed-seed mismatch sample | mismatch/tt_sample_1 | 15/3 |" in text
+    assert "| tt, fixed-seed mismatch sample | mismatch/tt_sample_2 | | | | | | | | | failed |" in text
+    assert "tt_sample_2/command.log lacks loop_cpu_s" in text
