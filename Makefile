@@ -12,7 +12,7 @@ CTRL_RTL := rtl/kaibeam_decoder.sv rtl/kaibeam_cal_fsm.sv rtl/kaibeam_ctrl.sv
 ICARUS_BENCHES := $(GEN)/cal_run_tb.vvp $(GEN)/logic_tb.vvp $(GEN)/reset_tb.vvp
 TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac vga_sweep
 
-.PHONY: all build layout flow test check signoff characterise plots corner-docs crossings touchstone cal-loop clean $(addprefix typical-,$(TYPICAL))
+.PHONY: all build layout flow test check signoff characterise plots corner-docs crossings touchstone cal-loop channels clean $(addprefix typical-,$(TYPICAL))
 
 all: characterise plots
 
@@ -139,6 +139,21 @@ loop-no-tone:
 # Three sigma of the order-1 offset on the tt samples (0.805 mV, from cmp_offset).
 loop-offset:
 	-CAL_LOOP_OFFSET_MV=2.4 $(LOOP_SIM) --corner tt --out $(LOOP_RUNS)/offset_tt
+
+# CALIBRATION AT EACH CHANNEL, OUTSIDE CI
+# One run a corner, three at a time, one core each. A failed run leaves no figures, and the record
+# script then fails.
+CHANNEL_RUNS := build/channels
+CHANNEL_CORNERS := tt ss_hot ff_cold
+
+.PHONY: $(addprefix channels-,$(CHANNEL_CORNERS))
+
+channels: build layout
+	$(MAKE) -j3 $(addprefix channels-,$(CHANNEL_CORNERS))
+	$(PYTHON) doc/channels_record.py $(CHANNEL_RUNS) doc/channels.md
+
+$(addprefix channels-,$(CHANNEL_CORNERS)): channels-%:
+	-$(SIGNOFF) sim -j 1 signoff/parts/channels.toml channels --corner $* --samples 0 --out $(CHANNEL_RUNS)/$*
 
 clean:
 	rm -rf build

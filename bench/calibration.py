@@ -4,6 +4,8 @@ Every ngspice run here simulates the same netlist in the same order, so each dev
 mismatch draw from run to run.
 """
 
+import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -19,6 +21,7 @@ import warm_start
 ROOT = Path(__file__).resolve().parents[1]
 CENTRE = "ac lin 1 2.45e9 2.45e9"
 NOMINAL_SKEW = 3
+SWEEP_POINTS = 41  # grid of one AC sweep over several channels
 
 # The paths of a point are separated over these skew codes, all with skew bit 2 off: at ff_cold the
 # output turns 0.17 degrees against the VM node when bit 2 switches, and a separation across it mixed
@@ -61,29 +64,81 @@ def settings(state, trim, skew):
     return lines + [f"alter v{name}_forced dc = {value}" for name, value in forced.items()]
 
 
-def simulate(folder, name, points):
-    """The probes at 2.45 GHz for each (state, trim, skew) point, from one ngspice run in its own folder."""
+# CAL_CHANNEL_GHZ moves the tone of the chain points and the detector run to another channel of the
+# band. CI leaves it unset.
+def channel_hz(setting):
+    """Tone frequency from CAL_CHANNEL_GHZ: 2.45 GHz when unset, and never outside the band."""
+    if setting is None or setting.strip() == "":
+        return measure.CENTRE_HZ
+    try:
+        frequency = float(setting) * 1e9
+    except ValueError:
+        raise measure.MeasureError(f"CAL_CHANNEL_GHZ must be a number of GHz, not '{setting}'") from None
+    low, high = measure.BAND_HZ
+    if not math.isfinite(frequency) or not low <= frequency <= high:
+        raise measure.MeasureError(f"CAL_CHANNEL_GHZ must lie from {low / 1e9:g} to {high / 1e9:g} GHz, not '{setting}'")
+    return frequency
+
+
+def ghz_text(frequency):
+    """A frequency as ngspice reads it, written as 2.45e9 is."""
+    return f"{frequency / 1e9:.9g}e9"
+
+
+def sweep_line(frequencies):
+    """One AC analysis, so one operating point, that passes through every frequency given."""
+    hertz = sorted({round(frequency) for frequency in frequencies})
+    if not hertz or hertz[0] <= 0:
+        raise measure.MeasureError("a sweep needs one or more positive frequencies")
+    step = 0
+    for frequency in hertz[1:]:
+        step = math.gcd(step, frequency - hertz[0])
+    count = 1 if step == 0 else (hertz[-1] - hertz[0]) // step + 1
+    if count > 1 and (step < 1e6 or count > SWEEP_POINTS):
+        raise measure.MeasureError(f"{', '.join(map(str, hertz))} Hz need a grid of {count} points {step} Hz apart")
+    return f"ac lin {count} {ghz_text(hertz[0])} {ghz_text(hertz[-1])}"
+
+
+def pick_rows(frequency, frequencies):
+    """Row of each wanted frequency in a sweep's frequency column."""
+    rows = {}
+    for wanted in frequencies:
+        index = int(np.argmin(abs(frequency - wanted)))
+        if abs(frequency[index] - wanted) > wanted * 1e-6:
+            raise measure.MeasureError(f"the sweep has no point at {wanted:g} Hz")
+        rows[wanted] = index
+    return rows
+
+
+def sweep(folder, name, points, frequencies):
+    """The probes at each frequency for each (state, trim, skew) point, from one ngspice run in its own folder."""
     work = folder / name
     work.mkdir(exist_ok=True)
     (work / "gains.txt").unlink(missing_ok=True)
-    analysis = [CENTRE] + [f"let {probe} = {PROBES[probe]}" for probe in ORDER]
+    line = CENTRE if tuple(frequencies) == (measure.CENTRE_HZ,) else sweep_line(frequencies)
+    analysis = [line] + [f"let {probe} = {PROBES[probe]}" for probe in ORDER]
     analysis += [f"wrdata gains.txt {' '.join(ORDER)}", "destroy all"]
     body = warm_start.chain_body(ROOT / "bench/chain_sweep.sp")
     warm_start.run(work, name, body, [(settings(*point), analysis) for point in points],
                    control=["set appendwrite", "set wr_singlescale", "set wr_vecnames"], warm_lines=warm_start.OUTPUT_START)
     blocks = measure.read_wrdata(work / "gains.txt", 1 + 2 * len(ORDER), blocks=len(points))
-    found = []
+    found = {frequency: [] for frequency in frequencies}
     for point, block in zip(points, blocks):
-        columns = measure.complex_columns(block)[1]
-        found.append(model_fit.Point(*point, {probe: column[0] for probe, column in zip(ORDER, columns)}))
+        frequency, columns = measure.complex_columns(block)
+        for wanted, row in pick_rows(frequency, frequencies).items():
+            found[wanted].append(model_fit.Point(*point, {probe: column[row] for probe, column in zip(ORDER, columns)}))
     return found
 
 
-def detection(folder, points):
-    """The model's detector and each order's comparator offset, from short runs of the detection path.
+def simulate(folder, name, points, frequency=measure.CENTRE_HZ):
+    """The probes at one frequency for each (state, trim, skew) point, from one ngspice run in its own folder."""
+    return sweep(folder, name, points, (frequency,))[frequency]
 
-    The detector is driven at the VM output level of this run's compared states, and its gain is
-    referred to their output level, as the model's is.
+
+def detector_transfer(folder, points, frequency=measure.CENTRE_HZ, name="detector"):
+    """The model's detector, driven at the VM output level of this run's compared states.
+
+    Its gain is referred to their output level, as the model's is, and its tone is at the channel.
     """
     nominal = [point for point in points
                if point.state in COMPARED_STATES and point.trim == model_fit.NOMINAL_TRIM and point.skew == NOMINAL_SKEW]
@@ -92,18 +147,23 @@ def detection(folder, points):
     vm_level = TONE_V * np.mean([abs(point["vm"]) for point in nominal])
     out_level = TONE_V * np.mean([abs(point["out"]) for point in nominal])
 
-    # DETECTOR TRANSFER
-    work = folder / "detector"
+    work = folder / name
     work.mkdir(exist_ok=True)
     body = spice_run.body_of(ROOT / "bench/model_detector.sp")
     body, count = re.subn(r"^\.param chain_level=\S+", f".param chain_level={vm_level:.6g}", body, flags=re.M)
     if count != 1:
         raise measure.MeasureError("model_detector.sp has no chain_level line")
-    log = spice_run.run(work, "detector", body)
-    held = {name: float(value) for name, value in re.findall(rf"^(\w+) = {NUMBER}$", log.split("detector transfer")[-1], re.M)}
-    detector = model_fit.detector_transfer(held, out_level)
+    if frequency != measure.CENTRE_HZ:
+        body, count = re.subn(r"(?<![\w.])2\.45e9\b", ghz_text(frequency), body)
+        if count != 4:
+            raise measure.MeasureError(f"model_detector.sp names 2.45e9 {count} times, expected 4 (two tones, one AC line)")
+    log = spice_run.run(work, name, body)
+    held = {key: float(value) for key, value in re.findall(rf"^(\w+) = {NUMBER}$", log.split("detector transfer")[-1], re.M)}
+    return model_fit.detector_transfer(held, out_level)
 
-    # COMPARATOR OFFSETS
+
+def comparator_offsets(folder):
+    """Each order's comparator offset, from a ramp of the held difference; the fixture carries no tone."""
     work = folder / "offset"
     work.mkdir(exist_ok=True)
     start, step, count = OFFSET_RAMP
@@ -116,8 +176,12 @@ def detection(folder, points):
                  for first, second in re.findall(rf"^decision \d+ {NUMBER} {NUMBER}\s*$", log, re.M)]
     if len(decisions) != count:
         raise measure.MeasureError(f"model_offset.sp printed {len(decisions)} decisions, expected {count}")
-    offsets = model_fit.comparator_offsets(decisions, start, step)
-    return detector, offsets
+    return model_fit.comparator_offsets(decisions, start, step)
+
+
+def detection(folder, points, frequency=measure.CENTRE_HZ):
+    """The model's detector and each order's comparator offset, from short runs of the detection path."""
+    return detector_transfer(folder, points, frequency), comparator_offsets(folder)
 
 
 def run_fsm(folder, parameters_file):
@@ -147,9 +211,13 @@ def run_fsm(folder, parameters_file):
 
 
 def main(folder):
+    channel = channel_hz(os.environ.get("CAL_CHANNEL_GHZ"))
+    if channel != measure.CENTRE_HZ:
+        print(f"channel_ghz = {channel / 1e9:.4f}")
+
     # BLOCK RUNS FOR THE MODEL
-    points = simulate(folder, "fit", model_fit.fit_points(NOMINAL_SKEW, REFINE_SKEWS))
-    detector, (offset_order1, offset_order2) = detection(folder, points)
+    points = simulate(folder, "fit", model_fit.fit_points(NOMINAL_SKEW, REFINE_SKEWS), channel)
+    detector, (offset_order1, offset_order2) = detection(folder, points, channel)
     parameters = model_fit.fit(points, TONE_V, detector.gain, detector.zero, offset_order1,
                                detector_range=(detector.range_low, detector.range_high),
                                comparator_offset_order2=offset_order2)
@@ -190,7 +258,7 @@ def main(folder):
         print(f"iq_imbalance_after_{name}_db = {measure.iq_imbalance_db(gains):.4f}")
 
     # 64 STATES AT THE FSM'S CODES
-    states = simulate(folder, "states", [(state, trim, skew) for state in range(measure.STATES)])
+    states = simulate(folder, "states", [(state, trim, skew) for state in range(measure.STATES)], channel)
     gains = np.array([point["out"] for point in states])
     phases = np.degrees(np.angle(gains))
     transistor_error = measure.rms_phase_error(phases)

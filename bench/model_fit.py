@@ -88,7 +88,7 @@ def state_with(index, sign, code):
 
 
 class Point:
-    """One AC point at 2.45 GHz: its settings and the complex probes."""
+    """One AC point at the channel (2.45 GHz unless set): its settings and the complex probes."""
 
     def __init__(self, state, trim, skew, values):
         missing = [name for name in PROBES if name not in values]

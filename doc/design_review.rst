@@ -71,7 +71,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - medium
      - The VM output common mode steps with the code sum and eats the VGA tail headroom.
      - cm_dac tops the load current up to 44 units in every state.
-     - ``vm_codes`` prints the VM supply current in two states. Run at tt: 4.300 and 4.303 mA in states I31/Q0 and I22/Q22. After the 0 to 8 step ``chain_tran`` finds the VGA tail node at 194 mV at tt and 121 mV at ss_cold, short of the 0.2 V planned (open).
+     - ``vm_codes`` prints the VM supply current in two states. Run at tt: 4.300 and 4.303 mA in states I31/Q0 and I22/Q22. ``chain_tran`` starts from its first state's codes and finds the VGA tail node at 489 mV at tt, 383 mV at ss_hot and 336 mV at ss_cold at its lowest over the last three windows (row vga_tail_headroom, at least 200 mV; ``signoff sim`` runs, schematic blocks with the extracted core).
    * - R9
      - medium
      - MIM spread moves the hybrid centre by about 6 %, leaving little S11 margin at the band
@@ -167,7 +167,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        ss_cold, and a fixed bench level hides it.
      - The detector's gain stages are auto-zeroed once a decision and frozen from the order-1 edge;
        the preamplifier (gain 6.8 to 7.8 in det_cmp, schematic, with offset storage) takes the gain after the hold.
-     - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). The faster detector holds at least 7.95 mV (ss_hot, 3 dB below the chain's level) and resolves the step at every corner, on the five samples at tt and on five samples at ff_cold (det_cmp in the clean-clone CI run and signoff sim at ff_cold, schematic detection path with the extracted core). With source followers between the preamplifier's coupling caps and the StrongARM, the offset sigma is 0.80 mV in order 1 and 0.68 mV in order 2 on the five samples (cmp_offset at tt in the clean-clone CI run, schematic; 0.62 and 0.54 mV over ten scratch seeds), so the worst held step (7.95 mV at ss_hot, det_cmp) is about ten sigma. ``cmp_offset`` also runs at every corner, flags a trip past either end of its ramp (rows offset_trips_inside) and holds the offset that the two orders do not cancel within 1.2 mV (rows offset_shared): 0.075 mV at tt, ss_cold and ss_hot and 0.525 mV at ff_cold, and 0.15 to 0.375 mV on the samples (clean-clone CI of 97b794e). Open (``offset-against-held-step``): the ramp's common mode and the 3 sigma rule per corner. ``latch_time`` holds +0.3 and -0.3 mV at the sample_swap input in both orders and times the StrongARM from its clock to a decided latch output, and from there to the preamplifier's input short (row latch_margin, at least 1 ns): latch time 0.98, 1.16, 1.50 and 0.65 ns and margin 1.22, 2.31, 1.29 and 1.03 ns at tt, ss_cold, ss_hot and ff_cold (``signoff sim`` of latch_time and the clean-clone CI of 97b794e, schematic). The short follows the clock by about 1.7 ns at ff_cold, where res low shortens its RC, and by 2.8 ns at ss_hot.
+     - ``det_cmp`` drives the VGA at the level that an AC run of the whole chain gives for -20 dBm at that corner, and 3 dB either side (rows step_resolved, held_step at least 6 mV). ``cmp_offset`` finds the offset of sample_swap, preamplifier and StrongARM (rows offset_sigma and offset_sigma_order2, at most a fifth of 6 mV). The faster detector holds at least 7.95 mV (ss_hot, 3 dB below the chain's level) and resolves the step at every corner, on the five samples at tt and on five samples at ff_cold (det_cmp in the clean-clone CI run and signoff sim at ff_cold, schematic detection path with the extracted core). With source followers between the preamplifier's coupling caps and the StrongARM, the offset sigma is 0.80 mV in order 1 and 0.68 mV in order 2 on the five samples (cmp_offset at tt in the clean-clone CI run, schematic; 0.62 and 0.54 mV over ten scratch seeds), so the worst held step (7.95 mV at ss_hot, det_cmp) is about ten sigma. ``cmp_offset`` also runs at every corner, flags a trip past either end of its ramp (rows offset_trips_inside) and holds the offset that the two orders do not cancel within 1.2 mV (rows offset_shared): 0.075 mV at tt, ss_cold and ss_hot and 0.525 mV at ff_cold, and 0.15 to 0.375 mV on the samples (clean-clone CI of 97b794e). The ramp now sits at the detector's zero level, and the spread is judged as mean plus 3 sigma (case Offsets below). ``latch_time`` holds +0.3 and -0.3 mV at the sample_swap input in both orders and times the StrongARM from its clock to a decided latch output, and from there to the preamplifier's input short (row latch_margin, at least 1 ns): latch time 0.98, 1.16, 1.50 and 0.65 ns and margin 1.22, 2.31, 1.29 and 1.03 ns at tt, ss_cold, ss_hot and ff_cold (``signoff sim`` of latch_time and the clean-clone CI of 97b794e, schematic). The short follows the clock by about 1.7 ns at ff_cold, where res low shortens its RC, and by 2.8 ns at ss_hot.
    * - S3
      - medium
      - With the offset far below a skew step both trip searches return one code, so the residual is up
@@ -209,10 +209,13 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - ``calibration`` prints model_state_error_max_deg and model_state_error_rms_deg, the model
        against the transistors state by state at the FSM's codes (rows model_state_error_max and
        model_state_error_rms, at most 0.5 and 0.25 degrees, at every corner and on the samples). It
-       also prints the model's RMS phase error with each term made ideal in turn (R11). Open: in the
-       clean-clone CI of 97b794e (extracted core) the largest difference is 0.61 to 0.90 degrees over
-       the corners and up to 0.98 on the samples, and the RMS 0.34 to 0.48, with a pattern that
-       changes sign from octant to octant, which the model's cell curves do not follow.
+       also prints the model's RMS phase error with each term made ideal in turn (R11). Each cell is
+       now its code-0 feedthrough plus one complex weight a bit, found by toggling that bit. Met at
+       tt (0.117 and 0.060 degrees), ss_hot (0.214 and 0.082), ss_cold (0.430 and 0.187) and on the
+       samples (at most 0.207 and 0.078), on the schematic blocks with the extracted core. Open at
+       ff_cold (``model_state_error_max``): 0.561 degrees largest, RMS 0.249, because the FSM
+       chooses skew code 5 there and the fit separates the paths with skew bit 2 off
+       (``doc/failures.md``).
    * - T3
      - high
      - With no tone the detector's noise is common to both capacitors of a state, so it reads as
@@ -235,7 +238,11 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        CPU time.
      - ``.ci/run`` prints its wall and CPU time. At -40 C on the ff corner every operating point of
        the chain needed true gmin stepping; bench/warm_start.py now starts each point from its own
-       0 C solution. Open (``cal-loop``): the cal_loop bench is not built.
+       0 C solution. ``cal_loop`` runs the ctrl RTL in Icarus through d_cosim with the detection
+       path on transistors (row cal_loop_codes at tt in CI). ``make cal-loop`` ran every corner, the
+       five samples, the tone 3 dB up at ff_cold, the order-1 offset moved by 2.4 mV and no tone
+       (``doc/cal_loop.md``, schematic): every run chose the model-only FSM's codes exactly, and
+       no tone ended in cal_fail after 13 cycles.
    * - T5
      - medium
      - Folding the DAC rows cannot give 1.5 dB of S21 margin, because the summing track costs about
@@ -245,3 +252,48 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - Open (``s21-margin-extracted``): the core has not been drawn a second time, and S21 at
        maximum gain is -5.46 dB at ss_hot on the extracted core (sparams).
 
+   * - Offsets
+     - high
+     - cmp_offset ran at tt only, its sigma rows left out the mean, a trip past the ramp's end read as
+       4.575 mV, and its ramp sat at vdd - 0.27 V while the detector's zero level runs 1.51 to 1.67 V.
+     - The ramp sits at the detector's zero level, a trip at either end fails, and the shared offset
+       and the spread (mean plus 3 sigma) each get a row at a fifth of the 6 mV design value.
+     - ``cmp_offset`` at every corner and on the samples (rows offset_trips_inside, offset_shared,
+       offset_spread_mismatch). Open (``offset_spread_mismatch``): 2.55 mV on the tt samples.
+   * - Latch
+     - medium
+     - At ss_hot the StrongARM took 2.1 to 2.3 ns to decide at about 0.3 mV, 0.5 ns before the
+       preamplifier's input short.
+     - ``latch_time`` prints the latch time at 0.3 mV and the margin to the short.
+     - Row latch_margin, at least 1 ns at every corner: 1.20 ns at tt (``signoff sim``, schematic)
+       and 1.03 ns at ff_cold, the least of the corners, in the clean-clone CI of 97b794e.
+   * - Held error
+     - medium
+     - tt sample 2 held +25.65 and -28.03 mV in the two orders at -3 dB, which looked like an
+       offset that the orders do not cancel.
+     - Found to be the gain stage's curvature about its zero: B = A reads 0.4 mV at most on the
+       samples, and the orders differ by the hold switches' injection, which offset_shared holds.
+     - A scratch det_cmp run with a decision at equal states (``doc/failures.md``, Detection path).
+   * - P-wells
+     - low
+     - The isolated p-wells of env_det's and cmp_preamp's body-tied nfets carry junction
+       capacitance to the deep n-well that no netlist held.
+     - A labelled 20 fF estimate beside each, as for the wire loads.
+     - In ip/env_det.spice and ip/cmp_preamp.spice; every detection bench runs with them.
+   * - VGA bias
+     - medium
+     - chain_tran started with every code at 0, so the VM common mode stepped 44 units at the first
+       edge and every window was judged while the VGA's bias recovered.
+     - chain_tran starts from its first state's codes, vga_ac prints the input coupling's recovery,
+       and the VGA replica runs four times lower in impedance (1/e at 16.4 ns from 31 ns at tt).
+     - Row vga_bias_drift (at most 0.03 dB): open at 0.054 dB at tt and 0.106 dB at ss_hot,
+       because a gain_trim change moves the two states' common mode and the trim references settle
+       for more than 15 ns (``chain_tran``, ``doc/failures.md``).
+   * - Logic timing
+     - high
+     - The state-to-code path arrived 0.53 ns late at ss_n40C_1v60, the one slow corner the flow
+       did not time, with every output loaded by 10 fF only.
+     - The flow times ss_100C_1v60 and ss_n40C_1v60, each code port carries its dac_switch gates
+       and wire, and cm_code is a 16-entry table of state[3:0].
+     - ``flow`` (rows flow_setup_slack, flow_hold_slack): setup slack 0.525 ns at ss_n40C_1v60,
+       hold slack 0.148 ns at ff_n40C_1v95, no routing violations (``signoff sim`` of flow).

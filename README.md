@@ -138,6 +138,8 @@ means that everything that failed stands in `signoff/pending`.
 | `make flow` | runs the stock ORFS flow on kaibeam_ctrl under build/flow and times it at the slow and fast corners |
 | `make corner-docs RUN="..."` | after `make check`, draws the corner plots in doc/ from build/signoff/kaibeam/spec and writes the datasheet's results table from its values.csv, naming the run given |
 | `make touchstone` | simulates the 64 states at tt from 2.0 to 2.8 GHz on the chain with the extracted core and writes one two-port Touchstone file a state into build/touchstone/ (nominal trims and maximum gain; TOUCHSTONE_TRIM, TOUCHSTONE_SKEW and TOUCHSTONE_GAIN choose others) |
+| `make cal-loop` | closes the calibration loop on the transistor detection path at every corner, on the five mismatch samples and in three further cases (the tone 3 dB up at ff_cold, no tone, the order-1 comparator offset moved by 3 sigma), outside CI, and writes doc/cal_loop.md with doc/cal_loop_record.py |
+| `make channels` | calibrates with the tone at 2.3, 2.4, 2.45 and 2.5 GHz at tt, ss_hot and ff_cold (one run a corner, three at a time), simulates the 64 states at each channel's codes and at the 2.45 GHz codes across the band, outside CI, and writes doc/channels.md with doc/channels_record.py; CAL_CHANNEL_GHZ set on the calibration bench calibrates at one channel |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md |
 | `.ci/run` | installs make if it is missing, checks for ngspice, Icarus, Magic, Netgen, KLayout, OpenROAD, Yosys, the flow and signoff, runs `make check`, and prints its wall time and its CPU time, which must stay within 150 CPU-minutes so that a machine of two cores ends it within CI's 120 minutes |
 

@@ -132,6 +132,42 @@ and skew passes from the fitted model.
 
 ![S11 and S21 of state 0 at skew code 3 at the four corners](sparams_corners.png)
 
+## Calibration on the transistor detection path
+
+The FSM was also run with its decisions taken by the transistors. In the cal_loop bench the ctrl
+RTL runs in Icarus through d_cosim, and the VGA, buffer, detector, sample_swap, preamplifier and
+StrongARM are schematic transistors, fed with the VM output that the fitted model gives for the
+codes ctrl presents. The table gives the codes (gain_trim/skew_trim) from `make cal-loop`
+(doc/cal_loop.md, schematic detection path). CI runs the tt case (row cal_loop_codes).
+
+| Case | Loop codes | Model-only FSM | Ends in | Cycles |
+|---|---|---|---|---|
+| tt | 15/3 | 15/3 | cal_done | 104 |
+| ss_hot | 19/1 | 19/1 | cal_done | 104 |
+| ss_cold | 18/1 | 18/1 | cal_done | 104 |
+| ff_cold | 11/5 | 11/5 | cal_done | 104 |
+| ff_cold, tone 3 dB up | 11/5 | 11/5 | cal_done | 104 |
+| tt, five mismatch samples | 14 to 19/2 to 3 | the same, sample by sample | cal_done | 104 |
+| tt, order-1 offset moved by 2.4 mV | 15/3 | 15/3 | cal_done | 104 |
+| tt, no tone | none | none | cal_fail | 13 |
+
+## Calibration at the channel
+
+The calibration does not depend on the tone's frequency, so a receiver can calibrate with the tone
+at its own channel. With the tone at 2.3, 2.4, 2.45 and 2.5 GHz it ends in cal_done at every
+channel at tt, from 2.3 to 2.45 GHz at ss_hot and from 2.4 to 2.5 GHz at ff_cold. The skew trim
+does not reach 2.5 GHz at ss_hot or 2.3 GHz at ff_cold, where the quadrature balance lies at or
+beyond the end of its range, and the FSM raises cal_fail. Codes calibrated at 2.45 GHz hold the
+specification's limits at 2.4 and 2.5 GHz, but not the I/Q imbalance at 2.3 GHz. The figures are
+from `make channels` (doc/channels.md, schematic blocks with the extracted core).
+
+| Condition | RMS phase error (deg) | RMS gain error (dB) | I/Q imbalance (dB) |
+|---|---|---|---|
+| Calibrated at the channel, worst channel that ends in cal_done | 1.038 | 0.153 | 0.130 |
+| Calibrated at 2.45 GHz, used at 2.3 GHz | 2.293 to 2.765 | 0.343 to 0.415 | 0.449 to 0.551 |
+| Calibrated at 2.45 GHz, used at 2.4 GHz | 1.194 to 1.418 | 0.176 to 0.210 | 0.186 to 0.248 |
+| Calibrated at 2.45 GHz, used at 2.5 GHz | 0.451 to 0.538 | 0.070 to 0.085 | 0.001 to 0.046 |
+
 ## Results per corner
 
 Every row of the specification and of the project, at the four CI corners and as the worst of the

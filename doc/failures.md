@@ -765,3 +765,26 @@ These came up while the cal_loop bench was brought up at tt (runs in /tmp outsid
   cmp_offset's offset_shared holds it. The unjudged first decision of the bench held -7.3 mV at
   A = B, because the tone starts at 0 s and the detector's inputs are still settling 100 ns later,
   so the bench judges none of it.
+- **Skew bit 2 turns the output against the VM node.** At ff_cold the output's phase turns about
+  0.17 degrees against the VM node when skew bit 2 switches, so a point separated over skew codes
+  0, 3 and 7 mixed two VGA phases and left one state 1.2 degrees off. Fix: the paths of a point are
+  separated over codes 0, 1 and 3, all with bit 2 off. The per-state rows are then met at tt (0.117
+  and 0.060 degrees), ss_hot (0.214 and 0.082) and ss_cold (0.430 and 0.187), and on four of the
+  samples (at most 0.207 and 0.078). At ff_cold the FSM chooses skew code 5, with bit 2 on, and
+  states 16 and 48 (Q alone) sit 0.55 degrees off the model while states 8 and 24, fitted at every
+  skew code, agree within 0.2. The largest difference is 0.561 degrees there (RMS 0.249). The
+  figures come from `signoff sim` runs of calibration at tt, ss_hot and ff_cold and from the
+  calibration runs of an interrupted clean-clone CI for ss_cold and the samples (schematic blocks
+  with the extracted core). Not fixed (signoff/pending): a term for the bit-2 turn, or toggles at
+  a bit-2 code, would need the fit to separate the VGA's phase from the hybrid's.
+
+## Calibration at the channel
+
+- **The skew trim does not reach the band's edges at every corner.** With the tone at 2.5 GHz at
+  ss_hot and at 2.3 GHz at ff_cold the skew search ends on a rail and ctrl raises cal_fail (`make
+  channels`, extracted core). The quadrature balance falls by 2.2 to 3.6 skew codes from 2.3 to
+  2.5 GHz, on top of the spread between ss_hot and ff_cold at 2.45 GHz, so the channels need codes
+  from 1.08 to 8.05. At ss_hot and 2.5 GHz the transistors balance at 1.08 and the model at 0.99,
+  and a trip at code 1 counts as a rail. The bank is unchanged. Only a step about 1.4 times larger
+  would reach every channel, and that would raise the residual skew that the 2.45 GHz budget books
+  at one step, while moving the range helps one end and breaks the other.
