@@ -75,6 +75,13 @@ def revision(root):
     return f"{commit} with uncommitted changes" if dirty else commit
 
 
+def problem_list(problems):
+    """The closing section that names every run that was missing or could not be read."""
+    if not problems:
+        return []
+    return ["## Runs missing or unreadable", "", *[f"- {problem}" for problem in problems], ""]
+
+
 def document(rows, misses, problems, revision_name):
     lines = [
         "# Calibration loop on the transistor detection path",
@@ -122,10 +129,7 @@ def document(rows, misses, problems, revision_name):
         lines += ["## Misses", "", "These cases stay in the record as misses:", ""]
         lines += [f"- {miss}" for miss in misses]
         lines.append("")
-    if problems:
-        lines += ["## Runs missing or unreadable", ""]
-        lines += [f"- {problem}" for problem in problems]
-        lines.append("")
+    lines += problem_list(problems)
     return "\n".join(lines)
 
 

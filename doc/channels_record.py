@@ -1,8 +1,9 @@
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from cal_loop_record import code, problem_list, revision
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -102,10 +103,6 @@ def failed_pass(figures, prefix):
     return "in the refinement pass"
 
 
-def code(value):
-    return "-" if value < 0 else f"{value:.0f}"
-
-
 def ghz(channel):
     return f"{int(channel) / 1000:.2f}"
 
@@ -152,17 +149,6 @@ def spread_text(balances):
         "(Calibration) books at one full step, would grow with it at 2.45 GHz too. Because the",
         "specification fixes the skew trim at 3 bits, we leave the bank as it is, and these channels stay",
         "beyond its reach."]
-
-
-def revision(root):
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown revision"
-    return f"{commit} with uncommitted changes" if dirty else commit
 
 
 def cost_row(corner, figures):
@@ -243,10 +229,7 @@ def document(channel_rows, centre_rows, cost_rows, shortfalls, spread, problems,
         lines += ["Every channel at every corner recorded ended in cal_done with neither trim on a rail and",
                   "at least one skew code to spare."]
     lines.append("")
-    if problems:
-        lines += ["## Runs missing or unreadable", ""]
-        lines += [f"- {problem}" for problem in problems]
-        lines.append("")
+    lines += problem_list(problems)
     return "\n".join(lines)
 
 
