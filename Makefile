@@ -12,7 +12,7 @@ CTRL_RTL := rtl/kaibeam_decoder.sv rtl/kaibeam_cal_fsm.sv rtl/kaibeam_ctrl.sv
 ICARUS_BENCHES := $(GEN)/cal_run_tb.vvp $(GEN)/logic_tb.vvp $(GEN)/reset_tb.vvp
 TYPICAL := chain_ac sparams chain_tran det_cmp startup power p1db frontend_ac balun_op vm_codes iq_trim_sweep tail_dac_step vga_ac vga_sweep
 
-.PHONY: all build layout flow test check signoff characterise plots corner-docs crossings touchstone cal-loop channels clean $(addprefix typical-,$(TYPICAL))
+.PHONY: all build layout flow test check signoff characterise plots corner-docs crossings touchstone cal-loop channels rc-check clean $(addprefix typical-,$(TYPICAL))
 
 all: characterise plots
 
@@ -56,6 +56,7 @@ $(GEN)/reset_tb.vvp: $(CTRL_RTL) tb/reset_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # LAYOUT OF THE CORE
+# A refused or broken drawing shows the end of Magic's log, where the reason stands.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/vm_core.gds
@@ -63,7 +64,8 @@ layout: build/layout/vm_core.gds
 build/layout/vm_core.gds: layout/vm_core.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vm_core.tcl > magic.log 2>&1
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vm_core.tcl > magic.log 2>&1 \
+		|| { tail -n 3 magic.log >&2; exit 1; }
 	test -s $@
 
 # STOCK FLOW OF THE LOGIC
@@ -106,6 +108,18 @@ crossings: build layout
 # TOUCHSTONE_TRIM, TOUCHSTONE_SKEW and TOUCHSTONE_GAIN (vga_ctrl over vdd) choose other codes.
 touchstone: build layout
 	$(SIGNOFF) sim signoff/parts/touchstone.toml touchstone --corner tt --samples 0 --out build/signoff/touchstone
+
+# CORE WITH WIRE RESISTANCE AT SS_COLD, OUTSIDE CI
+# The runs go on when a row misses, so the record shows the figures, and fails on a run that printed none.
+# A chain point takes minutes with wire resistance, so sparams runs its one point of state 0 in both cases.
+RC_RUNS := build/rc_check
+RC_SIM := SPARAMS_ONE_POINT=1 $(SIGNOFF) sim -j 1 signoff/parts/rc_check.toml rc_rail tail_dac_step sparams \
+	--corner ss_cold --samples 0
+
+rc-check: build layout
+	-$(RC_SIM) -D vm_parasitics=rc --out $(RC_RUNS)/rc
+	-$(RC_SIM) --out $(RC_RUNS)/c
+	$(PYTHON) doc/rc_check_record.py $(RC_RUNS) doc/rc_check.md
 
 # CLOSED CALIBRATION LOOP, OUTSIDE CI
 # Two runs at a time, one core each, with the six serial runs of the samples first. A run whose row

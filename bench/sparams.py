@@ -6,6 +6,7 @@ codes in state 0 alone. The skew code turns the quadrature one way over its rang
 other states is worst at one end of the range, and they are taken at both ends and at the nominal code.
 """
 
+import os
 from pathlib import Path
 
 import measure
@@ -26,8 +27,19 @@ def point(state, skew, gain, analysis):
 
 
 def main(folder):
-    for name in ("sparams_skew.txt", "sparams_states.txt", "sparams_min.txt"):
+    for name in ("sparams_skew.txt", "sparams_states.txt", "sparams_min.txt", "sparams_one.txt"):
         (folder / name).unlink(missing_ok=True)
+    body = warm_start.chain_body(ROOT / "bench/chain_sweep.sp")
+    control = ["set appendwrite", "set wr_singlescale", "set wr_vecnames"]
+
+    # With SPARAMS_ONE_POINT set, only state 0 at the nominal skew code and maximum gain, for a core
+    # extracted with wire resistance, where a point takes minutes
+    if os.environ.get("SPARAMS_ONE_POINT"):
+        points = [point(0, sparams_post.NOMINAL_SKEW, 1, PORTS + STAGES + ["wrdata sparams_one.txt s11 s21 hybrid balun vm vga"])]
+        warm_start.run(folder, "sparams", body, points, control=control, warm_lines=warm_start.OUTPUT_START)
+        sparams_post.one_point(folder)
+        return
+
     # maximum gain, state 0, every skew code, with the stage probes
     points = [point(0, skew, 1, PORTS + STAGES + ["wrdata sparams_skew.txt s11 s21 hybrid balun vm vga"])
               for skew in range(sparams_post.SKEW_CODES)]
@@ -37,9 +49,7 @@ def main(folder):
     # minimum gain, nominal skew code
     points += [point(state, sparams_post.NOMINAL_SKEW, 0, PORTS + ["wrdata sparams_min.txt s11 s21"])
                for state in sparams_post.STATES]
-    body = warm_start.chain_body(ROOT / "bench/chain_sweep.sp")
-    warm_start.run(folder, "sparams", body, points, control=["set appendwrite", "set wr_singlescale", "set wr_vecnames"],
-                   warm_lines=warm_start.OUTPUT_START)
+    warm_start.run(folder, "sparams", body, points, control=control, warm_lines=warm_start.OUTPUT_START)
     sparams_post.main(folder)
 
 

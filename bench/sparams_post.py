@@ -47,12 +47,29 @@ def main(folder):
     print(f"vga_phase_drift_deg = {max(drifts):.3f}")
     print(f"s21_min_gain_db = {max(map(measure.db, low)):.3f}")
 
-    frequency, _, out, hybrid, balun, vm, vga = skews[NOMINAL_SKEW]
+    print_stages(skews[NOMINAL_SKEW])
+
+
+def stage_gains(sweep):
+    """Each stage's gain in dB at 2.45 GHz from one probed sweep (frequency, s11, s21, then the probes)."""
+    frequency, _, out, hybrid, balun, vm, vga = sweep
     stages = [measure.at_frequency(frequency, probe) for probe in (hybrid, balun, vm, vga, out)]
     incident = 1.0
-    for name, gain in (("hybrid", stages[0] / incident), ("balun", stages[1] / stages[0]), ("vm", stages[2] / stages[1]),
-                       ("vga", stages[3] / stages[2]), ("buffer", stages[4] / stages[3])):
-        print(f"stage_{name}_db = {measure.db(gain):.3f}")
+    ratios = (stages[0] / incident, stages[1] / stages[0], stages[2] / stages[1], stages[3] / stages[2], stages[4] / stages[3])
+    return dict(zip(("hybrid", "balun", "vm", "vga", "buffer"), map(measure.db, ratios)))
+
+
+def print_stages(sweep):
+    for name, gain in stage_gains(sweep).items():
+        print(f"stage_{name}_db = {gain:.3f}")
+
+
+def one_point(folder):
+    """S21 and the stage gains of the single point that SPARAMS_ONE_POINT runs."""
+    sweep = sweeps(folder / "sparams_one.txt", 1, columns=13)[0]
+    frequency, _, s21 = sweep[:3]
+    print(f"s21_state0_db = {measure.db(measure.at_frequency(frequency, s21)):.3f}")
+    print_stages(sweep)
 
 
 if __name__ == "__main__":

@@ -249,8 +249,11 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        0.9 dB whatever the fold.
      - One dB of margin booked on named terms: the diode columns off the track and the gm-input
        wiring shortened, with no current added.
-     - Open (``s21-margin-extracted``): the core has not been drawn a second time, and S21 at
-       maximum gain is -5.46 dB at ss_hot on the extracted core (sparams).
+     - The core was drawn a second time with the gm inputs on metal4 over the slice columns only
+       (row s21_max_gain_margin, at least -5.0 dB at every corner). Open: -5.42 dB at ss_hot on
+       the extracted core against -5.46 dB before (``sparams``), because about 70 fF of each gm
+       input's 101 fF is per-unit gate wiring (``doc/failures.md``). ``vm_core_cap`` holds the two
+       inputs' capacitance within 2 fF (rows input_cap_match_i and input_cap_match_q, met).
 
    * - Offsets
      - high

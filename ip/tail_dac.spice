@@ -6,7 +6,9 @@ xpref1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.2 nf=4 ad=9.28 as=13.9
 * BIT MIRRORS
 * Every bit has its own diode, which the code steers on and off, because a pass switch carrying
 * the 0.87 V mirror gate voltage is nearly off at ss, 1.62 V and -40 C. Bits 3 and 4 get two and four
-* diodes, so that no diode's mismatch is multiplied by more than four legs.
+* diodes, so that no diode's mismatch is multiplied by more than four legs. Each diode keeps its
+* own drain with its two cascodes, because a drain line joining the diode columns across the drawn
+* array put 58 fF (bit 3) and 81 fF (bit 4) inside the bit's loop and slowed the code steps.
 
 * BIT 0
 xpfeed0_0 feed0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
@@ -34,12 +36,12 @@ xpfeed3_0 feed3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.2 nf=4 ad=9.28 as=
 xpfeed3_1 feed3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xpfeed3_2 feed3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xpfeed3_3 feed3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-xdiode3_0 drain3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xdiode3_1 drain3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xcas3_0 gate3 vcas drain3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xcas3_1 gate3 vcas drain3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xcas3_2 gate3 vcas drain3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xcas3_3 gate3 vcas drain3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xdiode3_0 drain3_0 gate3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdiode3_1 drain3_1 gate3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcas3_0 gate3 vcas drain3_0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcas3_1 gate3 vcas drain3_0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcas3_2 gate3 vcas drain3_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcas3_3 gate3 vcas drain3_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * BIT 4
 xpfeed4_0 feed4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
@@ -50,16 +52,16 @@ xpfeed4_4 feed4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.2 nf=4 ad=9.28 as=
 xpfeed4_5 feed4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xpfeed4_6 feed4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xpfeed4_7 feed4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-xdiode4_0 drain4 gate4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xdiode4_1 drain4 gate4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xdiode4_2 drain4 gate4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xdiode4_3 drain4 gate4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xcas4_0 gate4 vcas drain4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xcas4_1 gate4 vcas drain4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xcas4_2 gate4 vcas drain4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xcas4_3 gate4 vcas drain4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xcas4_4 gate4 vcas drain4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xcas4_5 gate4 vcas drain4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xcas4_6 gate4 vcas drain4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xcas4_7 gate4 vcas drain4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xdiode4_0 drain4_0 gate4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdiode4_1 drain4_1 gate4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdiode4_2 drain4_2 gate4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdiode4_3 drain4_3 gate4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcas4_0 gate4 vcas drain4_0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcas4_1 gate4 vcas drain4_0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcas4_2 gate4 vcas drain4_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcas4_3 gate4 vcas drain4_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcas4_4 gate4 vcas drain4_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcas4_5 gate4 vcas drain4_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcas4_6 gate4 vcas drain4_3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcas4_7 gate4 vcas drain4_3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 .ends

@@ -40,12 +40,16 @@ side of the detector, so the kicks of the control edges on the shared bias reach
 The drawn core, `vm_core`, holds both slice arrays, both tail DAC unit arrays with their diodes and
 feed pfets, cm_dac and the load. Its parent `vector_modulator` (input coupling, gm bias replica,
 iq_trim, sign drivers and the DAC steering switches) stays schematic. Each DAC's row places its 31
-slices and 9 bit diodes common-centroid for bits 1 to 4, with two dummy legs at each end, and the
-Q row mirrors the I row about the output tracks. cm_dac places its pair slots about a middle
-diode column, common-centroid for bits 1 to 3, with a dummy column at each end. layout/vm_core.tcl
-draws it with the kit's device generators and straight wires.
+slices and 9 bit diodes in an order centred for every bit, with two dummy columns at each end that
+fill the gm, quad and holder rows, and the Q row mirrors the I row about the output tracks. The
+script refuses to write a GDS whose bit centroids lie more than half a column off the centre.
+cm_dac places its pair slots about a middle column in both rows, centred for bits 1 to 3, with
+bit 0's single pair in the I row's middle column and a dummy column at each end. The gm inputs run
+on metal4 over the slice columns, and vss and vdd are pinned on both rows at both ends.
+layout/vm_core.tcl draws it with the kit's device generators and straight wires. The comparator
+core (sample_swap, cmp_preamp and the StrongARM) is not drawn yet.
 
-![Drawn vm_core, 419 by 123 um](doc/vm_core.png)
+![Drawn vm_core, 421 by 128 um](doc/vm_core.png)
 
 ## Results
 
@@ -140,6 +144,7 @@ means that everything that failed stands in `signoff/pending`.
 | `make touchstone` | simulates the 64 states at tt from 2.0 to 2.8 GHz on the chain with the extracted core and writes one two-port Touchstone file a state into build/touchstone/ (nominal trims and maximum gain; TOUCHSTONE_TRIM, TOUCHSTONE_SKEW and TOUCHSTONE_GAIN choose others) |
 | `make cal-loop` | closes the calibration loop on the transistor detection path at every corner, on the five mismatch samples and in three further cases (the tone 3 dB up at ff_cold, no tone, the order-1 comparator offset moved by 3 sigma), outside CI, and writes doc/cal_loop.md with doc/cal_loop_record.py |
 | `make channels` | calibrates with the tone at 2.3, 2.4, 2.45 and 2.5 GHz at tt, ss_hot and ff_cold (one run a corner, three at a time), simulates the 64 states at each channel's codes and at the 2.45 GHz codes across the band, outside CI, and writes doc/channels.md with doc/channels_record.py; CAL_CHANNEL_GHZ set on the calibration bench calibrates at one channel |
+| `make rc-check` | extracts the drawn core once with wire resistance and once with capacitance alone at ss_cold, runs rc_rail, tail_dac_step and sparams (state 0) on each, outside CI, and writes doc/rc_check.md with doc/rc_check_record.py |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md |
 | `.ci/run` | installs make if it is missing, checks for ngspice, Icarus, Magic, Netgen, KLayout, OpenROAD, Yosys, the flow and signoff, runs `make check`, and prints its wall time and its CPU time, which must stay within 150 CPU-minutes so that a machine of two cores ends it within CI's 120 minutes |
 

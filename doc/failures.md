@@ -788,3 +788,64 @@ These came up while the cal_loop bench was brought up at tt (runs in /tmp outsid
   and a trip at code 1 counts as a rail. The bank is unchanged. Only a step about 1.4 times larger
   would reach every channel, and that would raise the residual skew that the 2.45 GHz budget books
   at one step, while moving the range helps one end and breaks the other.
+
+## Drawn core, second drawing
+
+The core was drawn a second time: the array order is centred for every bit with dummies at both
+ends, the script refuses to write a GDS whose bit centroids (legs and diodes) lie more than half a
+column from the centre, cm_dac's pair slots are centred in both rows, vss and vdd are pinned on
+both rows at both ends, and the gm inputs run on metal4 over the slice columns only, with a vss
+shield between them. The figures come from `signoff sim` runs of sparams and tail_dac_step at each
+corner and from `signoff run signoff/vm_core.toml` (extracted core).
+
+- **The shorted-gate fault stopped catching.** Its via stayed at column 2, where the bit 3 gate
+  track no longer runs after the re-centring, so LVS still matched. It now sits at column 5, whose
+  bit 4 gate drop crosses the bit 3 track, and LVS fails on i_gate3 and i_gate4. A second fault
+  swaps a bit 1 slice with an MSB slice, which LVS cannot see, and the script's centroid refusal
+  catches it.
+- **S21 at maximum gain gains only 0.04 dB.** It is -5.42 dB at ss_hot against -5.46 dB in the
+  first drawing. Each gm input carries about 101 fF, of which about 70 fF is the per-unit gate
+  wiring (about 2.2 fF a slice a side), so no rerouting brings it near the schematic's 5 fF. In
+  scratch runs on edited copies of the extracted netlist, halving every input capacitance gained
+  about 0.53 dB, and summing tracks 5.2 um apart gained 0.05 dB but coupled 3.6 fF from gip into
+  outp. Not fixed (signoff/pending, s21_max_gain_margin): the bit 0 to 2 diodes could only leave
+  the summing track's path in a diode strip at the array's centre, worth about 0.25 dB.
+- **The DAC step settles 0.22 ns slower than its margin row.** Each tail DAC diode now keeps its own
+  drain with its two cascodes, since the array-long drain3 and drain4 tracks carried 58 and 81 fF
+  inside each bit's loop, and the gate tracks are narrower and further apart. At ss_cold the 0 to
+  31 step settles in 2.72 ns (2.86 ns before these changes). With the wiring of every gate line
+  removed from the extracted netlist it still took 2.51 ns, and with the slice tail nets' wiring
+  removed 2.33 ns, so the line from each gm pair's source to its leg holds the rest. Not fixed
+  (signoff/pending, dac_settling_margin).
+- **With wire resistance the DAC step misses 3 ns.** `make rc-check` extracts the core with wire
+  resistance at ss_cold: the source rail rises 1.6 mV along a row, the bit weights move by at most
+  0.9 %, S21 of state 0 falls by 0.41 dB, and the 0 to 31 step settles in 3.10 ns against 3 ns
+  (doc/rc_check.md). Setting the gate lines' resistance to nearly zero left 3.10 ns, so they are not
+  the cause. Not found yet.
+
+## Drawn comparator leaf (not landed)
+
+A first drawing of sample_swap's hold capacitors, crossbar and control, cmp_preamp and the
+StrongARM as one leaf was made in a scratch copy of the project. It did not land, for the reasons
+below.
+
+- **The crossbar closed at the comparator edge.** sample_swap's control gates were sized for 5 fF
+  wire estimates, and the first drawing placed them in one long row with a track a net, so
+  request_late carried 139 fF, request_n 83 fF and the delay node 16 fF. On the extracted leaf the
+  crossbar closed 0.8 ns after the comparator's clock edge instead of before it, and the leaf's
+  offset ramp read its end (4.575 mV) at tt. A second drawing put the logic beside the switches it
+  drives, sized every control gate for its drawn load of 40 to 140 fF, and made the delay 12 kohm
+  on 150 fF. The leaf then passed DRC, LVS, its layout fault and its own offset rows alone (sigma
+  0.416 mV on the five samples, extracted).
+- **The resized control shortens the latch margin at ff_cold.** With the resized gates on the
+  schematic, without the drawn loads, the preamplifier's input short follows the clock sooner, and
+  latch_margin fell to 0.958 ns at ff_cold against 1 ns (`signoff sim` of latch_time, det_cmp and
+  cmp_offset at the four corners; every other detection row was still met). The short needs a
+  delay of its own design rather than one that comes from wiring.
+- **In the chain the extracted leaf misses two rows.** With both cores extracted at tt, the
+  StrongARM decided in up to 3.4 ns with about 120 fF on its outputs (latch margin 0.55 ns against
+  1 ns), and order 2 read 13 % below order 1 (order_balance 0.134 against 0.1). Decks that probe
+  nets inside the leaf also fail, because the extraction flattens their names.
+- **A leaf's children cannot hold wire estimates.** LVS fails on ideal capacitors inside the
+  leaf's children, and a schematic parent can only reach the leaf's ports, so the chain's schematic
+  runs would lose the estimates on the hold capacitors and the preamplifier's inner nodes.
