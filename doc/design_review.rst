@@ -60,7 +60,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - high
      - A drawn core would never see DRC, LVS or extraction in a configuration of kind models.
      - The core gets its own configuration of kind analog once drawn.
-     - ``signoff/vm_core.toml`` (kind analog) judges DRC in KLayout and Magic, LVS and extraction of the drawn core, with the rows lsb_gain_error and lsb_gain_error_mismatch on the core alone; the layout fault tests/faults/shorted_msb_gate.patch must fail LVS. The core has its layout key in ``signoff/parts/vm.toml``, so every chain bench simulates the extracted core.
+     - ``signoff/vm_core.toml`` (kind analog) judges DRC in KLayout and Magic, LVS and extraction of the drawn core, with the rows lsb_gain_error and lsb_gain_error_mismatch on the core alone; the layout fault tests/faults/shorted_msb_gate.patch must fail LVS, and tests/faults/swapped_lsb_slice.patch, a swapped entry of the placement order that LVS cannot see, must be refused by the script's centroid check; the rows input_cap_match_i and input_cap_match_q hold the two inputs of each cell within 2 fF of each other. The core has its layout key in ``signoff/parts/vm.toml``, so every chain bench simulates the extracted core.
    * - R7
      - medium
      - One quad shared by all slices moves its source pole with the code, a phase error that no trim
@@ -181,7 +181,7 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - A short model bench of its own; CI wall time and CPU time recorded each landing.
      - ``model_hybrid`` fits the model's hybrid term from eight AC points of the front end and
        prints its smallest skew step (row model_skew_step); the circuit fault skew_unit_left_off
-       aims at it. CI wall time and CPU time in each closing note, and ``.ci/run`` prints both (clean-clone CI of 97b794e: 1597 s wall, 8562 s user and system CPU on 8 cores; of b358578: 1785 s and 11981 s).
+       aims at it. CI wall time and CPU time in each closing note, and ``.ci/run`` prints both (clean-clone CI of 97b794e: 1597 s wall, 8562 s user and system CPU on 8 cores; of b358578: 1785 s and 11981 s; of ab95bf2: 1886 s and 10214 s, over the 150 CPU-minutes, pending ci-cpu-time).
    * - S5
      - medium
      - The drawn core fails LVS whatever is drawn while its children carry ideal wire-load capacitors, and
@@ -211,9 +211,10 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        model_state_error_rms, at most 0.5 and 0.25 degrees, at every corner and on the samples). It
        also prints the model's RMS phase error with each term made ideal in turn (R11). Each cell is
        now its code-0 feedthrough plus one complex weight a bit, found by toggling that bit. Met at
-       tt (0.117 and 0.060 degrees), ss_hot (0.214 and 0.082), ss_cold (0.430 and 0.187) and on the
-       samples (at most 0.207 and 0.078), on the schematic blocks with the extracted core. Open at
-       ff_cold (``model_state_error_max``): 0.561 degrees largest, RMS 0.249, because the FSM
+       tt (0.124 and 0.059 degrees), ss_cold (0.366 and 0.183), ss_hot (0.178 and 0.071) and on the
+       samples (at most 0.155 and 0.070) in the clean-clone CI of ab95bf2, on the schematic blocks
+       with the extracted core. Open at ff_cold (``model_state_error_max``): 0.563 degrees
+       largest, RMS 0.249, because the FSM
        chooses skew code 5 there and the fit separates the paths with skew bit 2 off
        (``doc/failures.md``).
    * - T3
@@ -227,8 +228,8 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        a rail, and both must end in cal_fail (row logic_bench, met); the faults
        tone_check_ignored and tie_detection_removed aim at them. The check costs 9 cycles, so
        cal_cycles is 104. ``det_noise`` integrates ``.noise`` at vdet, weighted for two samples
-       20 ns apart (row detection_noise, at most 0.8 mV at tt and ss_hot). Open: 50.6 mV at tt
-       and 34.4 mV at ss_hot on the schematic, larger than the held step, so the 5 sigma rule is
+       20 ns apart (row detection_noise, at most 0.8 mV at tt and ss_hot). Open: 50.9 mV at tt
+       and 34.5 mV at ss_hot on the schematic (clean-clone CI of ab95bf2), larger than the held step, so the 5 sigma rule is
        missed by far (``doc/failures.md``).
    * - T4
      - high
@@ -262,14 +263,14 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
      - The ramp sits at the detector's zero level, a trip at either end fails, and the shared offset
        and the spread (mean plus 3 sigma) each get a row at a fifth of the 6 mV design value.
      - ``cmp_offset`` at every corner and on the samples (rows offset_trips_inside, offset_shared,
-       offset_spread_mismatch). Open (``offset_spread_mismatch``): 2.55 mV on the tt samples.
+       offset_spread_mismatch). Open (``offset_spread_mismatch``): 1.22 mV on the tt samples against 1.2 mV (clean-clone CI of ab95bf2).
    * - Latch
      - medium
      - At ss_hot the StrongARM took 2.1 to 2.3 ns to decide at about 0.3 mV, 0.5 ns before the
        preamplifier's input short.
      - ``latch_time`` prints the latch time at 0.3 mV and the margin to the short.
-     - Row latch_margin, at least 1 ns at every corner: 1.20 ns at tt (``signoff sim``, schematic)
-       and 1.03 ns at ff_cold, the least of the corners, in the clean-clone CI of 97b794e.
+     - Row latch_margin, at least 1 ns at every corner: 1.20 ns at tt (schematic)
+       and 1.02 ns at ff_cold, the least of the corners, in the clean-clone CI of ab95bf2.
    * - Held error
      - medium
      - tt sample 2 held +25.65 and -28.03 mV in the two orders at -3 dB, which looked like an

@@ -53,44 +53,52 @@ core (sample_swap, cmp_preamp and the StrongARM) is not drawn yet.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of revision 97b794e (SIGNOFF OPEN for the
-chain, whose four per-state model rows stand in `signoff/pending`, and SIGNOFF PASS for the drawn
-core), which ran `signoff run signoff/kaibeam.toml` at the four corners tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and
-ff_cold (ff, 1.98 V, -40 C, res and cap low), and on five fixed-seed mismatch samples at tt where
-the row asks for them. Every chain bench simulates the drawn vm_core as Magic extracted it
-(capacitance only), with the other blocks on the schematic, so the rows marked "extracted core" hold
-the drawn layout. The calibration FSM searches on the real-number model, whose parameters the
+The figures below come from the clean-clone `.ci/run` of revision ab95bf2 (SIGNOFF OPEN for the
+chain, whose six missed rows stand in `signoff/pending`, and SIGNOFF PASS for the drawn core),
+which ran `signoff run signoff/kaibeam.toml` at the four corners tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 85 C, res and cap high) and ff_cold (ff,
+1.98 V, -40 C, res and cap low), and on five fixed-seed mismatch samples at tt where the row asks
+for them. Every chain bench simulates the second drawing of vm_core as Magic extracted it
+(capacitance only), with the other blocks on the schematic, so the rows marked "extracted core"
+hold the drawn layout. The calibration FSM searches on the real-number model, whose parameters the
 calibration bench fits from transistor runs of the same corner and sample, and the 64 states are
-then simulated on the transistors at the FSM's codes.
+then simulated on the transistors at the FSM's codes. The closed loop (cal_loop) runs the FSM with
+the detection path on transistors at tt.
 
 | Row | Limit | tt | Worst of the corners | Bench |
 |---|---|---|---|---|
 | 64 states in order (AC, unwrapped), extracted core | 64 | 64 | tt only | chain_ac |
 | Four-state transient, windows correct, extracted core | 4 | 4 | 4 at every corner | chain_tran |
-| RMS phase error after calibration, extracted core | 4 deg | 0.64 deg | 0.92 deg (ss_cold), 0.73 deg (mismatch) | calibration |
-| RMS gain error after calibration, extracted core | 0.8 dB | 0.094 dB | 0.132 dB (ss_cold), 0.106 dB (mismatch) | calibration |
-| I/Q imbalance after calibration, extracted core | 0.3 dB | 0.118 dB | 0.156 dB (ss_cold), 0.126 dB (mismatch) | calibration |
-| I/Q imbalance before trim, extracted core | printed | 0.0004 dB | 0.48 dB (ff_cold) | calibration |
-| Calibrated steps, smallest and largest, extracted core | 2.81 to 8.44 deg | 3.94 to 6.72 deg | 3.40 and 7.05 deg (mismatch) | calibration |
-| Skew margin to the nearer end of the range, extracted core | 1 code | 3.22 | 1.59 (ss_hot), 3.15 (mismatch) | calibration |
-| Model against transistors, RMS phase error, extracted core | 1.5 deg | 0.032 deg | 0.078 deg (ss_cold) | calibration |
-| Model against transistors state by state, largest and RMS, extracted core (pending) | 0.5 and 0.25 deg | 0.66 and 0.34 deg | 0.90 and 0.43 deg (ss_cold), 0.98 and 0.48 deg (mismatch) | calibration |
+| RMS phase error after calibration, extracted core | 4 deg | 0.62 deg | 0.83 deg (ss_cold), 0.86 deg (mismatch) | calibration |
+| RMS gain error after calibration, extracted core | 0.8 dB | 0.087 dB | 0.117 dB (ss_cold), 0.128 dB (mismatch) | calibration |
+| I/Q imbalance after calibration, extracted core | 0.3 dB | 0.115 dB | 0.140 dB (ss_cold), 0.079 dB (mismatch) | calibration |
+| I/Q imbalance before trim, extracted core | printed | 0.003 dB | 0.48 dB (ff_cold) | calibration |
+| Calibrated steps, smallest and largest, extracted core | 2.81 to 8.44 deg | 3.99 to 6.70 deg | 7.07 deg (ss_cold), 3.31 deg (mismatch) | calibration |
+| Skew margin to the nearer end of the range, extracted core | 1 code | 3.20 | 1.61 (ss_hot), 2.94 (mismatch) | calibration |
+| Model against transistors, RMS phase error, extracted core | 1.5 deg | 0.020 deg | 0.178 deg (ff_cold) | calibration |
+| Model against transistors state by state, largest and RMS, extracted core | 0.5 and 0.25 deg | 0.12 and 0.059 deg | 0.56 (pending) and 0.249 deg (ff_cold), 0.15 and 0.070 deg (mismatch) | calibration |
 | Calibration length on the model | 128 cycles | 104 | 104 at every corner | calibration |
-| S21 at maximum gain, 2.45 GHz, extracted core | -6 dB min | +0.69 dB | -5.46 dB (ss_hot) | sparams |
+| Closed loop on the transistor detection path, distance from the model-only codes | 1 code | 0 | tt only in CI, 0 at every corner and sample in `make cal-loop` | cal_loop |
+| S21 at maximum gain, 2.45 GHz, extracted core | -6 dB min | +0.72 dB | -5.42 dB (ss_hot) | sparams |
+| S21 at maximum gain, project margin row, extracted core (pending) | -5 dB min | +0.72 dB | -5.42 dB (ss_hot) | sparams |
 | S11, 2.3 to 2.5 GHz, all skew codes, extracted core | -10 dB max | -18.1 dB | -12.8 dB (ss_cold) | sparams |
 | VGA control range, extracted core | 7 dB min | 10.8 dB | 9.3 dB (ss_hot) | sparams |
-| Phase drift over the VGA range (stretch), extracted core | 5 deg | 1.8 deg | 3.9 deg (ss_hot) | sparams |
+| Phase drift over the VGA range (stretch), extracted core | 5 deg | 1.8 deg | 3.7 deg (ss_hot) | sparams |
+| VGA gain drift within a decision after a trim change, extracted core (pending) | 0.03 dB | 0.054 dB | 0.105 dB (ss_hot) | chain_tran |
 | 0.15 dB step resolved, offset cancelled | 1 | 1 | 1 at every corner and on the five samples | det_cmp |
-| Held step at the chain's level and 3 dB either side | 6 mV (design value) | 38.6 mV | 7.95 mV (ss_hot) | det_cmp |
-| Offset sigma of sample_swap, preamplifier and StrongARM | 1.2 mV | 0.80 mV (order 1), 0.68 mV (order 2) | tt only | cmp_offset |
-| Offset that the two orders do not cancel | 1.2 mV | 0.075 mV | 0.525 mV (ff_cold), 0.375 mV (mismatch) | cmp_offset |
-| Latch margin to the input short at 0.3 mV | 1 ns | 1.22 ns | 1.03 ns (ff_cold) | latch_time |
-| DAC code step 0 to 31, 1 % settling, extracted core | 3 ns | 1.62 ns | 2.73 ns (ss_cold) | tail_dac_step |
-| DAC step 15 to 16 in LSB of the full step, extracted core | 0.5 to 1.5 | 0.998 | 0.989 (ff_cold) | tail_dac_step |
-| Supply power | 60 mW | 57.4 mW | tt only | power |
+| Held step at the chain's level and 3 dB either side | 6 mV (design value) | 39.0 mV | 8.0 mV (ss_hot) | det_cmp |
+| Detection noise on the held difference, .noise estimate (pending) | 0.8 mV | 50.9 mV | 34.5 mV (ss_hot) | det_noise |
+| Offset sigma of sample_swap, preamplifier and StrongARM, ramp at the detector's zero level | 1.2 mV | 0.38 mV (order 1), 0.20 mV (order 2) | mismatch samples at tt | cmp_offset |
+| Offset mean plus 3 sigma, order 1 (pending) | 1.2 mV | 1.22 mV | mismatch samples at tt | cmp_offset |
+| Offset that the two orders do not cancel | 1.2 mV | 0.075 mV | 0.525 mV (ff_cold), 0.30 mV (mismatch) | cmp_offset |
+| Latch margin to the input short at 0.3 mV | 1 ns | 1.20 ns | 1.02 ns (ff_cold) | latch_time |
+| DAC code step 0 to 31, 1 % settling, extracted core | 3 ns | 1.65 ns | 2.72 ns (ss_cold) | tail_dac_step |
+| DAC settling, project margin row, extracted core (pending) | 2.5 ns | 1.65 ns | 2.72 ns (ss_cold) | tail_dac_step |
+| DAC step 15 to 16 in LSB of the full step, extracted core | 0.5 to 1.5 | 1.006 | 1.015 (ss_hot) | tail_dac_step |
+| Supply power | 60 mW | 57.7 mW | tt only | power |
 | Input P1dB at maximum gain (stretch) | -15 dBm min | -9.6 dBm | tt only | p1db |
 | Bias start-up after the supply ramp | 5 us | 0.96 us | 0.98 us (ss_hot) | startup |
+| Logic setup slack, state to codes within 5 ns, and hold slack | 0 ns | 0.525 and 0.148 ns | ss_n40C_1v60 and ff_n40C_1v95 | flow |
 
 Figures in the "Worst" column are the worst over the four corners, and "mismatch" marks the worst of
 the five samples at tt. The drawn core alone is judged by `signoff run signoff/vm_core.toml` (DRC in
@@ -99,8 +107,8 @@ chain's configuration. Every row that is not met stands in
 `signoff/pending` with its reason. `make crossings` runs the block benches at the crossings of the
 ranges and writes doc/crossings.md.
 
-The two plots below are from `signoff sim` runs of chain_ac and sparams at tt in this revision
-(schematic blocks with the extracted core, nominal trims); `make plots` redraws them.
+The two plots below are from the chain_ac and sparams runs at tt of the same CI (schematic blocks
+with the extracted core, nominal trims); `make plots` redraws them from `signoff sim` runs.
 
 ![Phase error and gain of the 64 states at tt, nominal trims](doc/chain_ac_tt.png)
 ![S11 and S21 of state 0 at every skew code, tt](doc/sparams_tt.png)

@@ -669,6 +669,16 @@ vga_ac prints the input coupling's common-mode step response.
   363 s, power 73 to 117 s, calibration 3382 to 5400 s summed over its runs), with every figure
   the same. The CPU budget is therefore met on a quiet run of this machine and missed on a busy one.
   Not fixed (signoff/pending, ci-cpu-time).
+- **CI of ab95bf2: 1886 s and 170 CPU-minutes on 8 cores, on a quiet machine.** It adds the closed
+  loop at tt (about 9 CPU-minutes: the model fit and the loop's transient) and the per-bit cell fit,
+  which takes every calibration run from 41 to 78 AC points. The calibration at ff_cold alone took
+  about 21 CPU-minutes in a `signoff sim` run, because each point is solved at 0 C first and every
+  -40 C point then re-expands the netlist for its nodesets (about 2.6 s of the 5 s a point). A
+  scratch deck that kept the first point's nodesets and skipped the re-expansion fell back to gmin
+  stepping (3058 iterations for three points against 20). Not fixed (signoff/pending, ci-cpu-time).
+- **An earlier clean-clone CI of this work was killed for memory.** A chain ngspice run holds about
+  1.6 GB, and that CI ran eight of them beside other simulations on the same 24 GB machine, so the
+  kernel ended five of its calibration runs (exit -9). CI itself stays within memory on its own.
 
 
 ## Detection path, zero on state A and its noise
@@ -768,14 +778,13 @@ These came up while the cal_loop bench was brought up at tt (runs in /tmp outsid
 - **Skew bit 2 turns the output against the VM node.** At ff_cold the output's phase turns about
   0.17 degrees against the VM node when skew bit 2 switches, so a point separated over skew codes
   0, 3 and 7 mixed two VGA phases and left one state 1.2 degrees off. Fix: the paths of a point are
-  separated over codes 0, 1 and 3, all with bit 2 off. The per-state rows are then met at tt (0.117
-  and 0.060 degrees), ss_hot (0.214 and 0.082) and ss_cold (0.430 and 0.187), and on four of the
-  samples (at most 0.207 and 0.078). At ff_cold the FSM chooses skew code 5, with bit 2 on, and
-  states 16 and 48 (Q alone) sit 0.55 degrees off the model while states 8 and 24, fitted at every
-  skew code, agree within 0.2. The largest difference is 0.561 degrees there (RMS 0.249). The
-  figures come from `signoff sim` runs of calibration at tt, ss_hot and ff_cold and from the
-  calibration runs of an interrupted clean-clone CI for ss_cold and the samples (schematic blocks
-  with the extracted core). Not fixed (signoff/pending): a term for the bit-2 turn, or toggles at
+  separated over codes 0, 1 and 3, all with bit 2 off. The per-state rows are then met at tt (0.124
+  and 0.059 degrees), ss_cold (0.366 and 0.183) and ss_hot (0.178 and 0.071), and on the samples
+  (at most 0.155 and 0.070). At ff_cold the FSM chooses skew code 5, with bit 2 on, and states 16
+  and 48 (Q alone) sit about 0.55 degrees off the model while states 8 and 24, fitted at every skew
+  code, agree within 0.2. The largest difference is 0.563 degrees there (RMS 0.249). The figures
+  come from the clean-clone CI of ab95bf2 (schematic blocks with the second drawing's extracted
+  core), and the pattern at ff_cold from a `signoff sim` run of calibration with the first drawing. Not fixed (signoff/pending): a term for the bit-2 turn, or toggles at
   a bit-2 code, would need the fit to separate the VGA's phase from the hybrid's.
 
 ## Calibration at the channel
