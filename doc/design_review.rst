@@ -301,3 +301,9 @@ extracted; "open" means the part is not built yet and the item stands in ``signo
        and wire, and cm_code is a 16-entry table of state[3:0].
      - ``flow`` (rows flow_setup_slack, flow_hold_slack): setup slack 0.525 ns at ss_n40C_1v60,
        hold slack 0.148 ns at ff_n40C_1v95, no routing violations (``signoff sim`` of flow).
+   * - Noiseless
+     - medium
+     - The README and the datasheet gave the 0.15 dB step and the calibration as met at every
+       corner, from noiseless runs alone.
+     - Those figures are marked noiseless.
+     - Open: detection_noise (``det_noise``, ``doc/failures.md``).

@@ -85,7 +85,7 @@ the detection path on transistors at tt.
 | VGA control range, extracted core | 7 dB min | 10.8 dB | 9.3 dB (ss_hot) | sparams |
 | Phase drift over the VGA range (stretch), extracted core | 5 deg | 1.8 deg | 3.7 deg (ss_hot) | sparams |
 | VGA gain drift within a decision after a trim change, extracted core (pending) | 0.03 dB | 0.054 dB | 0.105 dB (ss_hot) | chain_tran |
-| 0.15 dB step resolved, offset cancelled | 1 | 1 | 1 at every corner and on the five samples | det_cmp |
+| 0.15 dB step resolved, offset cancelled, noiseless | 1 | 1 | 1 at every corner and on the five samples, but not resolved with the detection noise at tt and ss_hot (pending) | det_cmp |
 | Held step at the chain's level and 3 dB either side | 6 mV (design value) | 39.0 mV | 8.0 mV (ss_hot) | det_cmp |
 | Detection noise on the held difference, .noise estimate (pending) | 0.8 mV | 50.9 mV | 34.5 mV (ss_hot) | det_noise |
 | Offset sigma of sample_swap, preamplifier and StrongARM, ramp at the detector's zero level | 1.2 mV | 0.38 mV (order 1), 0.20 mV (order 2) | mismatch samples at tt | cmp_offset |

@@ -858,3 +858,22 @@ below.
 - **A leaf's children cannot hold wire estimates.** LVS fails on ideal capacitors inside the
   leaf's children, and a schematic parent can only reach the leaf's ports, so the chain's schematic
   runs would lose the estimates on the hold capacitors and the preamplifier's inner nodes.
+
+## Results given without their noise
+
+- **The 0.15 dB step and the calibration were given as met at every corner.** The README's results
+  table and the datasheet's Calibration and Results per corner gave step_resolved 1 and cal_done at
+  every corner with no condition, although det_cmp, calibration and cal_loop are transients, in
+  which ngspice's devices are silent, and det_noise puts 50.9 mV rms on A - B at tt and 34.5 mV at
+  ss_hot against held steps of 39.0 and 8.0 mV (clean-clone CI of ab95bf2, schematic). A study made
+  outside the project's benches, whose scripts are not in the project and were not rerun for this
+  note, measured what that noise does. A `.noise` run of the same difference (gain stage frozen,
+  both hold capacitors tracking, two samples 20 ns apart) gave 54 mV at tt and 35 mV at ss_hot. The
+  ctrl RTL then ran in Icarus with noise of that size on every decision, one draw a held pair seen
+  by both orders, on amplitudes from transistor AC runs of the chain in calibration mode (extracted
+  core, -20 dBm at 2.45 GHz through 50 ohm and a 150 fF pad). Over 40 start-ups a corner, 26 ended
+  in cal_fail at ss_hot and 8 at ss_cold, and one of the 14 that reached cal_done at ss_hot left
+  0.367 dB of I/Q imbalance; every start-up at tt and ff_cold finished within 0.3 dB. Fix: the
+  README's row, the datasheet's Calibration and Results per corner, and the reason of
+  detection_noise in signoff/pending now say that these figures come from noiseless runs. The
+  noise itself is not fixed (signoff/pending, detection_noise).
