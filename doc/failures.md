@@ -868,7 +868,8 @@ below.
   ss_hot against held steps of 39.0 and 8.0 mV (clean-clone CI of ab95bf2, schematic). A study made
   outside the project's benches, whose scripts are not in the project and were not rerun for this
   note, measured what that noise does. A `.noise` run of the same difference (gain stage frozen,
-  both hold capacitors tracking, two samples 20 ns apart) gave 54 mV at tt and 35 mV at ss_hot. The
+  both hold capacitors tracking, two samples 20 ns apart, on the schematic detection path, which has
+  no drawn layout) gave 54 mV at tt and 35 mV at ss_hot. The
   ctrl RTL then ran in Icarus with noise of that size on every decision, one draw a held pair seen
   by both orders, on amplitudes from transistor AC runs of the chain in calibration mode (extracted
   core, -20 dBm at 2.45 GHz through 50 ohm and a 150 fF pad). Over 40 start-ups a corner, 26 ended
